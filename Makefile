@@ -1,0 +1,31 @@
+# THEMBS: benches at one corner, the logic test and the whole CI
+CORNER ?= tt
+CONFIG := signoff/thembs.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all test logic unit_cv settle osc power calibrated signoff ci clean
+
+all: test
+
+test:
+	python3 -m pytest -q tests
+
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/thembs_cal_tb.vvp rtl/thembs_cal.sv tests/thembs_cal_tb.sv
+	vvp -n build/logic/thembs_cal_tb.vvp
+
+unit_cv settle osc power:
+	$(SIM) $@ --corner $(CORNER)
+
+calibrated:
+	$(SIM) calibrated --corner $(CORNER) --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

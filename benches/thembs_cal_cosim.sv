@@ -1,0 +1,29 @@
+`timescale 1ns / 1ps
+
+// thembs_cal behind one input and one output vector for d_cosim
+module thembs_cal_cosim (
+    input  logic [3:0]  inputs,
+    output logic [11:0] outputs
+);
+
+  logic state, boost, osc_en, cal_done, cal_fault;
+  logic [4:0] trim;
+  logic [1:0] osc_sel;
+
+  thembs_cal calibration (
+      .clk(inputs[3]),
+      .rst_n(inputs[2]),
+      .fm0(inputs[1]),
+      .osc_clk(inputs[0]),
+      .state(state),
+      .boost(boost),
+      .trim(trim),
+      .osc_en(osc_en),
+      .osc_sel(osc_sel),
+      .cal_done(cal_done),
+      .cal_fault(cal_fault)
+  );
+
+  assign outputs = {state, boost, trim, osc_en, osc_sel, cal_done, cal_fault};
+
+endmodule

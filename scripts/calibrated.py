@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""Calibrated bench: reset, calibration and FM0 in one transient, then .ac per state."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import fm0  # noqa: E402
+import reflection  # noqa: E402
+
+CLOCK_PERIOD = 500e-9
+RESET_RELEASE = 2e-6
+PATTERN_START = 92e-6
+HALF_BIT = 781.25e-9
+# data bits of the FM0 pattern: a run of zeros between ones
+PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0]
+RESET_CODE = 16
+EDGE = 1e-9
+SOURCE_RESISTANCE = "1k"
+TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def spiceinit(folder):
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in ("psp103.osdi", "psp103_nqs.osdi",
+                                                   "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def common_includes(env):
+    stdcell = (pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+               / "spice" / "sg13g2_stdcell.spice")
+    return "\n".join([
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {stdcell}",
+        f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
+        ".option method=gear reltol=1e-4 klu",
+    ])
+
+
+def antenna_lines():
+    return "\n".join([
+        "* bench antenna and rectifier",
+        "vsource source 0 dc 0 ac 1",
+        "rsource source coil 43.75",
+        "rcoil coil inner 6.25",
+        "lantenna inner antenna 43.5n",
+        "vsense antenna sense 0",
+        "rrectifier sense rf 50",
+    ])
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def transient_deck(env, image):
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = fm0.encode(PATTERN_BITS)
+    stop = PATTERN_START + len(levels) * HALF_BIT + 1e-6
+    fm0_points = [(0.0, 0.0)]
+    for index, level in enumerate(levels):
+        start = PATTERN_START + index * HALF_BIT
+        previous = fm0_points[-1][1]
+        fm0_points += [(start, previous), (start + EDGE, level * vdd)]
+    reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
+    return f"""* THEMBS calibrated run, transient
+{common_includes(env)}
+
+vdd vdd 0 {{vdd}}
+ireference 0 iref dc 1u
+
+* bench logic sources through 1 kohm into kit cells
+vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 4:.3e} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD})
+rclock clock_source clock_pin {SOURCE_RESISTANCE}
+xclock_in clk clock_pin vdd 0 sg13g2_buf_1
+vreset reset_source 0 {pwl(reset_points)}
+rreset reset_source reset_pin {SOURCE_RESISTANCE}
+xreset_in rst_n reset_pin vdd 0 sg13g2_buf_1
+vfm0 fm0_source 0 {pwl(fm0_points)}
+rfm0 fm0_source fm0_pin {SOURCE_RESISTANCE}
+xfm0_in fm0 fm0_pin vdd 0 sg13g2_buf_1
+
+* calibration logic in Icarus
+abridge_in [clk rst_n fm0 osc_clk] [d_clk d_rst_n d_fm0 d_osc_clk] logic_in
+.model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=10p fall_delay=10p
+alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["{image}"]
+abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+cosc_clk_load osc_clk 0 2f
+
+{antenna_lines()}
+
+.control
+save v(xdut.gate_base) v(cal_done) v(cal_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rst_n) v(fm0) v(osc_en)
+tran 2n {stop:.6e} 0 2n
+meas tran reset_release when v(rst_n)={vdd / 2:.4f} rise=1
+meas tran done_at when v(cal_done)={vdd / 2:.4f} rise=1
+let last = length(time) - 1
+let fault_level = v(cal_fault)[last]
+echo "fault_level = $&fault_level"
+echo "release_time = $&reset_release"
+echo "done_time = $&done_at"
+{chr(10).join(f'let {node}_level = v({node})[last]{chr(10)}echo "{node}_level = $&{node}_level"' for node in TRIM_NODES)}
+wrdata gate.txt v(xdut.gate_base)
+.endc
+.end
+"""
+
+
+def ac_deck(env, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    runs = [("state0", 0, code), ("state1", 1, code), ("reset0", 0, RESET_CODE),
+            ("reset1", 1, RESET_CODE)]
+    control = []
+    for label, state, value in runs:
+        control.append(f"alter vstate dc={state * vdd}")
+        for bit, node in zip(range(4, -1, -1), TRIM_NODES):
+            control.append(f"alter v{node} dc={((value >> bit) & 1) * vdd}")
+        control += [
+            "ac lin 1 915meg 915meg",
+            "let load = v(antenna) / i(vsense)",
+            "let load_re = real(load)",
+            "let load_im = imag(load)",
+            "let load_freq = real(frequency)",
+            f'echo "{label}_freq = $&load_freq"',
+            f'echo "{label}_re = $&load_re"',
+            f'echo "{label}_im = $&load_im"',
+        ]
+    inputs = "\n".join(
+        [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
+         for node in ["state", "boost", "osc_en", "sel0", "sel1"] + TRIM_NODES])
+    return f"""* THEMBS calibrated run, .ac in each state
+{common_includes(env)}
+
+vdd vdd 0 {{vdd}}
+ireference 0 iref dc 1u
+
+* logic levels held through kit cells inside thembs_analog
+{inputs}
+
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+cosc_clk_load osc_clk 0 2f
+
+{antenna_lines()}
+
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    return output
+
+
+def value_of(output, name):
+    match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{name} was not measured")
+    try:
+        return float(match.group(1))
+    except ValueError as error:
+        raise BenchError(f"{name} is not a number: {match.group(1)}") from error
+
+
+def read_gate(path):
+    times, values = [], []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 2:
+            times.append(float(fields[0]))
+            values.append(float(fields[1]))
+    if not times:
+        raise BenchError(f"{path} holds no samples")
+    return times, values
+
+
+def main():
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+
+    image = folder / "thembs_cal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "thembs_cal.sv"),
+                    str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
+
+    output = run_ngspice(folder, "transient", transient_deck(env, image))
+    release = value_of(output, "release_time")
+    done = value_of(output, "done_time")
+    fault = value_of(output, "fault_level") > vdd / 2
+    code = sum((value_of(output, f"{node}_level") > vdd / 2) << bit
+               for bit, node in zip(range(4, -1, -1), TRIM_NODES))
+    if done > PATTERN_START:
+        raise BenchError(f"calibration ended at {done * 1e6:.2f} us, after the pattern began")
+
+    times, gate = read_gate(folder / "gate.txt")
+    levels = fm0.encode(PATTERN_BITS)
+    errors = fm0.count_errors(times, gate, levels, PATTERN_START, HALF_BIT, vdd / 2)
+
+    ac_output = run_ngspice(folder, "ac", ac_deck(env, code))
+    (folder / "ac_results.txt").write_text(ac_output)
+    figures = reflection.evaluate((folder / "ac.sp").read_text(), ac_output,
+                                  [("", "state0", "state1"), ("untrimmed_", "reset0", "reset1")])
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report = {
+        "cal_time_us": (done - release) * 1e6,
+        "pattern_errors": errors,
+        "code": code,
+        "cal_fault": int(fault),
+        "separation": figures["separation"],
+        "mag_diff": figures["mag_diff"],
+        "mag_diff_untrimmed": figures["untrimmed_mag_diff"],
+        "absorbed_0": figures["absorbed_0"],
+        "absorbed_1": figures["absorbed_1"],
+        "d_ohm": figures["d_ohm"],
+        "a_ohm": figures["a_ohm"],
+        "r0_ohm": figures["r0_ohm"],
+        "r1_ohm": figures["r1_ohm"],
+        "d_untrimmed_ohm": figures["untrimmed_d_ohm"],
+        "cpu_s": usage.ru_utime + usage.ru_stime,
+    }
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, reflection.ReflectionError, subprocess.CalledProcessError) as error:
+        print(f"calibrated: {error}", file=sys.stderr)
+        sys.exit(1)

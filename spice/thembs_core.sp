@@ -1,0 +1,70 @@
+* THEMBS core: MOSCAP array, 1/8 replica and reference pair
+.subckt thembs_core rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
++ rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 vss
+
+* Every group is one kit device, m copies of the unit (w=0.15u l=0.2u ng=1, rfmode=1).
+* We use m rather than W and ng because the RF model puts 40 ohm of gate resistance and
+* 0.002/w_finger ohm of bulk resistance on each device whatever its ng; m divides both, and
+* the kit scales the mismatch sigma with sqrt(m w l). Units are short (l=0.2u) to keep the
+* depletion loss low, so Cm1/Cm0 is only 2.5 and the slice is 4.4 times Cm0 for c1/c0 = 1.9.
+
+* array MOSCAPs, 8 units per replica unit
+xmos_base vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=504 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ toggles, 290 fF swing
+xmos_trim0 vss gate_trim0 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 LSB
+xmos_trim1 vss gate_trim1 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=16 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 LSB
+xmos_trim2 vss gate_trim2 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=32 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 4 LSB
+xmos_trim3 vss gate_trim3 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=64 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 8 LSB
+xmos_trim4 vss gate_trim4 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=128 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 16 LSB
+
+* array slices, 3.477 fF per unit
+xslice_base rf gate_base cap_cmim w=34.11u l=34.14u $ 504 units
+xslice_trim0 rf gate_trim0 cap_cmim w=4.25u l=4.255u $ 8 units
+xslice_trim1 rf gate_trim1 cap_cmim w=6.02u l=6.055u $ 16 units
+xslice_trim2 rf gate_trim2 cap_cmim w=8.545u l=8.575u $ 32 units
+xslice_trim3 rf gate_trim3 cap_cmim w=12.125u l=12.125u $ 64 units
+xslice_trim4 rf gate_trim4 cap_cmim w=17.17u l=17.17u $ 128 units
+
+* array gate wires, estimate 0.05 fF per unit
+cwire_base gate_base vss 25.2f
+cwire_trim0 gate_trim0 vss 0.4f
+cwire_trim1 gate_trim1 vss 0.8f
+cwire_trim2 gate_trim2 vss 1.6f
+cwire_trim3 gate_trim3 vss 3.2f
+cwire_trim4 gate_trim4 vss 6.4f
+
+* rf routing, estimate, sets the mean at code 16
+cwire_rf rf vss 21.8f
+
+* replica MOSCAPs, one eighth of each group
+xmos_rep_base vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 63 units
+xmos_rep_trim0 vss rep_trim0 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 unit
+xmos_rep_trim1 vss rep_trim1 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=2 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 units
+xmos_rep_trim2 vss rep_trim2 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=4 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 4 units
+xmos_rep_trim3 vss rep_trim3 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 8 units
+xmos_rep_trim4 vss rep_trim4 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=16 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 16 units
+
+* replica slices
+xslice_rep_base replica rep_base cap_cmim w=12.03u l=12.03u $ 63 units
+xslice_rep_trim0 replica rep_trim0 cap_cmim w=1.47u l=1.47u $ 1 unit
+xslice_rep_trim1 replica rep_trim1 cap_cmim w=2.1u l=2.1u $ 2 units
+xslice_rep_trim2 replica rep_trim2 cap_cmim w=2.975u l=3.01u $ 4 units
+xslice_rep_trim3 replica rep_trim3 cap_cmim w=4.25u l=4.255u $ 8 units
+xslice_rep_trim4 replica rep_trim4 cap_cmim w=6.02u l=6.055u $ 16 units
+
+* replica gate wires, one eighth of the array's
+cwire_rep_base rep_base vss 3.15f
+cwire_rep_trim0 rep_trim0 vss 0.05f
+cwire_rep_trim1 rep_trim1 vss 0.1f
+cwire_rep_trim2 rep_trim2 vss 0.2f
+cwire_rep_trim3 rep_trim3 vss 0.4f
+cwire_rep_trim4 rep_trim4 vss 0.8f
+
+* references: centred replica plus half an LSB, so the search rounds
+xcref0 ref0 vss cap_cmim w=6.76u l=6.795u $ 69.964 fF
+xcref1 ref1 vss cap_cmim w=8.37u l=8.37u $ 106.427 fF
+
+* top-plate wires, estimate, equal on the replica and both references
+cwire_replica replica vss 2f
+cwire_ref0 ref0 vss 2f
+cwire_ref1 ref1 vss 2f
+.ends thembs_core

@@ -1,0 +1,87 @@
+* THEMBS current-starved gate driver
+.subckt thembs_driver in out nwindow pwindow iref pbias nlow vdd vss size=1
+
+* edge path widths, scaled with the group down to the kit minimum
+.param w_nout={max(0.15u, size*2u)}
+.param w_pout={max(0.15u, size*4u)}
+.param w_nwin={max(0.15u, size*1u)}
+.param w_pwin={max(0.15u, size*2u)}
+.param w_nedge={max(0.15u, size*20u)}
+.param w_pedge={max(0.15u, size*60u)}
+
+* Wide devices are folded into fingers of about 5 um. A single sg13_lv finger of 60 um
+* carries a tenth of the current of six 10 um fingers in the kit's model.
+.param ng_nout={max(1, floor(w_nout/5u+0.5))}
+.param ng_pout={max(1, floor(w_pout/5u+0.5))}
+.param ng_nwin={max(1, floor(w_nwin/5u+0.5))}
+.param ng_pwin={max(1, floor(w_pwin/5u+0.5))}
+.param ng_nedge={max(1, floor(w_nedge/5u+0.5))}
+.param ng_pedge={max(1, floor(w_pedge/5u+0.5))}
+
+* input inverter
+* The output switches' gate capacitance couples the output to inb, so the input inverter's
+* resistance shows as loss at 915 MHz. It is made strong for that reason.
+xninb inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low resistance at inb
+xpinb inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low resistance at inb
+
+* rail holds, not scaled with the group
+* The loss a driver adds at rf, referred through its slice, does not depend on the group's
+* size, so every driver needs the same resistance at the rail. A gate at vss draws no
+* leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
+* short channel keeps the loss at 915 MHz near 1/R. Its bias nlow comes from thembs_bias.
+* The high side supplies the gate leakage and keeps the 0.25 uA trickle.
+xntrickle out nlow ntrickle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 Mohm at vss, short channel
+xntrickle_switch ntrickle inb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xptrickle out pbias ptrickle vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode, 0.25 uA
+xptrickle_switch ptrickle inb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* edge path output switches
+xnout out inb nsource vss sg13_lv_nmos w={w_nout} l=0.13u ng={ng_nout} $ 100 uA with under 0.1 V drop
++ as={w_nout*0.19u*(1+1/ng_nout)} ad={w_nout*0.19u*(1+1/ng_nout)}
++ ps={(w_nout/ng_nout+0.38u)*(ng_nout+1)} pd={(w_nout/ng_nout+0.38u)*(ng_nout+1)}
+xpout out inb psource vdd sg13_lv_pmos w={w_pout} l=0.13u ng={ng_pout} $ 100 uA with under 0.1 V drop
++ as={w_pout*0.19u*(1+1/ng_pout)} ad={w_pout*0.19u*(1+1/ng_pout)}
++ ps={(w_pout/ng_pout+0.38u)*(ng_pout+1)} pd={(w_pout/ng_pout+0.38u)*(ng_pout+1)}
+
+* edge mirrors behind the window switches
+* Both window gates are late from thembs_edge_timer for the base, so the window switch of
+* the side about to drive is already closed when in changes and opens when late catches up.
+* The trim and replica drivers get the sequencer's boost and its inverse instead.
+xnedge nedge iref vss vss sg13_lv_nmos w={w_nedge} l=0.5u ng={ng_nedge} $ about 100 uA, slew 35 ns into 2.5 pF
++ as={w_nedge*0.19u*(1+1/ng_nedge)} ad={w_nedge*0.19u*(1+1/ng_nedge)}
++ ps={(w_nedge/ng_nedge+0.38u)*(ng_nedge+1)} pd={(w_nedge/ng_nedge+0.38u)*(ng_nedge+1)}
+xpedge pedge pbias vdd vdd sg13_lv_pmos w={w_pedge} l=0.5u ng={ng_pedge} $ about 100 uA, slew 30 ns into 2.5 pF
++ as={w_pedge*0.19u*(1+1/ng_pedge)} ad={w_pedge*0.19u*(1+1/ng_pedge)}
++ ps={(w_pedge/ng_pedge+0.38u)*(ng_pedge+1)} pd={(w_pedge/ng_pedge+0.38u)*(ng_pedge+1)}
+
+* window switches
+xnwin nsource nwindow nedge vss sg13_lv_nmos w={w_nwin} l=0.13u ng={ng_nwin} $ small drain at nsource
++ as={w_nwin*0.19u*(1+1/ng_nwin)} ad={w_nwin*0.19u*(1+1/ng_nwin)}
++ ps={(w_nwin/ng_nwin+0.38u)*(ng_nwin+1)} pd={(w_nwin/ng_nwin+0.38u)*(ng_nwin+1)}
+xpwin psource pwindow pedge vdd sg13_lv_pmos w={w_pwin} l=0.13u ng={ng_pwin} $ small drain at psource
++ as={w_pwin*0.19u*(1+1/ng_pwin)} ad={w_pwin*0.19u*(1+1/ng_pwin)}
++ ps={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)} pd={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)}
+.ends thembs_driver
+
+* Edge window of the base driver: late follows in after about 150 ns.
+.subckt thembs_edge_timer in late iref pbias vdd vss
+* edge timer, 0.25 uA into 50 fF
+xntimer1 ramp in tn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xptimer1 ramp in tp1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xntail1 tn1 iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of iref
+xptail1 tp1 pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode
+xcramp ramp vss cap_cmim w=5.8u l=5.8u $ 50 fF, window 125 to 185 ns
+
+* starved sense stage
+* It watches the slow ramp, so its tails limit the crowbar current to the trickle level.
+xntimer2 sense ramp tn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xptimer2 sense ramp tp2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xntail2 tn2 iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of iref
+xptail2 tp2 pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode
+
+* timer output buffer
+xntimer3 lateb sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xptimer3 lateb sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xntimer4 late lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the window switches
+xptimer4 late lateb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the window switches
+.ends thembs_edge_timer
