@@ -1,6 +1,7 @@
 * THEMBS power while modulating FM0 data zeros at 640 kb/s, code 16
 .include spice/thembs_bias.sp
 .include spice/thembs_driver.sp
+.include spice/thembs_edge_timer.sp
 .include spice/thembs_core.sp
 .include spice/thembs_osc.sp
 .include spice/thembs_analog.sp

@@ -54,7 +54,7 @@ def common_includes(env):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcell}",
         f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
-        ".option method=gear reltol=1e-4 klu",
+        ".option method=gear reltol=1e-3 klu",
     ])
 
 

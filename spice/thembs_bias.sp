@@ -1,5 +1,5 @@
 * THEMBS bias: mirrors of the bench reference current
-.subckt thembs_bias iref osc_en iosc pbias nlow vdd vss
+.subckt thembs_bias iref osc_en iosc pbias vdd vss
 
 * reference diode, 1 uA in; its gate is nbias for the drivers
 xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ moderate inversion, edge mirrors flat over corners
@@ -7,11 +7,6 @@ xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.
 * pbias diode at a quarter of iref to keep static power low
 xnquarter pbias iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.17 to 0.33 uA over corners
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same shape as the drivers' trickle
-
-* low-side hold bias for every driver, filtered against output kicks
-xnlow_source nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
-xnlow_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the drivers' hold device
-xnlow_filter vss nlow vss vss sg13_lv_nmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ about 400 fF gate capacitor
 
 * oscillator current, 1 uA sunk while enabled
 xnosc switched iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ copy of the diode

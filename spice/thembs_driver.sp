@@ -1,5 +1,5 @@
 * THEMBS current-starved gate driver
-.subckt thembs_driver in out nwindow pwindow iref pbias nlow vdd vss size=1
+.subckt thembs_driver in out nwindow pwindow iref pbias vdd vss size=1
 
 * edge path widths, scaled with the group down to the kit minimum
 .param w_nout={max(0.15u, size*2u)}
@@ -28,8 +28,12 @@ xpinb inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * The loss a driver adds at rf, referred through its slice, does not depend on the group's
 * size, so every driver needs the same resistance at the rail. A gate at vss draws no
 * leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
-* short channel keeps the loss at 915 MHz near 1/R. Its bias nlow comes from thembs_bias.
-* The high side supplies the gate leakage and keeps the 0.25 uA trickle.
+* short channel keeps the loss at 915 MHz near 1/R. The high side supplies the gate leakage
+* and keeps the 0.25 uA trickle. Each driver filters its own hold bias, because one node
+* shared by every driver stopped the transient with 'timestep too small' at the base's edges.
+xnhold_bias nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
+xnhold_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the hold device
+xnhold_filter vss nlow vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 fF gate capacitor
 xntrickle out nlow ntrickle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 Mohm at vss, short channel
 xntrickle_switch ntrickle inb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xptrickle out pbias ptrickle vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode, 0.25 uA
@@ -62,26 +66,3 @@ xpwin psource pwindow pedge vdd sg13_lv_pmos w={w_pwin} l=0.13u ng={ng_pwin} $ s
 + as={w_pwin*0.19u*(1+1/ng_pwin)} ad={w_pwin*0.19u*(1+1/ng_pwin)}
 + ps={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)} pd={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)}
 .ends thembs_driver
-
-* Edge window of the base driver: late follows in after about 150 ns.
-.subckt thembs_edge_timer in late iref pbias vdd vss
-* edge timer, 0.25 uA into 50 fF
-xntimer1 ramp in tn1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xptimer1 ramp in tp1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xntail1 tn1 iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of iref
-xptail1 tp1 pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode
-xcramp ramp vss cap_cmim w=5.8u l=5.8u $ 50 fF, window 125 to 185 ns
-
-* starved sense stage
-* It watches the slow ramp, so its tails limit the crowbar current to the trickle level.
-xntimer2 sense ramp tn2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xptimer2 sense ramp tp2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xntail2 tn2 iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ a quarter of iref
-xptail2 tp2 pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode
-
-* timer output buffer
-xntimer3 lateb sense vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xptimer3 lateb sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xntimer4 late lateb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the window switches
-xptimer4 late lateb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the window switches
-.ends thembs_edge_timer

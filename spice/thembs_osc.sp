@@ -1,7 +1,7 @@
 * THEMBS relaxation oscillator
-.subckt thembs_osc replica ref0 ref1 osc_en sel0 sel1 iosc osc_clk vdd vss wp1=0.6u wp3=0.3u lp3=1.5u wn1=0.3u wn3=0.15u ln3=1.5u wsrc=6u wsw=1u wsense=1u wp2=0.6u wn2=0.6u
+.subckt thembs_osc replica ref0 ref1 osc_en sel0 sel1 iosc osc_clk vdd vss
 
-* enable and load decode
+* enable and load decode, kit cells
 xenable_inv enable_b osc_en vdd vss sg13g2_inv_1
 xrep_match rep_match sel1 sel0 vdd vss sg13g2_xnor2_1
 xrep_nand rep_off rep_match osc_en vdd vss sg13g2_nand2_1
@@ -12,37 +12,54 @@ xref0_inv ref0_on ref0_off vdd vss sg13g2_inv_1
 xref1_inv ref1_on ref1_off vdd vss sg13g2_inv_1
 
 * bias mirrors, 1 uA in
-xpdiode iosc iosc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcopy ngate iosc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xndiode ngate ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpoff iosc osc_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnoff ngate enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpdiode iosc iosc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit of every PMOS copy
+xpcopy ngate iosc vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 uA into the NMOS diode
+xndiode ngate ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit of the sink
+xpoff iosc osc_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, bias off
+xnoff ngate enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, bias off
 
-* charge and discharge
-xpsource source iosc vdd vdd sg13_lv_pmos w={wsrc} l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xpswitch charge discharging source vdd sg13_lv_pmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnswitch discharge discharging sink vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsink sink ngate vss vss sg13_lv_nmos w={wsrc} l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* charge and discharge, 8 uA each
+* The shared switches sit behind the split load gates, so a load sees only the gate of its
+* own half that carries current, and that half always conducts from its strong side.
+xpsource source iosc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 copies, 50 MHz at slow with margin
+xpswitch charge discharging source vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 20 mV at 8 uA
+xnswitch discharge discharging sink vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 20 mV at 8 uA
+xnsink sink ngate vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 copies, equal to the source
 
-* split load gates, each half in its strong direction
-xrep_pcurrent replica rep_off charge vdd sg13_lv_pmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrep_ncurrent replica rep_on discharge vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref0_pcurrent ref0 ref0_off charge vdd sg13_lv_pmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref0_ncurrent ref0 ref0_on discharge vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref1_pcurrent ref1 ref1_off charge vdd sg13_lv_pmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref1_ncurrent ref1 ref1_on discharge vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* split load gates
+* A full transmission gate carrying the timing current is nearly off between 0.45 and 0.65 V
+* at the slow corner (25 to 30 kohm at 2 um). Here the PMOS half only charges and the NMOS
+* half only discharges, each with its source on the shared current node.
+xrep_pcurrent replica rep_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+xrep_ncurrent replica rep_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+xref0_pcurrent ref0 ref0_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+xref0_ncurrent ref0 ref0_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+xref1_pcurrent ref1 ref1_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+xref1_ncurrent ref1 ref1_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
 
-* sense gates and parking
-xrep_nsense replica rep_on sense vss sg13_lv_nmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrep_psense replica rep_off sense vdd sg13_lv_pmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrep_park replica rep_off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xref0_nsense ref0 ref0_on sense vss sg13_lv_nmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref0_psense ref0 ref0_off sense vdd sg13_lv_pmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref0_park ref0 ref0_off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xref1_nsense ref1 ref1_on sense vss sg13_lv_nmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref1_psense ref1 ref1_off sense vdd sg13_lv_pmos w={wsense} l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xref1_park ref1 ref1_off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnsense_off sense enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* park level, near the middle of the triangle while enabled and vss when not
+* A load that is not timed waits at this level. Were it held at vss, every change of sel would
+* move the replica's top plate by half a volt on average, and its slices would carry that step
+* onto the trickle-held MOSCAP gates.
+xppark_enable park_top enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ switch
+xppark park park park_top vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ within 30 mV of the middle over corners
+xnpark park park park_bottom vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, 0.6 to 3 uA
+xnpark_enable park_bottom osc_en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ switch
+xnpark_off park enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, vss when off
+
+* sense gates and park switches
+* The comparator reads the load itself through a transmission gate that carries no timing
+* current, so the gate's resistance does not move the thresholds.
+xrep_nsense replica rep_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xrep_psense replica rep_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xrep_park replica rep_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xref0_nsense ref0 ref0_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref0_psense ref0 ref0_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref0_park ref0 ref0_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xref1_nsense ref1 ref1_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref1_psense ref1 ref1_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref1_park ref1 ref1_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xnsense_off sense enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, comparator input defined when off
 
 * load wiring, estimate
 crep_wire replica vss 20f
@@ -50,12 +67,14 @@ cref0_wire ref0 vss 20f
 cref1_wire ref1 vss 20f
 
 * schmitt comparator
-xpinput pmid sense vdd vdd sg13_lv_pmos w={wp1} l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpoutput compare sense pmid vdd sg13_lv_pmos w={wp2} l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpfeedback vss compare pmid vdd sg13_lv_pmos w={wp3} l={lp3} ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnoutput compare sense nmid vss sg13_lv_nmos w={wn2} l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xninput nmid sense vss vss sg13_lv_nmos w={wn1} l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnfeedback vdd compare nmid vss sg13_lv_nmos w={wn3} l={ln3} ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Feedback devices at half the input devices' width and of the same length keep the DC
+* hysteresis within 0.21 to 0.33 V over the corners. Longer feedback devices spread it more.
+xpinput pmid sense vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ sets the falling threshold with xpfeedback
+xpoutput compare sense pmid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ switching speed at slow
+xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ half of xpinput
+xnoutput compare sense nmid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ switching speed at slow
+xninput nmid sense vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets the rising threshold with xnfeedback
+xnfeedback vdd compare nmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xninput
 
 * direction and clock out
 xdischarging discharging compare vdd vss sg13g2_inv_1

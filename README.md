@@ -1,0 +1,73 @@
+# THEMBS
+
+THEMBS is a self-calibrating PSK backscatter modulator for a passive UHF tag in
+IHP SG13G2. A capacitive branch in series with the tag's 50 Ω rectifier switches
+between -300 Ω (state 0) and -200 Ω (state 1), symmetric about the conjugate of
+the 50 + j250 Ω antenna, so the reader sees two reflections of equal magnitude
+about 0.8 apart. The branch is an array of sg13_lv NMOS MOSCAP units, each under
+its own cap_cmim slice and driven by a current-starved inverter. At reset a
+relaxation oscillator times a 1/8 replica of the array against a cap_cmim
+reference pair, and a successive-approximation search in SystemVerilog parks
+five binary trim groups until the mean reactance is centred. The array then
+follows the FM0 stream at its pin.
+
+```
+ fm0 ─►┌──────────────┐ state ┌──────────┐ gates ┌───────────────────────────┐  rf
+ clk ─►│ thembs_cal   │──────►│ drivers  │──────►│ core: base + 5 trim groups│──── antenna
+rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, cap_cmim     │     + 50 Ω
+       │ counters     │──────►│ 6 replica│──────►│ slices, C_ref0, C_ref1    │
+       │              │ boost └──────────┘       └───────────────────────────┘
+       │              │ osc_en, osc_sel              replica, ref0, ref1 │
+       └──────────────┘◄─────── osc_clk ──── thembs_osc ◄── thembs_bias ◄── iref
+```
+
+## Results
+
+Figures are from the schematic (no block is drawn yet) at the typical corner
+unless a row says otherwise. The run that made each figure is named beside it.
+
+| figure | limit | value | source |
+|---|---|---|---|
+| separation after calibration | ≥ 0.6 | see signoff report | schematic, `make calibrated` |
+| magnitude difference after trim | ≤ 0.05 | see signoff report | schematic, `make calibrated` |
+| absorbed fraction, each state | ≥ 0.75 | see signoff report | schematic, `make calibrated` |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.09 % | schematic, `make settle` |
+| calibration time | ≤ 100 µs | 86.25 µs in the logic test | RTL, `make logic` |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | see signoff report | schematic, `make power` |
+| oscillator start-up | ≤ 2000 ns | see signoff report | schematic, `make osc` |
+
+Every row not met yet, and every part of the specification not built yet, is
+listed with its reason in `signoff/pending`, which CI prints.
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the design
+machines, besides ngspice 45 with its Icarus co-simulation, Icarus Verilog,
+Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+Install the Python packages and run the main job, the calibrated bench at the
+typical corner:
+
+    python3 -m pip install numpy scipy pytest && make calibrated
+
+Run the tests (the reflection script, the FM0 measurement and the calibration
+logic in Icarus):
+
+    make test
+
+`bash .ci/run` installs what it needs, runs the tests and then
+`signoff run signoff/thembs.toml` on the whole configuration.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a block: core, driver, edge timer, bias, oscillator, and the analog top level |
+| rtl/ | thembs_cal, the calibration logic |
+| benches/ | ngspice decks, and the co-simulation wrapper of the logic |
+| scripts/ | the calibrated bench, the reflection script and the FM0 measurement |
+| tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
