@@ -15,11 +15,11 @@ import fm0  # noqa: E402
 import reflection  # noqa: E402
 
 CLOCK_PERIOD = 500e-9
-RESET_RELEASE = 2e-6
-PATTERN_START = 92e-6
+RESET_RELEASE = 1e-6
+PATTERN_START = 89e-6
 HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
-PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0]
+PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
 EDGE = 1e-9
 SOURCE_RESISTANCE = "1k"
@@ -107,7 +107,7 @@ abridge_in [clk rst_n fm0 osc_clk] [d_clk d_rst_n d_fm0 d_osc_clk] logic_in
 alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["{image}"]
 abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
 cosc_clk_load osc_clk 0 2f
@@ -115,8 +115,8 @@ cosc_clk_load osc_clk 0 2f
 {antenna_lines()}
 
 .control
-save v(xdut.gate_base) v(cal_done) v(cal_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rst_n) v(fm0) v(osc_en)
-tran 2n {stop:.6e} 0 2n
+save v(xdut.gate_base) v(osc_clk) v(sel0) v(sel1) v(state) v(boost) v(cal_done) v(cal_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rst_n) v(fm0) v(osc_en)
+tran 0.1n {stop:.6e} 0 0.1n
 meas tran reset_release when v(rst_n)={vdd / 2:.4f} rise=1
 meas tran done_at when v(cal_done)={vdd / 2:.4f} rise=1
 let last = length(time) - 1

@@ -60,8 +60,11 @@ cwire_rep_trim3 rep_trim3 vss 0.4f
 cwire_rep_trim4 rep_trim4 vss 0.8f
 
 * references: centred replica plus half an LSB, so the search rounds
-xcref0 ref0 vss cap_cmim w=6.76u l=6.795u $ 69.964 fF
-xcref1 ref1 vss cap_cmim w=8.37u l=8.37u $ 106.427 fF
+* The replica's drivers add 2.3 fF (state 0) and 2.8 fF (state 1) more than one eighth of the
+* array's drivers, read from the oscillator's periods at tt, so both references carry that
+* excess too. It does not track the MOSCAPs over corners.
+xcref0 ref0 vss cap_cmim w=6.9u l=6.9u $ 72.52 fF
+xcref1 ref1 vss cap_cmim w=8.49u l=8.49u $ 109.48 fF
 
 * top-plate wires, estimate, equal on the replica and both references
 cwire_replica replica vss 2f
