@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic unit_cv settle osc power calibrated signoff ci clean
+.PHONY: all test logic unit_cv settle osc power calibrated calibrated-signoff signoff ci clean
 
 all: test
 
@@ -19,6 +19,9 @@ unit_cv settle osc power:
 	$(SIM) $@ --corner $(CORNER)
 
 calibrated:
+	bash scripts/calibrated_tt.sh
+
+calibrated-signoff:
 	$(SIM) calibrated --corner $(CORNER) --samples 0
 
 signoff:

@@ -84,7 +84,9 @@ case, its severity, the fix and the test or run that now covers it.
      - medium
      - At most 8 minutes of CPU per calibrated run, one kit device per group,
        and circuit faults aimed at the deck benches.
-     - calibrated prints cpu_s for every run.
+     - calibrated prints cpu_s for every run. Not met: the oscillator needs
+       0.1 ns steps and the run costs about 50 s per simulated µs (design
+       notes). Listed as open in signoff/pending.
    * - C1
      - Wiring on the replica's top plates counts eightfold, and nothing on the
        reference side cancels it. Each 1 fF on the replica alone reads as 8 fF
@@ -101,16 +103,21 @@ case, its severity, the fix and the test or run that now covers it.
        and the driver's own output capacitance do not scale.
      - high
      - Each array gate carries eight times the replica's gate wire estimate.
-       The driver's output capacitance is handled in the driver (see the
-       design notes).
-     - The replica-to-reference residual in the design notes. calibrated prints
-       d_ohm.
+       The drivers' own output capacitance does not scale below the kit's
+       minimum widths, so the references carry the replica's excess as read at
+       tt. Still open over corners: the fix is to load each array gate with
+       eight times the replica driver's fixed capacitance.
+     - The replica-to-reference periods in the design notes. calibrated prints
+       d_ohm. Listed as open in signoff/pending.
    * - C3
      - The oscillator's triangle couples through the slices onto the replica
        gates (about 0.2 V peak to peak with a trickle-held gate), so the
        replica's C0 is not the array's.
      - medium
-     - The replica drivers go into a full-strength hold while the oscillator
-       runs.
+     - A full-strength hold was tried and fails, because it shorts the MOSCAP
+       at the oscillator's frequency (design notes). The replica gates stay in
+       trickle while timed, so the ripple stays. Still open: the fix is a
+       smaller oscillator swing.
      - unit_cv prints c0_swing_ratio for 0.2 V and 0.04 V swings. osc prints
-       rep_gate_ripple_mv.
+       the replica gate ripple (300 to 490 mV over the corners). Listed as
+       open in signoff/pending.

@@ -65,4 +65,15 @@ xnwin nsource nwindow nedge vss sg13_lv_nmos w={w_nwin} l=0.13u ng={ng_nwin} $ s
 xpwin psource pwindow pedge vdd sg13_lv_pmos w={w_pwin} l=0.13u ng={ng_pwin} $ small drain at psource
 + as={w_pwin*0.19u*(1+1/ng_pwin)} ad={w_pwin*0.19u*(1+1/ng_pwin)}
 + ps={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)} pd={(w_pwin/ng_pwin+0.38u)*(ng_pwin+1)}
+
+* internal wiring, estimate
+* Without it these nodes float between two off devices, and the transient stopped with
+* 'timestep too small' at the base's edges. The source nodes reach the output through the
+* switch that is on, so their estimate scales with the group to keep the replica one eighth.
+cwire_nsource nsource vss {size*1f}
+cwire_psource psource vss {size*1f}
+cwire_ntrickle ntrickle vss 1f
+cwire_ptrickle ptrickle vss 1f
+cwire_nedge nedge vss 1f
+cwire_pedge pedge vss 1f
 .ends thembs_driver
