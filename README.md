@@ -23,18 +23,25 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) at the typical corner
-unless a row says otherwise. The run that made each figure is named beside it.
+No block is drawn yet, so every figure is from the schematic. Settle, oscillator
+start-up and power come from `signoff run signoff/thembs.toml` on the commit that
+added this table (run folder build/signoff/thembs). The calibration time is from
+the logic test in Icarus (`make logic`).
 
-| figure | limit | value | source |
+| figure | limit | value | run |
 |---|---|---|---|
-| separation after calibration | ≥ 0.6 | see signoff report | schematic, `make calibrated` |
-| magnitude difference after trim | ≤ 0.05 | see signoff report | schematic, `make calibrated` |
-| absorbed fraction, each state | ≥ 0.75 | see signoff report | schematic, `make calibrated` |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.09 % | schematic, `make settle` |
-| calibration time | ≤ 100 µs | 86.25 µs in the logic test | RTL, `make logic` |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | see signoff report | schematic, `make power` |
-| oscillator start-up | ≤ 2000 ns | see signoff report | schematic, `make osc` |
+| separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
+| magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
+| absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, schematic |
+| calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.40 µW | power, schematic |
+| oscillator start-up | ≤ 2000 ns | 27 to 38 ns over tt, slow, fast | osc, schematic |
+
+The whole-circuit calibrated run needs about 90 minutes of CPU at the typical
+corner, because the oscillator needs 0.1 ns steps, so its 10-minute time-out in
+the configuration stops it in CI. `make calibrated` runs it at the typical corner
+outside signoff; the design notes record what that run gave.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
