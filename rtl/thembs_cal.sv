@@ -2,13 +2,10 @@
 
 // Reset calibration of the THEMBS branch. After rst_n is released it times the
 // reference pair and then runs a five-step successive-approximation search that
-// parks the trim groups until the replica's mean reactance matches the
-// references'. Two free-running Gray counters in the osc_clk domain are sampled
-// in the clk domain, so no handshake waits on the oscillator; an implausible
-// count loads the reset code, raises cal_fault and hands over as usual. Each
-// window starts with a settling cycle in which boost drives the trim and
-// replica gates hard. After the hand-over the array follows fm0 and the logic's
-// clock is stopped.
+// parks the trim groups until the replica's mean reactance matches the references'.
+// Free-running Gray counters on osc_clk are sampled in the clk domain without a
+// handshake, and an implausible count loads the reset code with cal_fault raised.
+// After the hand-over the array follows fm0 and the logic's own clock is stopped.
 module thembs_cal #(
     parameter int WINDOW_CYCLES = 12,
     parameter int START_CYCLES = 4,
