@@ -120,8 +120,9 @@ circuit.
 Oscillator
 ----------
 
-The oscillator bench (``make osc``) gives these periods at code 16 with the
-replica drivers in trickle. Start-up is measured on C_ref0.
+The oscillator bench (``make osc``, run with ``signoff sim`` at each corner on
+the final revision) gives these periods at code 16 with the replica drivers in
+trickle. Start-up is measured on C_ref0.
 
 .. list-table::
    :header-rows: 1
@@ -133,27 +134,32 @@ replica drivers in trickle. Start-up is measured on C_ref0.
      - replica gate ripple (mV)
      - idle current (nA)
    * - tt
-     - 27.1
-     - 7.44 / 9.27
-     - 7.33 / 9.13
-     - 363
+     - 27.4
+     - 7.430 / 9.235
+     - 7.402 / 9.233
+     - 364
      - 0.92
    * - slow
-     - 37.5
-     - 11.80 / 15.23
-     - 11.66 / 15.17
-     - 490
+     - 38.0
+     - 11.80 / 15.19
+     - 11.88 / 15.44
+     - 481
      - 0.044
    * - fast
-     - 22.5
-     - 5.53 / 6.81
-     - 5.43 / 6.63
-     - 300
+     - 28.4
+     - 5.591 / 6.822
+     - 5.471 / 6.722
+     - 289
      - 53
 
-These periods were taken before the references were enlarged (see below). A
-window of 12 clock cycles then holds about 790 counts at slow and 1760 at fast,
-inside the logic's plausible range of 300 to 3600.
+The references should read half a replica LSB (0.29 fF, about 0.014 ns) longer
+than the replica. At tt the replica is instead 0.55 fF above C_ref0 and 0.04 fF
+above C_ref1. It falls below both at slow and rises further above them at fast,
+because the drivers' excess capacitance does not track the MOSCAPs (design
+review C2). A window of 12 clock cycles holds about 780 counts at slow and 1760
+at fast, inside the logic's plausible range of 300 to 3600. The oscillator adds
+about 76 fF of its own to every load, which halves the count's sensitivity to
+the replica.
 
 Design failures
 ---------------
@@ -254,6 +260,10 @@ Oscillator time step
    The oscillator's Schmitt trigger stops the transient with 'timestep too
    small' when it first flips if the largest step is 0.2 ns or more, with or
    without extra node capacitance, a larger gmin, tighter tolerances, more
-   iterations or trapezoidal integration. The benches run at 0.1 ns, which
-   makes the whole-circuit calibrated run cost about 50 s of CPU per simulated
-   µs, about 90 minutes at tt against the 8 minutes planned (DR9).
+   iterations or trapezoidal integration. The benches run at 0.1 ns. A
+   whole-circuit calibrated run at tt (the deck of ``make calibrated``, on the
+   revision before the drivers' internal wire estimates) advanced about 1 µs of
+   the calibration per 90 s of CPU once it had the machine to itself. It was
+   stopped at 47 µs of its 106 µs, so no figure was read from it. A whole run
+   would take about 2.5 hours against the 8 minutes planned (DR9), so the
+   calibrated bench's time-out stops it in CI and its rows are listed as open.

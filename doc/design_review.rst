@@ -85,8 +85,8 @@ case, its severity, the fix and the test or run that now covers it.
      - At most 8 minutes of CPU per calibrated run, one kit device per group,
        and circuit faults aimed at the deck benches.
      - calibrated prints cpu_s for every run. Not met: the oscillator needs
-       0.1 ns steps and the run costs about 50 s per simulated µs (design
-       notes). Listed as open in signoff/pending.
+       0.1 ns steps and the run costs about 90 s per simulated µs of
+       calibration (design notes). Listed as open in signoff/pending.
    * - C1
      - Wiring on the replica's top plates counts eightfold, and nothing on the
        reference side cancels it. Each 1 fF on the replica alone reads as 8 fF

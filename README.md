@@ -38,10 +38,10 @@ the logic test in Icarus (`make logic`).
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.40 µW | power, schematic |
 | oscillator start-up | ≤ 2000 ns | 27 to 38 ns over tt, slow, fast | osc, schematic |
 
-The whole-circuit calibrated run needs about 90 minutes of CPU at the typical
+The whole-circuit calibrated run needs about 2.5 hours of CPU at the typical
 corner, because the oscillator needs 0.1 ns steps, so its 10-minute time-out in
 the configuration stops it in CI. `make calibrated` runs it at the typical corner
-outside signoff; the design notes record what that run gave.
+outside signoff. No such run has finished yet (see the design notes).
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
