@@ -158,8 +158,65 @@ above C_ref1. It falls below both at slow and rises further above them at fast,
 because the drivers' excess capacitance does not track the MOSCAPs (design
 review C2). A window of 12 clock cycles holds about 780 counts at slow and 1760
 at fast, inside the logic's plausible range of 300 to 3600. The oscillator adds
-about 76 fF of its own to every load, which halves the count's sensitivity to
-the replica.
+about 75 fF to every load (20 fF of it the wiring estimate), which halves the
+count's sensitivity to the replica.
+
+Reflection against the code
+---------------------------
+
+The calibrated bench's .ac deck (``ac_deck`` in scripts/calibrated.py) was run
+by itself at tt for fixed codes, with the whole analog top level and its
+drivers in trickle. This is a sweep of the schematic, not a calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - separation
+     - magnitude difference
+     - absorbed 0 / 1
+     - d (Ω)
+     - a (Ω)
+     - r0 / r1 (Ω)
+   * - 12
+     - 0.790
+     - 0.030
+     - 0.785 / 0.811
+     - -2.34
+     - 51.1
+     - 2.12 / 1.14
+   * - 13
+     - 0.783
+     - 0.006
+     - 0.800 / 0.805
+     - -0.66
+     - 50.4
+     - 2.20 / 1.17
+   * - 14
+     - 0.777
+     - 0.018
+     - 0.815 / 0.798
+     - 1.07
+     - 49.8
+     - 2.17 / 1.16
+   * - 15
+     - 0.770
+     - 0.042
+     - 0.829 / 0.792
+     - 2.71
+     - 49.1
+     - 2.25 / 1.20
+   * - 16
+     - 0.765
+     - 0.068
+     - 0.843 / 0.784
+     - 4.53
+     - 48.4
+     - 1.90 / 1.05
+
+The drivers move the mean by about +4.5 Ω at the reset code, so a
+calibration at tt must end at code 12 to 15 to meet the magnitude difference,
+best at 13. No calibrated run has shown where the search ends yet.
 
 Design failures
 ---------------

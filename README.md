@@ -41,7 +41,9 @@ the logic test in Icarus (`make logic`).
 The whole-circuit calibrated run needs about 2.5 hours of CPU at the typical
 corner, because the oscillator needs 0.1 ns steps, so its 10-minute time-out in
 the configuration stops it in CI. `make calibrated` runs it at the typical corner
-outside signoff. No such run has finished yet (see the design notes).
+outside signoff. No such run has finished yet. The design notes give a sweep of
+the bench's .ac deck over fixed codes at tt, which meets every reflection row at
+codes 12 to 15 (magnitude difference 0.006 at code 13, 0.068 at the reset code).
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
