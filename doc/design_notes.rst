@@ -259,14 +259,17 @@ MOSCAP model with long steps
    With 5 ns steps at the fast corner the MOSCAP model ran the gate off to
    kilovolts in one step. Benches keep the step at 2 ns or less.
 
-Shared hold bias
-   One low-side hold bias shared by every driver stopped the settle transient
-   with 'timestep too small' at the base's edges. Each driver filters its own.
-
-Tolerance
+Floating nodes in the driver
    At reltol = 1e-4 the settle and calibrated transients stopped with
-   'timestep too small' at the first edge of the base driver. All benches run
-   at reltol = 1e-3.
+   'timestep too small' at the base driver's edges, with the low-side hold bias
+   shared by every driver and also with one bias per driver. Each tolerance
+   tried (1e-4, 3e-4, 5e-4, 1e-3) failed at one corner or another while the
+   driver's internal nodes floated between two off devices. With a wire
+   estimate on those nodes (scaled with the group where they reach the output)
+   and reltol = 3e-4 with abstol = 1e-11, settle and osc run at tt, slow and
+   fast. Each driver keeps its own hold bias as in the first cut. The
+   calibrated bench still sets its own reltol = 1e-3 and has not been run with
+   the new setting.
 
 Full-strength hold of the replica
    The first fix for the oscillator's triangle on the replica gates held the

@@ -29,8 +29,7 @@ xpinb inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * size, so every driver needs the same resistance at the rail. A gate at vss draws no
 * leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
 * short channel keeps the loss at 915 MHz near 1/R. The high side supplies the gate leakage
-* and keeps the 0.25 uA trickle. Each driver filters its own hold bias, because one node
-* shared by every driver stopped the transient with 'timestep too small' at the base's edges.
+* and keeps the 0.25 uA trickle. Each driver filters its own hold bias.
 xnhold_bias nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
 xnhold_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the hold device
 xnhold_filter vss nlow vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 fF gate capacitor
