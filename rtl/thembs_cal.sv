@@ -127,6 +127,9 @@ module thembs_cal #(
   logic [COUNTER_BITS:0] window_count;
   logic [SUM_BITS-1:0] reference_sum;
   logic [SUM_BITS-1:0] replica_sum;
+  logic [SUM_BITS-1:0] replica_total;
+  logic end_sample;
+  logic implausible;
   logic [4:0] code;
   logic [2:0] bit_index;
   logic cal_state;
@@ -135,6 +138,17 @@ module thembs_cal #(
   assign rise_count = rise_now - rise_start;
   assign fall_count = fall_now - fall_start;
   assign window_count = rise_count + fall_count;
+
+  // The synchronisers delay each sample by one cycle, so both samples are read
+  // one cycle after the cycle they mark. The start sample read at cycle 2 holds
+  // the count at the end of the boost cycle, and the end sample read at cycle 1
+  // of the next window or decision holds the count at the window's last clk edge.
+  // A window thus counts cycles 1 to G and never the boost cycle.
+  assign end_sample = end_pending && cycle == 5'd1;
+  assign implausible = window_count < COUNT_MIN || window_count > COUNT_MAX;
+
+  // the state 1 count joins the sum in the decision cycle itself
+  assign replica_total = replica_sum + window_count;
 
   always_ff @(posedge gated_clk or negedge sync_rst_n) begin
     if (!sync_rst_n) begin
@@ -158,20 +172,6 @@ module thembs_cal #(
     end else begin
       cycle <= cycle + 1'b1;
 
-      // the previous window's end count arrives one cycle after its last edge
-      if (end_pending && cycle == 5'd0) begin
-        end_pending <= 1'b0;
-        if (window_count < COUNT_MIN || window_count > COUNT_MAX) begin
-          code      <= RESET_CODE;
-          cal_fault <= 1'b1;
-          phase     <= HANDOVER;
-        end else if (last_window < 4'd2) begin
-          reference_sum <= reference_sum + window_count;
-        end else begin
-          replica_sum <= replica_sum + window_count;
-        end
-      end
-
       case (phase)
         START: begin
           osc_en <= 1'b1;
@@ -184,7 +184,7 @@ module thembs_cal #(
         end
 
         WINDOW: begin
-          if (cycle == 5'd1) begin
+          if (cycle == 5'd2) begin
             rise_start <= rise_now;
             fall_start <= fall_now;
           end
@@ -206,7 +206,7 @@ module thembs_cal #(
           if (cycle == 5'd1) begin
             cycle       <= '0;
             replica_sum <= '0;
-            if (replica_sum <= reference_sum) code[bit_index] <= 1'b0;
+            if (replica_total <= reference_sum) code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
               phase <= HANDOVER;
             end else begin
@@ -230,6 +230,20 @@ module thembs_cal #(
           run <= 1'b0;
         end
       endcase
+
+      // placed last so that a fault overrides a decision in the same cycle
+      if (end_sample) begin
+        end_pending <= 1'b0;
+        if (implausible) begin
+          code      <= RESET_CODE;
+          cal_fault <= 1'b1;
+          phase     <= HANDOVER;
+        end else if (last_window < 4'd2) begin
+          reference_sum <= reference_sum + window_count;
+        end else if (!last_window[0]) begin
+          replica_sum <= replica_sum + window_count;
+        end
+      end
     end
   end
 
