@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic unit_cv settle osc power calibrated calibrated-signoff signoff ci clean
+.PHONY: all test logic unit_cv settle osc power trim calibrated iref-open signoff ci clean
 
 all: test
 
@@ -18,11 +18,12 @@ logic:
 unit_cv settle osc power:
 	$(SIM) $@ --corner $(CORNER)
 
-calibrated:
-	bash scripts/calibrated_tt.sh
+trim calibrated:
+	$(SIM) $@ --corner $(CORNER) --samples 0
 
-calibrated-signoff:
-	$(SIM) calibrated --corner $(CORNER) --samples 0
+# the whole circuit with nothing driving iref, outside the sign-off run
+iref-open:
+	THEMBS_IREF=open $(SIM) calibrated --corner tt --samples 0 --out build/signoff/iref_open
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,4 +1,4 @@
-* THEMBS oscillator: start-up and the period of each load, replica at code 16
+* THEMBS oscillator: start-up, the period of each load and the counts per LSB
 .include spice/thembs_bias.sp
 .include spice/thembs_osc.sp
 .include spice/thembs_driver.sp
@@ -8,16 +8,23 @@
 vsupply vdd 0 {vdd}
 voscillator vdd_osc 0 {vdd}
 iref vdd iref 1u
+cpad_iref iref 0 1p
 
-* enable at 250 ns with C_ref0, then C_ref1, the replica in state 0 and state 1, and sel 11
+* enable at 250 ns with C_ref0, then C_ref1, the replica at code 16 in state 0 and state 1,
+* at code 17 in state 1 and state 0, and sel 11
 * Boost gives the replica drivers their edge current while the replica settles, before
 * enable and in the first 100 ns of each replica window, and is low while a load is timed.
 venable enable_source 0 pwl(0 0 250n 0 251n {vdd})
-vboost boost_source 0 pwl(0 {vdd} 150n {vdd} 151n 0 1050n 0 1051n {vdd} 1150n {vdd} 1151n 0
-+ 1400n 0 1401n {vdd} 1500n {vdd} 1501n 0)
-vstate state_source 0 pwl(0 0 1400n 0 1401n {vdd})
-vsel0 sel0_source 0 pwl(0 {vdd} 800n {vdd} 801n 0 1750n 0 1751n {vdd})
-vsel1 sel1_source 0 pwl(0 0 800n 0 801n {vdd} 1050n {vdd} 1051n 0 1750n 0 1751n {vdd})
+vboost boost_source 0 pwl(0 {vdd} 150n {vdd} 151n 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0
++ 3300n 0 3301n {vdd} 3400n {vdd} 3401n 0 4300n 0 4301n {vdd} 4400n {vdd} 4401n 0
++ 5300n 0 5301n {vdd} 5400n {vdd} 5401n 0)
+vstate state_source 0 pwl(0 0 3300n 0 3301n {vdd} 5300n {vdd} 5301n 0)
+vcode0 code0_source 0 pwl(0 0 4300n 0 4301n {vdd})
+vsel0 sel0_source 0 pwl(0 {vdd} 1300n {vdd} 1301n 0 6300n 0 6301n {vdd})
+vsel1 sel1_source 0 pwl(0 0 1300n 0 1301n {vdd} 2300n {vdd} 2301n 0 6300n 0 6301n {vdd})
+rcode0 code0_source code0_pin 1k
+xcode0_buffer code0 code0_pin vdd 0 sg13g2_buf_1
+xcode0_invert code0_b code0 vdd 0 sg13g2_inv_2
 renable enable_source enable_pin 1k
 rboost boost_source boost_pin 1k
 rstate state_source state_pin 1k
@@ -27,26 +34,27 @@ xenable_buffer osc_en enable_pin vdd 0 sg13g2_buf_1
 xboost_buffer boost boost_pin vdd 0 sg13g2_buf_1
 xboost_invert boost_b boost vdd 0 sg13g2_inv_1
 xstate_buffer state state_pin vdd 0 sg13g2_buf_1
+xstate_invert state_b state vdd 0 sg13g2_inv_2
 xsel0_buffer sel0 sel0_pin vdd 0 sg13g2_buf_1
 xsel1_buffer sel1 sel1_pin vdd 0 sg13g2_buf_1
 
-* code 16
+* code 16, bit 0 from its own source
 rhigh vdd high_pin 1k
 rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
-xbias iref osc_en iosc pbias vdd 0 thembs_bias
+xbias iref osc_en iosc pbias nlow vdd 0 thembs_bias
 xosc replica ref0 ref1 osc_en sel0 sel1 iosc osc_clk vdd_osc 0 thembs_osc
 xclock_load clock_out osc_clk vdd 0 sg13g2_buf_1
 
 * replica drivers, one eighth of each array group's
-xdrive_rep_base state rep_base boost boost_b iref pbias vdd 0 thembs_driver size={63/504}
-xdrive_rep_trim0 low rep_trim0 boost boost_b iref pbias vdd 0 thembs_driver size={1/504}
-xdrive_rep_trim1 low rep_trim1 boost boost_b iref pbias vdd 0 thembs_driver size={2/504}
-xdrive_rep_trim2 low rep_trim2 boost boost_b iref pbias vdd 0 thembs_driver size={4/504}
-xdrive_rep_trim3 low rep_trim3 boost boost_b iref pbias vdd 0 thembs_driver size={8/504}
-xdrive_rep_trim4 high rep_trim4 boost boost_b iref pbias vdd 0 thembs_driver size={16/504}
+xdrive_rep_base state_b rep_base boost boost_b iref pbias nlow vdd 0 thembs_driver size={63/504}
+xdrive_rep_trim0 code0_b rep_trim0 boost boost_b iref pbias nlow vdd 0 thembs_driver size={1/504}
+xdrive_rep_trim1 high rep_trim1 boost boost_b iref pbias nlow vdd 0 thembs_driver size={2/504}
+xdrive_rep_trim2 high rep_trim2 boost boost_b iref pbias nlow vdd 0 thembs_driver size={4/504}
+xdrive_rep_trim3 high rep_trim3 boost boost_b iref pbias nlow vdd 0 thembs_driver size={8/504}
+xdrive_rep_trim4 low rep_trim4 boost boost_b iref pbias nlow vdd 0 thembs_driver size={16/504}
 
 * array parked at vss and rf on the rectifier resistor; neither is timed here
 xcore rf replica ref0 ref1 0 0 0 0 0 0
@@ -55,7 +63,8 @@ rrectifier rf 0 50
 
 .control
 save v(osc_en) v(osc_clk) v(rep_base) i(voscillator)
-tran 0.1n 2000n
+* The step cap keeps comparator flips out of single long steps (see the design notes).
+tran 1n 7000n 0 0.1n
 let half = 0.5*maximum(v(osc_clk))
 
 * idle current with osc_en low
@@ -65,8 +74,8 @@ let idle_na = -idle_current*1e9
 * start-up on C_ref0: every period from enable against the settled one; start_ns is the
 * end of the first period from which on every period stays within 2%
 meas tran enable_time when v(osc_en)=$&half rise=1
-meas tran settled_first when v(osc_clk)=$&half rise=1 td=600n
-meas tran settled_last when v(osc_clk)=$&half rise=11 td=600n
+meas tran settled_first when v(osc_clk)=$&half rise=1 td=800n
+meas tran settled_last when v(osc_clk)=$&half rise=11 td=800n
 let settled = (settled_last - settled_first)/10
 let start_ns = -1
 let edge = 1
@@ -84,31 +93,40 @@ while previous < settled_last
   let previous = next
 end
 
-* settled periods, ten cycles each near the end of every window
-meas tran ref0_first when v(osc_clk)=$&half rise=1 td=600n
-meas tran ref0_last when v(osc_clk)=$&half rise=11 td=600n
-meas tran ref1_first when v(osc_clk)=$&half rise=1 td=860n
-meas tran ref1_last when v(osc_clk)=$&half rise=11 td=860n
-meas tran rep0_first when v(osc_clk)=$&half rise=1 td=1200n
-meas tran rep0_last when v(osc_clk)=$&half rise=11 td=1200n
-meas tran rep1_first when v(osc_clk)=$&half rise=1 td=1550n
-meas tran rep1_last when v(osc_clk)=$&half rise=11 td=1550n
-meas tran sel11_first when v(osc_clk)=$&half rise=1 td=1810n
-meas tran sel11_last when v(osc_clk)=$&half rise=11 td=1810n
-let period_rep0_ns = (rep0_last - rep0_first)*1e8
-let period_rep1_ns = (rep1_last - rep1_first)*1e8
-let period_ref0_ns = (ref0_last - ref0_first)*1e8
-let period_ref1_ns = (ref1_last - ref1_first)*1e8
-let period_sel11_ns = (sel11_last - sel11_first)*1e8
+* settled periods, 25 cycles each from 400 ns into every window
+meas tran ref0_first when v(osc_clk)=$&half rise=1 td=800n
+meas tran ref0_last when v(osc_clk)=$&half rise=26 td=800n
+meas tran ref1_first when v(osc_clk)=$&half rise=1 td=1700n
+meas tran ref1_last when v(osc_clk)=$&half rise=26 td=1700n
+meas tran rep0_first when v(osc_clk)=$&half rise=1 td=2700n
+meas tran rep0_last when v(osc_clk)=$&half rise=26 td=2700n
+meas tran rep1_first when v(osc_clk)=$&half rise=1 td=3700n
+meas tran rep1_last when v(osc_clk)=$&half rise=26 td=3700n
+meas tran lsb1_first when v(osc_clk)=$&half rise=1 td=4700n
+meas tran lsb1_last when v(osc_clk)=$&half rise=26 td=4700n
+meas tran lsb0_first when v(osc_clk)=$&half rise=1 td=5700n
+meas tran lsb0_last when v(osc_clk)=$&half rise=26 td=5700n
+meas tran sel11_first when v(osc_clk)=$&half rise=1 td=6600n
+meas tran sel11_last when v(osc_clk)=$&half rise=26 td=6600n
+let period_rep0_ns = (rep0_last - rep0_first)*4e7
+let period_rep1_ns = (rep1_last - rep1_first)*4e7
+let period_ref0_ns = (ref0_last - ref0_first)*4e7
+let period_ref1_ns = (ref1_last - ref1_first)*4e7
+let period_sel11_ns = (sel11_last - sel11_first)*4e7
+let period_lsb0_ns = (lsb0_last - lsb0_first)*4e7
+let period_lsb1_ns = (lsb1_last - lsb1_first)*4e7
+
+* both-edge counts of a 12-cycle window at 2 MHz, code 16 against code 17
+let counts_per_lsb = 12000*(1/period_rep0_ns - 1/period_lsb0_ns + 1/period_rep1_ns - 1/period_lsb1_ns)
 let longest = max(max(period_rep0_ns, period_rep1_ns), max(period_ref0_ns, period_ref1_ns))
 let freq_mhz = 1000/longest
 
 * replica gate ripple while timed, state 0 and state 1
-meas tran ripple0 pp v(rep_base) from=1200n to=1400n
-meas tran ripple1 pp v(rep_base) from=1550n to=1750n
+meas tran ripple0 pp v(rep_base) from=2700n to=3300n
+meas tran ripple1 pp v(rep_base) from=3700n to=4300n
 let rep_gate_ripple_mv = max(ripple0, ripple1)*1000
-meas tran rep_gate_low_v avg v(rep_base) from=1350n to=1400n
-meas tran rep_gate_high_v avg v(rep_base) from=1700n to=1750n
+meas tran rep_gate_low_v avg v(rep_base) from=3200n to=3300n
+meas tran rep_gate_high_v avg v(rep_base) from=4200n to=4300n
 
 echo "start_ns = $&start_ns"
 echo "period_rep0_ns = $&period_rep0_ns"
@@ -116,6 +134,9 @@ echo "period_rep1_ns = $&period_rep1_ns"
 echo "period_ref0_ns = $&period_ref0_ns"
 echo "period_ref1_ns = $&period_ref1_ns"
 echo "period_sel11_ns = $&period_sel11_ns"
+echo "period_lsb0_ns = $&period_lsb0_ns"
+echo "period_lsb1_ns = $&period_lsb1_ns"
+echo "counts_per_lsb = $&counts_per_lsb"
 echo "freq_mhz = $&freq_mhz"
 echo "rep_gate_ripple_mv = $&rep_gate_ripple_mv"
 echo "idle_na = $&idle_na"

@@ -17,33 +17,34 @@ vfm0 fm0_source 0 pwl(0 0 399.5n 0 400.5n {vdd} 1180.75n {vdd} 1181.75n 0 1962n 
 + 8213n {vdd} 9774.5n {vdd} 9775.5n 0)
 rfm0 fm0_source fm0_pin 1k
 xfm0_buffer data fm0_pin vdd 0 sg13g2_buf_1
+xfm0_invert data_b data vdd 0 sg13g2_inv_2
 
-* static levels for the parked and replica drivers, code 16
+* static inverted inputs for the parked and replica drivers, code 16
 rhigh vdd high_pin 1k
 rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
 * bias, oscillator current off
-xbias iref low iosc pbias vdd 0 thembs_bias
+xbias iref low iosc pbias nlow vdd 0 thembs_bias
 riosc vdd iosc 100k
 
 * array drivers
 xtimer_base data late iref pbias vdd 0 thembs_edge_timer
-xdrive_base data gate_base late late iref pbias vdd 0 thembs_driver size=1
-xdrive_trim0 low gate_trim0 low high iref pbias vdd 0 thembs_driver size={8/504}
-xdrive_trim1 low gate_trim1 low high iref pbias vdd 0 thembs_driver size={16/504}
-xdrive_trim2 low gate_trim2 low high iref pbias vdd 0 thembs_driver size={32/504}
-xdrive_trim3 low gate_trim3 low high iref pbias vdd 0 thembs_driver size={64/504}
-xdrive_trim4 high gate_trim4 low high iref pbias vdd 0 thembs_driver size={128/504}
+xdrive_base data_b gate_base late late iref pbias nlow vdd 0 thembs_driver size=1
+xdrive_trim0 high gate_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
+xdrive_trim1 high gate_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
+xdrive_trim2 high gate_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/504}
+xdrive_trim3 high gate_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/504}
+xdrive_trim4 low gate_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/504}
 
 * replica drivers in trickle
-xdrive_rep_base low rep_base low high iref pbias vdd 0 thembs_driver size={63/504}
-xdrive_rep_trim0 low rep_trim0 low high iref pbias vdd 0 thembs_driver size={1/504}
-xdrive_rep_trim1 low rep_trim1 low high iref pbias vdd 0 thembs_driver size={2/504}
-xdrive_rep_trim2 low rep_trim2 low high iref pbias vdd 0 thembs_driver size={4/504}
-xdrive_rep_trim3 low rep_trim3 low high iref pbias vdd 0 thembs_driver size={8/504}
-xdrive_rep_trim4 high rep_trim4 low high iref pbias vdd 0 thembs_driver size={16/504}
+xdrive_rep_base high rep_base low high iref pbias nlow vdd 0 thembs_driver size={63/504}
+xdrive_rep_trim0 high rep_trim0 low high iref pbias nlow vdd 0 thembs_driver size={1/504}
+xdrive_rep_trim1 high rep_trim1 low high iref pbias nlow vdd 0 thembs_driver size={2/504}
+xdrive_rep_trim2 high rep_trim2 low high iref pbias nlow vdd 0 thembs_driver size={4/504}
+xdrive_rep_trim3 high rep_trim3 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
+xdrive_rep_trim4 low rep_trim4 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
 
 xcore rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core

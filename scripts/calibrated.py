@@ -23,6 +23,13 @@ PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
 EDGE = 1e-9
 SOURCE_RESISTANCE = "1k"
+PAD_CAPACITANCE = "0.5p"
+# The kit's PSP models add nothing to ngspice's truncation error and have no iteration
+# limiting, so a comparator flip taken in one long step can send Newton to NaN, from which
+# ngspice never recovers. Only 0.1 ns steps have run the oscillator inside the whole circuit
+# (see the design notes). With iref open nothing oscillates and longer steps are safe.
+MAX_STEP = 0.1e-9
+MAX_STEP_IREF_OPEN = 1e-9
 TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
@@ -74,31 +81,50 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
+def stop_time():
+    return PATTERN_START + len(fm0.encode(PATTERN_BITS)) * HALF_BIT + 1e-6
+
+
+def iref_open():
+    """The design review's silent-oscillator case: the bench leaves iref open."""
+    return os.environ.get("THEMBS_IREF") == "open"
+
+
 def transient_deck(env, image):
     vdd = float(env["SIGNOFF_VDD"])
     levels = fm0.encode(PATTERN_BITS)
-    stop = PATTERN_START + len(levels) * HALF_BIT + 1e-6
+    stop = stop_time()
     fm0_points = [(0.0, 0.0)]
     for index, level in enumerate(levels):
         start = PATTERN_START + index * HALF_BIT
         previous = fm0_points[-1][1]
         fm0_points += [(start, previous), (start + EDGE, level * vdd)]
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
+    reference = "" if iref_open() else "ireference 0 iref dc 1u"
     return f"""* THEMBS calibrated run, transient
 {common_includes(env)}
 
-vdd vdd 0 {{vdd}}
-ireference 0 iref dc 1u
+* supply through its source resistance, decoupled
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
+csupply vdd 0 1n
 
-* bench logic sources through 1 kohm into kit cells
+* bench reference current into its pad
+{reference}
+cpad_iref iref 0 1p
+
+* bench logic sources through 1 kohm and a pad into kit cells
 vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 4:.3e} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD})
 rclock clock_source clock_pin {SOURCE_RESISTANCE}
+cpad_clock clock_pin 0 {PAD_CAPACITANCE}
 xclock_in clk clock_pin vdd 0 sg13g2_buf_1
 vreset reset_source 0 {pwl(reset_points)}
 rreset reset_source reset_pin {SOURCE_RESISTANCE}
+cpad_reset reset_pin 0 {PAD_CAPACITANCE}
 xreset_in rst_n reset_pin vdd 0 sg13g2_buf_1
 vfm0 fm0_source 0 {pwl(fm0_points)}
 rfm0 fm0_source fm0_pin {SOURCE_RESISTANCE}
+cpad_fm0 fm0_pin 0 {PAD_CAPACITANCE}
 xfm0_in fm0 fm0_pin vdd 0 sg13g2_buf_1
 
 * calibration logic in Icarus
@@ -116,7 +142,8 @@ cosc_clk_load osc_clk 0 2f
 
 .control
 save v(xdut.gate_base) v(osc_clk) v(sel0) v(sel1) v(state) v(boost) v(cal_done) v(cal_fault) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(rst_n) v(fm0) v(osc_en)
-tran 0.1n {stop:.6e} 0 0.1n
+tran 1n {stop:.6e} 0 {MAX_STEP_IREF_OPEN if iref_open() else MAX_STEP:.3e}
+rusage all
 meas tran reset_release when v(rst_n)={vdd / 2:.4f} rise=1
 meas tran done_at when v(cal_done)={vdd / 2:.4f} rise=1
 let last = length(time) - 1
@@ -197,6 +224,13 @@ def value_of(output, name):
         raise BenchError(f"{name} is not a number: {match.group(1)}") from error
 
 
+def rusage_count(output, name):
+    match = re.search(rf"^{name}\s*=\s*(\d+)\s*$", output, re.MULTILINE)
+    if not match:
+        raise BenchError(f"ngspice's rusage did not report {name}")
+    return int(match.group(1))
+
+
 def read_gate(path):
     times, values = [], []
     for line in path.read_text().splitlines():
@@ -221,6 +255,8 @@ def main():
                     str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
 
     output = run_ngspice(folder, "transient", transient_deck(env, image))
+    points = rusage_count(output, "Transient timepoints")
+    iterations = rusage_count(output, "Transient iterations")
     release = value_of(output, "release_time")
     done = value_of(output, "done_time")
     fault = value_of(output, "fault_level") > vdd / 2
@@ -254,6 +290,8 @@ def main():
         "r0_ohm": figures["r0_ohm"],
         "r1_ohm": figures["r1_ohm"],
         "d_untrimmed_ohm": figures["untrimmed_d_ohm"],
+        "points_per_us": points / (stop_time() * 1e6),
+        "iterations_per_point": iterations / points,
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }
     for name, value in report.items():

@@ -1,5 +1,5 @@
 * THEMBS bias: mirrors of the bench reference current
-.subckt thembs_bias iref osc_en iosc pbias vdd vss
+.subckt thembs_bias iref osc_en iosc pbias nlow vdd vss
 
 * reference diode, 1 uA in; its gate is nbias for the drivers
 xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ moderate inversion, edge mirrors flat over corners
@@ -7,6 +7,11 @@ xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.
 * pbias diode at a quarter of iref to keep static power low
 xnquarter pbias iref vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.17 to 0.33 uA over corners
 xpdiode pbias pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same shape as the drivers' trickle
+
+* low-side hold bias, shared by every driver
+xnhold_bias nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
+xnhold_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the drivers' hold devices
+xnhold_filter vss nlow vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 60 fF against the drivers' coupling
 
 * oscillator current, 1 uA sunk while enabled
 xnosc switched iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ copy of the diode

@@ -59,12 +59,13 @@ cwire_rep_trim2 rep_trim2 vss 0.2f
 cwire_rep_trim3 rep_trim3 vss 0.4f
 cwire_rep_trim4 rep_trim4 vss 0.8f
 
-* references: centred replica plus half an LSB, so the search rounds
-* The replica's drivers add 2.3 fF (state 0) and 2.8 fF (state 1) more than one eighth of the
-* array's drivers, read from the oscillator's periods at tt, so both references carry that
-* excess too. It does not track the MOSCAPs over corners.
-xcref0 ref0 vss cap_cmim w=6.9u l=6.9u $ 72.52 fF
-xcref1 ref1 vss cap_cmim w=8.49u l=8.49u $ 109.48 fF
+* references: the replica at the code that centres the array, plus half an LSB, so the
+* search rounds. The array's drivers move the array's mean by about +4.5 ohm, so at tt the
+* array is centred at code 13.4 (the calibrated bench's .ac deck swept over codes), and
+* the pair is sized to the replica's periods there. The replica's drivers do not scale
+* their output capacitance to one eighth, so this holds at tt and moves with the corner.
+xcref0 ref0 vss cap_cmim w=6.835u l=6.835u $ 71.17 fF
+xcref1 ref1 vss cap_cmim w=8.44u l=8.44u $ 108.20 fF
 
 * top-plate wires, estimate, equal on the replica and both references
 cwire_replica replica vss 2f

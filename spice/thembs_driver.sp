@@ -1,5 +1,5 @@
 * THEMBS current-starved gate driver
-.subckt thembs_driver in out nwindow pwindow iref pbias vdd vss size=1
+.subckt thembs_driver inb out nwindow pwindow iref pbias nlow vdd vss size=1
 
 * edge path widths, scaled with the group down to the kit minimum
 .param w_nout={max(0.15u, size*2u)}
@@ -18,21 +18,12 @@
 .param ng_nedge={max(1, floor(w_nedge/5u+0.5))}
 .param ng_pedge={max(1, floor(w_pedge/5u+0.5))}
 
-* input inverter
-* The output switches' gate capacitance couples the output to inb, so the input inverter's
-* resistance shows as loss at 915 MHz. It is made strong for that reason.
-xninb inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low resistance at inb
-xpinb inb in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ low resistance at inb
-
 * rail holds, not scaled with the group
 * The loss a driver adds at rf, referred through its slice, does not depend on the group's
 * size, so every driver needs the same resistance at the rail. A gate at vss draws no
 * leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
 * short channel keeps the loss at 915 MHz near 1/R. The high side supplies the gate leakage
-* and keeps the 0.25 uA trickle. Each driver filters its own hold bias.
-xnhold_bias nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
-xnhold_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the hold device
-xnhold_filter vss nlow vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 fF gate capacitor
+* and keeps the 0.25 uA trickle. The low-side hold bias nlow comes from thembs_bias.
 xntrickle out nlow ntrickle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 Mohm at vss, short channel
 xntrickle_switch ntrickle inb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xptrickle out pbias ptrickle vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode, 0.25 uA

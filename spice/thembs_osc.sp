@@ -18,29 +18,39 @@ xndiode ngate ngate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2
 xpoff iosc osc_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, bias off
 xnoff ngate enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, bias off
 
-* charge and discharge, 8 uA each
-* The shared switches sit behind the split load gates, so a load sees only the gate of its
-* own half that carries current, and that half always conducts from its strong side.
-xpsource source iosc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 copies, 50 MHz at slow with margin
-xpswitch charge discharging source vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 20 mV at 8 uA
-xnswitch discharge discharging sink vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ under 20 mV at 8 uA
-xnsink sink ngate vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 copies, equal to the source
+* timing currents, steered rather than switched
+* Each source always conducts, into the load or into a dump diode near the middle of the
+* triangle, so its drain barely moves at a reversal. A switched-off source swings to the rail
+* and dumps that charge into the load at the next reversal, and the step fed straight back
+* into the comparator, which cost ngspice ten or more Newton iterations per point.
+xpsource source iosc vdd vdd sg13_lv_pmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 copies, 10 counts per LSB at slow
+xpswitch charge discharging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
+xpdump pdump charging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xpswitch
+xpdump_diode pdump pdump vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 0.6 V at 7 uA
+xnsink sink ngate vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 copies, equal to the source
+xnswitch discharge discharging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
+xndump ndump charging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xnswitch
+xndump_diode ndump ndump vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ about 0.6 V at 7 uA
+
+* keepers while disabled, so no node floats between off devices
+xcharge_keep charge osc_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+xdischarge_keep discharge enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
 * split load gates
 * A full transmission gate carrying the timing current is nearly off between 0.45 and 0.65 V
-* at the slow corner (25 to 30 kohm at 2 um). Here the PMOS half only charges and the NMOS
-* half only discharges, each with its source on the shared current node.
-xrep_pcurrent replica rep_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
-xrep_ncurrent replica rep_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
-xref0_pcurrent ref0 ref0_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
-xref0_ncurrent ref0 ref0_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
-xref1_pcurrent ref1 ref1_off charge vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
-xref1_ncurrent ref1 ref1_on discharge vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same on every load
+* at the slow corner. Here the PMOS half only charges and the NMOS half only discharges, each
+* with its source on the steered current node.
+xrep_pcurrent replica rep_off charge vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
+xrep_ncurrent replica rep_on discharge vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
+xref0_pcurrent ref0 ref0_off charge vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
+xref0_ncurrent ref0 ref0_on discharge vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
+xref1_pcurrent ref1 ref1_off charge vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
+xref1_ncurrent ref1 ref1_on discharge vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same on every load
 
 * park level, near the middle of the triangle while enabled and vss when not
 * A load that is not timed waits at this level. Were it held at vss, every change of sel would
-* move the replica's top plate by half a volt on average, and its slices would carry that step
-* onto the trickle-held MOSCAP gates.
+* move the replica's top plate by half a volt, and its slices would carry that step onto the
+* trickle-held MOSCAP gates.
 xppark_enable park_top enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ switch
 xppark park park park_top vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ within 30 mV of the middle over corners
 xnpark park park park_bottom vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, 0.6 to 3 uA
@@ -50,33 +60,34 @@ xnpark_off park enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=
 * sense gates and park switches
 * The comparator reads the load itself through a transmission gate that carries no timing
 * current, so the gate's resistance does not move the thresholds.
-xrep_nsense replica rep_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
-xrep_psense replica rep_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xrep_nsense replica rep_on sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
+xrep_psense replica rep_off sense vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
 xrep_park replica rep_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xref0_nsense ref0 ref0_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
-xref0_psense ref0 ref0_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref0_nsense ref0 ref0_on sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
+xref0_psense ref0 ref0_off sense vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
 xref0_park ref0 ref0_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xref1_nsense ref1 ref1_on sense vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
-xref1_psense ref1 ref1_off sense vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lag under 0.3 ns at slow
+xref1_nsense ref1 ref1_on sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
+xref1_psense ref1 ref1_off sense vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ lag under 0.3 ns at slow
 xref1_park ref1 ref1_off park vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xnsense_off sense enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, comparator input defined when off
 
-* load wiring, estimate
-crep_wire replica vss 20f
-cref0_wire ref0 vss 20f
-cref1_wire ref1 vss 20f
+* load wiring, estimate for an oscillator placed beside the core
+crep_wire replica vss 5f
+cref0_wire ref0 vss 5f
+cref1_wire ref1 vss 5f
 
 * schmitt comparator
 * Feedback devices at half the input devices' width and of the same length keep the DC
 * hysteresis within 0.21 to 0.33 V over the corners. Longer feedback devices spread it more.
-xpinput pmid sense vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ sets the falling threshold with xpfeedback
-xpoutput compare sense pmid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ switching speed at slow
-xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ half of xpinput
-xnoutput compare sense nmid vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ switching speed at slow
-xninput nmid sense vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets the rising threshold with xnfeedback
-xnfeedback vdd compare nmid vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xninput
+xpinput pmid sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets the falling threshold with xpfeedback
+xpoutput compare sense pmid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small load on sense
+xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xpinput
+xnoutput compare sense nmid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small load on sense
+xninput nmid sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ sets the rising threshold with xnfeedback
+xnfeedback vdd compare nmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of xninput
 
 * direction and clock out
 xdischarging discharging compare vdd vss sg13g2_inv_1
+xcharging charging discharging vdd vss sg13g2_inv_1
 xclock osc_clk compare vdd vss sg13g2_inv_1
 .ends thembs_osc
