@@ -13,6 +13,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import fm0  # noqa: E402
 import reflection  # noqa: E402
+from analog_bench import (BenchError, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
+                          common_includes, environment, pwl, run_ngspice, spiceinit, value_of)
+import analog_bench  # noqa: E402
 
 CLOCK_PERIOD = 500e-9
 RESET_RELEASE = 1e-6
@@ -22,7 +25,6 @@ HALF_BIT = 781.25e-9
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
 EDGE = 1e-9
-SOURCE_RESISTANCE = "1k"
 PAD_CAPACITANCE = "0.5p"
 # The kit's PSP models add nothing to ngspice's truncation error and have no iteration
 # limiting, so a comparator flip taken in one long step can send Newton to NaN, from which
@@ -30,55 +32,6 @@ PAD_CAPACITANCE = "0.5p"
 # (see the design notes). With iref open nothing oscillates and longer steps are safe.
 MAX_STEP = 0.1e-9
 MAX_STEP_IREF_OPEN = 1e-9
-TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-def spiceinit(folder):
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {models / name}" for name in ("psp103.osdi", "psp103_nqs.osdi",
-                                                   "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def common_includes(env):
-    stdcell = (pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
-               / "spice" / "sg13g2_stdcell.spice")
-    return "\n".join([
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
-        f".include {stdcell}",
-        f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
-        ".option method=gear reltol=1e-3 klu",
-    ])
-
-
-def antenna_lines():
-    return "\n".join([
-        "* bench antenna and rectifier",
-        "vsource source 0 dc 0 ac 1",
-        "rsource source coil 43.75",
-        "rcoil coil inner 6.25",
-        "lantenna inner antenna 43.5n",
-        "vsense antenna sense 0",
-        "rrectifier sense rf 50",
-    ])
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
 def stop_time():
@@ -159,69 +112,9 @@ wrdata gate.txt v(xdut.gate_base)
 
 
 def ac_deck(env, code):
-    vdd = float(env["SIGNOFF_VDD"])
     runs = [("state0", 0, code), ("state1", 1, code), ("reset0", 0, RESET_CODE),
             ("reset1", 1, RESET_CODE)]
-    control = []
-    for label, state, value in runs:
-        control.append(f"alter vstate dc={state * vdd}")
-        for bit, node in zip(range(4, -1, -1), TRIM_NODES):
-            control.append(f"alter v{node} dc={((value >> bit) & 1) * vdd}")
-        control += [
-            "ac lin 1 915meg 915meg",
-            "let load = v(antenna) / i(vsense)",
-            "let load_re = real(load)",
-            "let load_im = imag(load)",
-            "let load_freq = real(frequency)",
-            f'echo "{label}_freq = $&load_freq"',
-            f'echo "{label}_re = $&load_re"',
-            f'echo "{label}_im = $&load_im"',
-        ]
-    inputs = "\n".join(
-        [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
-         for node in ["state", "boost", "osc_en", "sel0", "sel1"] + TRIM_NODES])
-    return f"""* THEMBS calibrated run, .ac in each state
-{common_includes(env)}
-
-vdd vdd 0 {{vdd}}
-ireference 0 iref dc 1u
-
-* logic levels held through kit cells inside thembs_analog
-{inputs}
-
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
-cosc_clk_load osc_clk 0 2f
-
-{antenna_lines()}
-
-.control
-{chr(10).join(control)}
-.endc
-.end
-"""
-
-
-def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {deck}, see {log}")
-    return output
-
-
-def value_of(output, name):
-    match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
-    if not match:
-        raise BenchError(f"{name} was not measured")
-    try:
-        return float(match.group(1))
-    except ValueError as error:
-        raise BenchError(f"{name} is not a number: {match.group(1)}") from error
+    return analog_bench.ac_deck(env, runs, "* THEMBS calibrated run, .ac in each state")
 
 
 def rusage_count(output, name):

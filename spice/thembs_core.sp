@@ -2,14 +2,25 @@
 .subckt thembs_core rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 vss
 
-* Every group is one kit device, m copies of the unit (w=0.15u l=0.2u ng=1, rfmode=1).
+* Every group is kit devices with m copies of the unit (w=0.15u l=0.2u ng=1, rfmode=1).
 * We use m rather than W and ng because the RF model puts 40 ohm of gate resistance and
-* 0.002/w_finger ohm of bulk resistance on each device whatever its ng; m divides both, and
-* the kit scales the mismatch sigma with sqrt(m w l). Units are short (l=0.2u) to keep the
-* depletion loss low, so Cm1/Cm0 is only 2.5 and the slice is 4.4 times Cm0 for c1/c0 = 1.9.
+* 0.002/w_finger ohm of bulk resistance on each device whatever its ng; m divides both.
+* The kit draws dW and dL once per instance and does not scale them with m, so the base
+* group and its replica are split into eight instances each to keep their mismatch near
+* the physical one (design notes). Units are short (l=0.2u) to keep the depletion loss
+* low, so Cm1/Cm0 is only 2.5 and the slice is 4.4 times Cm0 for c1/c0 = 1.9.
 
 * array MOSCAPs, 8 units per replica unit
-xmos_base vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=504 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ toggles, 290 fF swing
+* base, toggles, 290 fF swing
+xmos_base_0 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_1 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_2 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_3 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_4 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_5 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_6 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_base_7 vss gate_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* trim groups
 xmos_trim0 vss gate_trim0 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 LSB
 xmos_trim1 vss gate_trim1 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=16 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 LSB
 xmos_trim2 vss gate_trim2 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=32 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 4 LSB
@@ -36,7 +47,16 @@ cwire_trim4 gate_trim4 vss 6.4f
 cwire_rf rf vss 21.8f
 
 * replica MOSCAPs, one eighth of each group
-xmos_rep_base vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=63 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 63 units
+* replica base, 63 units
+xmos_rep_base_0 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_1 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_2 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_3 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_4 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_5 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_6 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=8 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos_rep_base_7 vss rep_base vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=7 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* replica trim groups
 xmos_rep_trim0 vss rep_trim0 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=1 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 unit
 xmos_rep_trim1 vss rep_trim1 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=2 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 units
 xmos_rep_trim2 vss rep_trim2 vss vss sg13_lv_nmos w=0.15u l=0.2u ng=1 m=4 rfmode=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 4 units

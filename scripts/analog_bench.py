@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Deck pieces shared by the command benches that simulate the THEMBS analog top level."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+SOURCE_RESISTANCE = "1k"
+TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def spiceinit(folder):
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in ("psp103.osdi", "psp103_nqs.osdi",
+                                                   "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def stdcell_netlist():
+    return (pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+            / "spice" / "sg13g2_stdcell.spice")
+
+
+def common_includes(env):
+    return "\n".join([
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {stdcell_netlist()}",
+        f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
+        ".option klu",
+    ])
+
+
+def antenna_lines():
+    return "\n".join([
+        "* bench antenna and rectifier",
+        "vsource source 0 dc 0 ac 1",
+        "rsource source coil 43.75",
+        "rcoil coil inner 6.25",
+        "lantenna inner antenna 43.5n",
+        "vsense antenna sense 0",
+        "rrectifier sense rf 50",
+    ])
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
+
+
+def ac_deck(env, runs, title="* THEMBS .ac in each state"):
+    """Whole analog top level at 915 MHz, one .ac for each (label, state, code) of runs.
+
+    The logic's levels are held through the kit cells inside thembs_analog, with boost low,
+    so every driver is in trickle."""
+    vdd = float(env["SIGNOFF_VDD"])
+    control = []
+    for label, state, value in runs:
+        control.append(f"alter vstate dc={state * vdd}")
+        for bit, node in zip(range(4, -1, -1), TRIM_NODES):
+            control.append(f"alter v{node} dc={((value >> bit) & 1) * vdd}")
+        control += [
+            "ac lin 1 915meg 915meg",
+            "let load = v(antenna) / i(vsense)",
+            "let load_re = real(load)",
+            "let load_im = imag(load)",
+            "let load_freq = real(frequency)",
+            f'echo "{label}_freq = $&load_freq"',
+            f'echo "{label}_re = $&load_re"',
+            f'echo "{label}_im = $&load_im"',
+        ]
+    inputs = "\n".join(
+        [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
+         for node in ["state", "boost", "osc_en", "sel0", "sel1"] + TRIM_NODES])
+    return f"""{title}
+{common_includes(env)}
+
+vdd vdd 0 {{vdd}}
+ireference 0 iref dc 1u
+
+* logic levels held through kit cells inside thembs_analog
+{inputs}
+
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+cosc_clk_load osc_clk 0 2f
+
+{antenna_lines()}
+
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    return output
+
+
+def value_of(output, name):
+    match = re.search(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if not match:
+        raise BenchError(f"{name} was not measured")
+    try:
+        return float(match.group(1))
+    except ValueError as error:
+        raise BenchError(f"{name} is not a number: {match.group(1)}") from error

@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Trim bench: the logic's search on transistor periods, then .ac at every code it can reach."""
+
+import math
+import pathlib
+import re
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import analog_bench as bench  # noqa: E402
+import reflection  # noqa: E402
+import trim_search  # noqa: E402
+
+CLOCK_PERIOD = trim_search.CLOCK_PERIOD
+ENABLE = 20e-9
+# first window after the oscillator and the replica's drivers have started
+FIRST_WINDOW = 100e-9
+# The sequencer boosts the drivers for the whole uncounted cycle of every window. The
+# replica's drivers settle within 100 ns of edge current, and a 150 to 200 ns boost moved a
+# window's count by 0.3 at most against the logic's 500 ns (schematic, tt).
+BOOST = 200e-9
+# The replica's period settles for microseconds after boost, the references' within 100 ns.
+# A replica window read 0.6 counts high in state 0 against a whole simulated window
+# (schematic, tt, code 13).
+MEASURE = 1e-6
+MEASURE_REFERENCE = 0.5e-6
+STEP = 0.1e-9
+EDGE = 1e-9
+# the count floor of the logic gives at least 12 cycles in half a microsecond
+MINIMUM_CYCLES = 10
+# the logic counts cycles 1 to G after its boost cycle
+WINDOW = trim_search.CYCLES * CLOCK_PERIOD
+TAIL = 0.25e-6
+TAIL_CYCLES = 5
+SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
+ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
+FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+RUSAGE = {
+    "analysis_s": re.compile(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", re.MULTILINE),
+    "points": re.compile(r"^Transient timepoints\s*=\s*(\S+)", re.MULTILINE),
+    "iterations": re.compile(r"^Transient iterations\s*=\s*(\S+)", re.MULTILINE),
+}
+
+
+def subcircuit_lines(text, name):
+    """Lines of one .subckt, continuation lines joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped.split("$")[0].strip())
+    start = [index for index, line in enumerate(lines)
+             if line.lower().startswith(".subckt") and line.split()[1].lower() == name]
+    if len(start) != 1:
+        raise bench.BenchError(f"no single .subckt {name}")
+    end = [index for index, line in enumerate(lines)
+           if index > start[0] and line.lower().startswith(".ends")]
+    if not end:
+        raise bench.BenchError(f".subckt {name} has no .ends")
+    return lines[start[0]:end[0] + 1]
+
+
+def timing_top(analog_text):
+    """thembs_analog without the array's drivers, which the oscillator never sees.
+
+    The array's gates are held at vss through 1 kohm. Everything the timing needs (kit
+    cells, bias, replica drivers, core, oscillator) is the top level's own instance."""
+    lines = subcircuit_lines(analog_text, "thembs_analog")
+    kept, held = [], []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if ARRAY_DRIVER.match(fields[0]):
+            if "thembs_driver" in (field.lower() for field in fields):
+                held.append(fields[2])
+            continue
+        kept.append(line)
+    if not held:
+        raise bench.BenchError("thembs_analog has no array drivers by the expected names")
+    # The core goes last, so that a change inside it leaves every other device's mismatch
+    # draw as it was.
+    kept.sort(key=lambda line: line.split()[-1].lower() == "thembs_core")
+    ports = lines[0].split()[2:]
+    holds = [f"rhold_{node} {node} {ports[-1]} 1k" for node in held]
+    return "\n".join(["* thembs_analog without the array's drivers, made by scripts/trim.py",
+                      f".subckt thembs_timing {' '.join(ports)}", *kept,
+                      "* array gates, not timed", *holds, ".ends thembs_timing"])
+
+
+def window_plan(loads):
+    """Start of boost, start and end of the count, for each load in order."""
+    plan = []
+    start = FIRST_WINDOW
+    for load in loads:
+        measure = MEASURE_REFERENCE if isinstance(load, str) else MEASURE
+        plan.append((load, start, start + BOOST, start + BOOST + measure))
+        start += BOOST + measure
+    return plan
+
+
+def timing_includes(env):
+    """The shared includes without their options line, so the header's options hold.
+
+    At reltol=1e-3 one replica window settled to a wrong period in state 1 (schematic,
+    cmim_high, code 26: 19.2 ns, where 3e-4 gives 24.5 ns and the codes beside it 24.6 to
+    24.8 ns), so every bench now keeps the configuration's 3e-4."""
+    lines = bench.common_includes(env).splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".option"))
+
+
+def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0):
+    """Transient of one code's loads in the logic's order, each window a boost cycle and
+    then the count. The deck starts in first_state, so a replica deck that starts in state 1
+    sees the change to state 0 at its first window, as the logic's replica windows do."""
+    vdd = float(env["SIGNOFF_VDD"])
+    plan = window_plan(loads)
+    stop = plan[-1][3]
+    first = plan[0][0]
+    boost = [(0.0, vdd)]
+    state = [(0.0, first_state * vdd)]
+    sel0 = [(0.0, selection(first)[0] * vdd)]
+    sel1 = [(0.0, selection(first)[1] * vdd)]
+    for index, (load, start, counted, _) in enumerate(plan):
+        if index > 0:
+            boost += [(start, 0.0), (start + EDGE, vdd)]
+        level = 0 if isinstance(load, str) else load[1]
+        for points, value in ((state, level), (sel0, selection(load)[0]),
+                              (sel1, selection(load)[1])):
+            points += [(start, points[-1][1]), (start + EDGE, value * vdd)]
+        boost += [(counted, vdd), (counted + EDGE, 0.0)]
+    enable = [(0.0, 0.0), (ENABLE - EDGE, 0.0), (ENABLE, vdd)]
+    sources = {"state": state, "boost": boost, "osc_en": enable, "sel0": sel0, "sel1": sel1}
+    lines = []
+    for node, points in sources.items():
+        lines.append(f"v{node} {node}_source 0 {bench.pwl(points)}")
+        lines.append(f"r{node} {node}_source {node} {bench.SOURCE_RESISTANCE}")
+    for bit, node in zip(range(4, -1, -1), bench.TRIM_NODES):
+        lines.append(f"v{node} {node}_source 0 dc {((code >> bit) & 1) * vdd}")
+        lines.append(f"r{node} {node}_source {node} {bench.SOURCE_RESISTANCE}")
+    windows = ", ".join(describe(load) for load in loads)
+    return f"""* THEMBS trim bench, oscillator periods of {windows}
+{timing_includes(env)}
+{top_text}
+
+* supply through its source resistance, decoupled, and iref into its pad, as in the
+* calibrated bench's transient
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
+csupply vdd 0 1n
+ireference 0 iref dc 1u
+cpad_iref iref 0 1p
+
+* logic sources through 1 kohm into the kit cells of the top level
+{chr(10).join(lines)}
+
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 {top_name}
+cosc_clk_load osc_clk 0 2f
+
+{bench.antenna_lines()}
+
+.control
+save v(osc_clk)
+tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+wrdata {clock_file} v(osc_clk)
+rusage all
+.endc
+.end
+"""
+
+
+def selection(load):
+    """sel0 and sel1 levels that pick a load."""
+    return SELECT[load] if isinstance(load, str) else SELECT["replica"]
+
+
+def describe(load):
+    return load if isinstance(load, str) else f"code {load[0]} state {load[1]}"
+
+
+def read_clock(path):
+    """Time and osc_clk columns of an ngspice wrdata file."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise bench.BenchError(f"no clock waveform: {error}") from error
+    times, values = [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time, value = float(fields[0]), float(fields[1])
+        except (ValueError, IndexError) as error:
+            raise bench.BenchError(f"{path}:{number}: garbled line {line.strip()!r}") from error
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise bench.BenchError(f"{path}:{number}: not finite")
+        if times and time < times[-1]:
+            raise bench.BenchError(f"{path}:{number}: time runs backwards")
+        times.append(time)
+        values.append(value)
+    if len(times) < 2:
+        raise bench.BenchError(f"{path} holds no waveform")
+    return times, values
+
+
+def rising_edges(times, values, threshold):
+    """Times at which the waveform rises through threshold, linearly interpolated."""
+    edges = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < threshold <= after:
+            fraction = (threshold - before) / (after - before)
+            edges.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return edges
+
+
+def mean_period(edges, start, end, minimum):
+    """Mean period of the whole cycles between start and end."""
+    inside = [edge for edge in edges if start <= edge <= end]
+    if len(inside) < minimum + 1:
+        raise bench.BenchError(
+            f"{len(inside)} rising edges from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
+            f"fewer than {minimum + 1}")
+    return (inside[-1] - inside[0]) / (len(inside) - 1)
+
+
+def window_period(edges, counted, end, window=WINDOW, tail=TAIL):
+    """Mean period over the logic's whole count, of which counted to end was simulated.
+
+    After boost the replica's trickle-held gates drift by up to 0.1 V, which moves the
+    period by about 1% over the first microsecond at tt. The rest of the window is taken at
+    the mean period of the last stretch simulated."""
+    simulated = end - counted
+    cycles = simulated / mean_period(edges, counted, end, MINIMUM_CYCLES)
+    if window > simulated:
+        cycles += (window - simulated) / mean_period(edges, end - tail, end, TAIL_CYCLES)
+    return window / cycles
+
+
+def periods_of(plan, times, values, threshold):
+    """Period of each window's load; the waveform must reach the end of the last window."""
+    stop = plan[-1][3]
+    if times[-1] < stop - STEP:
+        raise bench.BenchError(f"waveform ends at {times[-1] * 1e9:.1f} ns, before "
+                               f"{stop * 1e9:.1f} ns")
+    edges = rising_edges(times, values, threshold)
+    return {load: window_period(edges, counted, end) for load, _, counted, end in plan}
+
+
+def run_cost(output):
+    cost = {}
+    for name, pattern in RUSAGE.items():
+        match = pattern.search(output)
+        if not match:
+            raise bench.BenchError(f"rusage lacks {name}")
+        cost[name] = float(match.group(1))
+    return cost
+
+
+class Periods:
+    """period_of for trim_search: simulates a load's deck on first demand and caches it.
+
+    The references' deck also carries the first trial, code 16, as the logic's first four
+    windows do. Every other deck carries one code in state 0 and then state 1."""
+
+    def __init__(self, env, folder, top_text, top_name):
+        self.env = env
+        self.folder = folder
+        self.top_text = top_text
+        self.top_name = top_name
+        self.known = {}
+        self.costs = []
+
+    def __call__(self, load):
+        if load not in self.known:
+            if load in trim_search.REFERENCES:
+                code = trim_search.RESET_CODE
+                loads = [*trim_search.REFERENCES, (code, 0), (code, 1)]
+                self.simulate("references", code, loads, first_state=0)
+            else:
+                code = load[0]
+                self.simulate(f"code{code:02d}", code, [(code, 0), (code, 1)], first_state=1)
+        return self.known[load]
+
+    def simulate(self, name, code, loads, first_state):
+        clock_file = self.folder / f"{name}_clock.txt"
+        clock_file.unlink(missing_ok=True)
+        text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
+                           first_state)
+        output = bench.run_ngspice(self.folder, name, text)
+        failure = FAILED_RUN.search(output)
+        if failure:
+            raise bench.BenchError(f"ngspice stopped on {name}: {failure.group(0)}")
+        plan = window_plan(loads)
+        times, values = read_clock(clock_file)
+        found = periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
+        for load, period in found.items():
+            self.known.setdefault(load, period)
+        cost = run_cost(output)
+        cost["simulated_us"] = plan[-1][3] * 1e6
+        cost["deck"] = name
+        self.costs.append(cost)
+
+
+def worst(figures_by_code):
+    """Worst of each figure over the codes: least separation and absorbed fraction, most
+    magnitude difference. d_ohm and a_ohm come from the code of the worst difference."""
+    if not figures_by_code:
+        raise bench.BenchError("no code to judge")
+    codes = sorted(figures_by_code)
+    worst_code = codes[0]
+    for code in codes[1:]:
+        if figures_by_code[code]["mag_diff"] > figures_by_code[worst_code]["mag_diff"]:
+            worst_code = code
+    return {
+        "separation": min(figures_by_code[code]["separation"] for code in codes),
+        "mag_diff": figures_by_code[worst_code]["mag_diff"],
+        "absorbed_0": min(figures_by_code[code]["absorbed_0"] for code in codes),
+        "absorbed_1": min(figures_by_code[code]["absorbed_1"] for code in codes),
+        "d_ohm": figures_by_code[worst_code]["d_ohm"],
+        "a_ohm": figures_by_code[worst_code]["a_ohm"],
+        "worst_code": worst_code,
+    }
+
+
+def reflection_by_code(deck_text, output, codes):
+    pairs = [(f"code{code}_", f"code{code}_state0", f"code{code}_state1") for code in codes]
+    figures = reflection.evaluate(deck_text, output, pairs)
+    return {code: {name: figures[f"code{code}_{name}"]
+                   for name in ("separation", "mag_diff", "absorbed_0", "absorbed_1",
+                                "d_ohm", "a_ohm")}
+            for code in codes}
+
+
+def counts_per_lsb(period_of, code):
+    """Both states' edge counts at the code against its upper neighbour (lower at 31)."""
+    neighbour = code + 1 if code < (1 << trim_search.BITS) - 1 else code - 1
+
+    def total(value):
+        return sum(trim_search.edge_count(period_of((value, state))) for state in (0, 1))
+
+    return abs(total(code) - total(neighbour))
+
+
+def main():
+    env = bench.environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.spiceinit(folder)
+
+    top_text = timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
+    period_of = Periods(env, folder, top_text, "thembs_timing")
+    result = trim_search.search(period_of)
+    if result.fault:
+        raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
+    codes = sorted(result.reachable)
+    lsb = counts_per_lsb(period_of, result.code)
+
+    runs = [(f"code{code}_state{state}", state, code) for code in codes for state in (0, 1)]
+    ac_text = bench.ac_deck(env, runs, title="* THEMBS trim bench, .ac at every reachable code")
+    ac_output = bench.run_ngspice(folder, "ac", ac_text)
+    figures = worst(reflection_by_code(ac_text, ac_output, codes))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "cost.txt", "w") as handle:
+        for cost in period_of.costs:
+            handle.write(" ".join(f"{name}={value}" for name, value in cost.items()) + "\n")
+    report = {
+        "separation": figures["separation"],
+        "mag_diff": figures["mag_diff"],
+        "absorbed_0": figures["absorbed_0"],
+        "absorbed_1": figures["absorbed_1"],
+        "d_ohm": figures["d_ohm"],
+        "a_ohm": figures["a_ohm"],
+        "code": result.code,
+        "codes_reachable": len(codes),
+        "fault_reachable": int(result.fault_reachable),
+        "period_ref0_ns": period_of("ref0") * 1e9,
+        "period_ref1_ns": period_of("ref1") * 1e9,
+        "counts_per_lsb": lsb,
+        "simulated_us": sum(cost["simulated_us"] for cost in period_of.costs),
+        "cpu_s": usage.ru_utime + usage.ru_stime,
+    }
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def entry():
+    try:
+        return main()
+    except (bench.BenchError, reflection.ReflectionError, trim_search.PeriodError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(entry())

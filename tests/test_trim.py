@@ -1,0 +1,350 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "trim"
+sys.path.insert(0, str(ROOT / "scripts"))
+import analog_bench  # noqa: E402
+import reflection  # noqa: E402
+import trim  # noqa: E402
+import trim_search  # noqa: E402
+
+THRESHOLD = 0.6
+# the two windows of clock_steady.txt: boost, then a count of 1 us
+STEADY_PLAN = [("ref0", 0.0, 100e-9, 1100e-9), ("ref1", 1100e-9, 1600e-9, 2600e-9)]
+
+
+def clock(name):
+    return trim.read_clock(CASES / name)
+
+
+def test_every_clock_case_is_listed():
+    listed = [line for line in (CASES / "clock.list").read_text().splitlines()
+              if line and not line.startswith("#")]
+    assert sorted(listed) == sorted(path.name for path in CASES.glob("clock_*.txt"))
+
+
+def test_steady_windows_give_their_own_periods():
+    # 12.5 ns then 15 ns, with the boost cycles at 30 ns left out of both
+    times, values = clock("clock_steady.txt")
+    periods = trim.periods_of(STEADY_PLAN, times, values, THRESHOLD)
+    assert periods["ref0"] == pytest.approx(12.5e-9, rel=1e-6)
+    assert periods["ref1"] == pytest.approx(15.0e-9, rel=1e-6)
+
+
+def test_steady_count_matches_the_logic_window():
+    times, values = clock("clock_steady.txt")
+    periods = trim.periods_of(STEADY_PLAN, times, values, THRESHOLD)
+    # 6 us of both edges at 12.5 ns
+    assert trim_search.edge_count(periods["ref0"]) == pytest.approx(960.0, rel=1e-6)
+
+
+def test_drift_takes_the_rest_of_the_window_at_the_last_period():
+    # 90 cycles in the first microsecond (50 of 10 ns, 40 of 12.5 ns), then 5 us at
+    # 12.5 ns: 490 cycles in 6 us. The plain mean would read 11.1 ns, the last period 12.5 ns.
+    times, values = clock("clock_drift.txt")
+    edges = trim.rising_edges(times, values, THRESHOLD)
+    period = trim.window_period(edges, 100e-9, 1100e-9)
+    assert period == pytest.approx(6000e-9 / 490, rel=1e-3)
+
+
+def test_rising_edges_interpolate_at_the_threshold():
+    edges = trim.rising_edges([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.0, 1.2, 1.2, 0.0], THRESHOLD)
+    assert edges == [pytest.approx(1.5)]
+
+
+@pytest.mark.parametrize("name", ["clock_truncated.txt", "clock_dead.txt"])
+def test_short_or_dead_waveform_fails(name):
+    times, values = clock(name)
+    with pytest.raises(analog_bench.BenchError):
+        trim.periods_of(STEADY_PLAN, times, values, THRESHOLD)
+
+
+@pytest.mark.parametrize("name", ["clock_garbled.txt", "clock_empty.txt", "clock_absent.txt"])
+def test_garbled_empty_or_absent_waveform_fails(name):
+    with pytest.raises(analog_bench.BenchError):
+        clock(name)
+
+
+def test_rusage_is_read():
+    cost = trim.run_cost((CASES / "log_finished.txt").read_text())
+    assert cost == {"analysis_s": 224.16, "points": 71871.0, "iterations": 217834.0}
+
+
+def test_missing_rusage_fails():
+    with pytest.raises(analog_bench.BenchError):
+        trim.run_cost((CASES / "log_no_rusage.txt").read_text())
+
+
+def test_stopped_transient_is_seen():
+    assert trim.FAILED_RUN.search((CASES / "log_stopped.txt").read_text())
+    assert not trim.FAILED_RUN.search((CASES / "log_finished.txt").read_text())
+
+
+def test_value_of_reads_one_figure_and_fails_without_it():
+    output = "x = 1\nperiod = 1.25e-08\n"
+    assert analog_bench.value_of(output, "period") == 1.25e-08
+    with pytest.raises(analog_bench.BenchError):
+        analog_bench.value_of(output, "missing")
+    with pytest.raises(analog_bench.BenchError):
+        analog_bench.value_of("period = 1.2.5\n", "period")
+
+
+def ac_figures(name, codes=(15, 16, 17)):
+    return trim.reflection_by_code(analog_bench.antenna_lines(), (CASES / name).read_text(),
+                                   list(codes))
+
+
+def test_ac_figures_per_code():
+    # 15 is 10 ohm below the centre, 16 centred, 17 with 5 ohm of loss in state 0
+    figures = ac_figures("ac_three_codes.txt")
+    assert figures[15]["mag_diff"] == pytest.approx(0.1419, abs=2e-4)
+    assert figures[15]["d_ohm"] == pytest.approx(-9.914, abs=2e-3)
+    assert figures[16]["mag_diff"] == pytest.approx(0.001238, abs=2e-6)
+    assert figures[16]["separation"] == pytest.approx(0.8000, abs=2e-4)
+    assert figures[17]["separation"] == pytest.approx(0.7700, abs=2e-4)
+
+
+def test_worst_over_codes_of_the_ac_cases():
+    worst = trim.worst(ac_figures("ac_three_codes.txt"))
+    assert worst["worst_code"] == 15
+    assert worst["mag_diff"] == pytest.approx(0.1419, abs=2e-4)
+    assert worst["d_ohm"] == pytest.approx(-9.914, abs=2e-3)
+    assert worst["a_ohm"] == pytest.approx(50.0, abs=1e-6)
+    assert worst["separation"] == pytest.approx(0.7700, abs=2e-4)
+    assert worst["absorbed_0"] == pytest.approx(0.7359, abs=2e-4)
+    assert worst["absorbed_1"] == pytest.approx(0.7994, abs=2e-4)
+
+
+@pytest.mark.parametrize("name", ["ac_missing.txt", "ac_garbled.txt"])
+def test_missing_or_garbled_ac_result_fails(name):
+    with pytest.raises(reflection.ReflectionError):
+        ac_figures(name)
+
+
+def figure_set(separation, mag_diff, absorbed_0, absorbed_1, d_ohm, a_ohm):
+    return {"separation": separation, "mag_diff": mag_diff, "absorbed_0": absorbed_0,
+            "absorbed_1": absorbed_1, "d_ohm": d_ohm, "a_ohm": a_ohm}
+
+
+LOW = figure_set(0.70, 0.010, 0.80, 0.77, 0.5, 48.0)
+HIGH = figure_set(0.75, 0.030, 0.78, 0.79, -2.0, 52.0)
+
+
+@pytest.mark.parametrize("first, second", [(LOW, HIGH), (HIGH, LOW)])
+def test_worst_takes_each_figure_in_either_order(first, second):
+    worst = trim.worst({11: first, 12: second})
+    assert worst["separation"] == 0.70
+    assert worst["mag_diff"] == 0.030
+    assert worst["absorbed_0"] == 0.78
+    assert worst["absorbed_1"] == 0.77
+    # d and a come with the worst magnitude difference, whichever code holds it
+    assert (worst["d_ohm"], worst["a_ohm"]) == (-2.0, 52.0)
+    assert worst["worst_code"] == (12 if second is HIGH else 11)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(analog_bench.BenchError):
+        trim.worst({})
+
+
+def test_timing_top_drops_the_array_drivers_only():
+    text = trim.timing_top((CASES / "analog_small.sp").read_text())
+    names = [line.split()[0] for line in text.splitlines()
+             if line and not line.startswith(("*", "."))]
+    assert names == ["xbuffer_state", "xinput_trim0", "xdrive_rep_base", "xcore",
+                     "rhold_gate_base", "rhold_gate_trim0"]
+    assert ".subckt thembs_timing rf iref state boost trim0 osc_clk vdd vss" in text
+    assert "xcore rf replica ref0 ref1 gate_base gate_trim0 rep_base vss thembs_core" in text
+    assert "rhold_gate_trim0 gate_trim0 vss 1k" in text
+
+
+def test_timing_top_of_the_project_keeps_the_timed_blocks():
+    text = trim.timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
+    names = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+    assert {"xbias", "xosc", "xcore", "xdrive_rep_base"} <= names
+    assert len([name for name in names if name.startswith("xdrive_rep_")]) == 6
+    assert not [name for name in names if trim.ARRAY_DRIVER.match(name)]
+
+
+def test_timing_top_without_array_drivers_fails():
+    with pytest.raises(analog_bench.BenchError):
+        trim.timing_top((CASES / "analog_no_drivers.sp").read_text())
+
+
+def source_level(deck, node, time):
+    """Level of a bench source's pwl at a time, linearly interpolated."""
+    match = re.search(rf"^v{node} {node}_source 0 pwl\(([^)]*)\)", deck, re.MULTILINE)
+    numbers = [float(value) for value in match.group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    for (time0, value0), (time1, value1) in zip(points, points[1:]):
+        if time0 <= time <= time1:
+            return value0 + (value1 - value0) * (time - time0) / (time1 - time0)
+    return points[-1][1]
+
+
+def test_timing_deck_sets_each_window():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.2"}
+    loads = ["ref0", "ref1", (16, 0), (16, 1)]
+    deck = trim.timing_deck(env, "", "thembs_timing", 16, loads, "clock.txt", first_state=1)
+    expected = {"ref0": (1.2, 0.0, 0.0), "ref1": (0.0, 1.2, 0.0), (16, 0): (0.0, 0.0, 0.0),
+                (16, 1): (0.0, 0.0, 1.2)}
+    for load, start, counted, end in trim.window_plan(loads):
+        middle = (counted + end) / 2
+        sel0, sel1, state = expected[load]
+        assert source_level(deck, "sel0", middle) == pytest.approx(sel0)
+        assert source_level(deck, "sel1", middle) == pytest.approx(sel1)
+        assert source_level(deck, "state", middle) == pytest.approx(state)
+        assert source_level(deck, "boost", (start + counted) / 2) == pytest.approx(1.2)
+        assert source_level(deck, "boost", middle) == pytest.approx(0.0)
+    # the deck starts in state 1, so the first window sees a change of state
+    assert source_level(deck, "state", 0.0) == pytest.approx(1.2)
+    assert source_level(deck, "osc_en", trim.FIRST_WINDOW) == pytest.approx(1.2)
+    assert "vtrim4 trim4_source 0 dc 1.2" in deck and "vtrim3 trim3_source 0 dc 0.0" in deck
+    assert f"tran {trim.STEP:.3e}" in deck and re.search(r"^tran \S+ \S+ 0 \S+$", deck, re.M)
+
+
+# A fake ngspice for the whole bench. Windows read edges x per 6 us: references 1000.5 and
+# 600.5, the replica at code c 1000.5 + 6 (16 - c) and 600.5 + 3 (16 - c), so the search's
+# nominal code is 15, codes 15 and 16 are reachable, and 9 counts lie between codes.
+def edges_of(load):
+    if load == "ref0":
+        return 1000.5
+    if load == "ref1":
+        return 600.5
+    code, state = load
+    return 1000.5 + 6 * (16 - code) if state == 0 else 600.5 + 3 * (16 - code)
+
+
+def loads_of(name):
+    if name == "references":
+        return ["ref0", "ref1", (16, 0), (16, 1)]
+    code = int(name.removeprefix("code"))
+    return [(code, 0), (code, 1)]
+
+
+def write_clock(path, plan, stop_early=False):
+    lines, time = [], 0.0
+    for load, start, counted, end in plan:
+        period = 2 * trim.WINDOW / edges_of(load)
+        time = max(time, counted)
+        while time < end:
+            fall = time + period / 2
+            lines += [f" {time:.12e}  0.0 ", f" {time + 0.1e-9:.12e}  1.2 ",
+                      f" {fall:.12e}  1.2 ", f" {fall + 0.1e-9:.12e}  0.0 "]
+            time += period
+    lines.append(f" {time:.12e}  0.0 ")
+    if stop_early:
+        lines = lines[:len(lines) // 2]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ac_results(deck):
+    lines = []
+    for label in re.findall(r'echo "(code\d+_state\d)_freq', deck):
+        code, state = map(int, re.match(r"code(\d+)_state(\d)", label).groups())
+        reactance = (-300 if state == 0 else -200) - 2 * (code - 15)
+        lines += [f"{label}_freq = 9.15e8", f"{label}_re = 50", f"{label}_im = {reactance}"]
+    return "\n".join(lines) + "\n"
+
+
+class FakeNgspice:
+    def __init__(self, broken=None):
+        self.broken = broken
+        self.decks = []
+
+    def __call__(self, folder, name, text):
+        self.decks.append(name)
+        (folder / f"{name}.sp").write_text(text)
+        log = (CASES / "log_finished.txt").read_text()
+        if name == "ac":
+            output = ac_results(text)
+            if self.broken == "ac":
+                output = output.replace("code16_state1_im", "code16_state1_imag")
+            return output
+        clock_file = folder / re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
+        plan = trim.window_plan(loads_of(name))
+        if self.broken == "stale" and name == "code08":
+            return log
+        write_clock(clock_file, plan, stop_early=self.broken == "short" and name == "code08")
+        if self.broken == "stopped" and name == "code08":
+            return (CASES / "log_stopped.txt").read_text()
+        return log
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return tmp_path
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
+    fake = FakeNgspice()
+    monkeypatch.setattr(trim.bench, "run_ngspice", fake)
+    assert trim.entry() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["code"] == 15
+    assert figures["codes_reachable"] == 2
+    assert figures["counts_per_lsb"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["period_ref0_ns"] == pytest.approx(12000 / 1000.5, rel=1e-5)
+    assert figures["period_ref1_ns"] == pytest.approx(12000 / 600.5, rel=1e-5)
+    # code 16 sits 2 ohm further from the centre than code 15 and is the worst
+    expected = reflection.figures(complex(50, -302), complex(50, -202),
+                                  complex(50, 2 * 3.141592653589793 * 915e6 * 43.5e-9), 50)
+    assert figures["mag_diff"] == pytest.approx(expected["mag_diff"], rel=1e-4)
+    assert figures["d_ohm"] == pytest.approx(expected["d_ohm"], abs=1e-3)
+    assert fake.decks[0] == "references" and fake.decks[-1] == "ac"
+    assert len(fake.decks) == len(set(fake.decks))
+
+
+@pytest.mark.parametrize("broken", ["short", "stopped", "stale", "ac"])
+def test_whole_bench_fails_on_a_broken_run(bench_folder, monkeypatch, broken):
+    if broken == "stale":
+        # a waveform left from an earlier run must not stand in for this one's
+        write_clock(bench_folder / "code08_clock.txt", trim.window_plan(loads_of("code08")))
+    monkeypatch.setattr(trim.bench, "run_ngspice", FakeNgspice(broken))
+    assert trim.entry() == 1
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.entry() == 1
+
+
+def test_ac_deck_sets_state_and_code_of_each_run():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.2"}
+    deck = analog_bench.ac_deck(env, [("code13_state1", 1, 13), ("code16_state0", 0, 16)])
+    control = deck.split(".control")[1].splitlines()
+    first = control[:control.index('echo "code13_state1_freq = $&load_freq"')]
+    assert "alter vstate dc=1.2" in first
+    # 13 is 01101 from trim4 down to trim0
+    for node, level in zip(analog_bench.TRIM_NODES, (0.0, 1.2, 1.2, 0.0, 1.2)):
+        assert f"alter v{node} dc={level}" in first
+    second = control[len(first):]
+    assert "alter vstate dc=0.0" in second and "alter vtrim4 dc=1.2" in second
+    assert "alter vtrim0 dc=0.0" in second
+    assert "vboost boost_source 0 dc 0" in deck and "vosc_en osc_en_source 0 dc 0" in deck
+
+
+def test_timing_deck_keeps_the_header_tolerance():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.2"}
+    deck = trim.timing_deck(env, "", "thembs_timing", 16, [(16, 0), (16, 1)], "clock.txt")
+    assert ".include header.spice" in deck and ".include cells.spice" in deck
+    assert not re.search(r"^\.option", deck, re.MULTILINE | re.IGNORECASE)
+    ac = analog_bench.ac_deck(env, [("a", 0, 16)])
+    assert ".option klu" in ac and "reltol" not in ac
