@@ -120,9 +120,19 @@ circuit.
 Oscillator
 ----------
 
-The oscillator bench (``make osc``, run with ``signoff sim`` at each corner on
-the final revision) gives these periods at code 16 with the replica drivers in
-trickle. Start-up is measured on C_ref0.
+The oscillator steers its timing current rather than switching it. The PMOS
+source and the NMOS sink always conduct, either into the selected load or into
+a dump diode near the middle of the triangle, so their drains barely move at a
+reversal and no charge is dumped into the load. The split load gates, the sense
+gates and the Schmitt trigger are half the first cut's size, and the load
+wiring estimate is 5 fF for an oscillator placed beside the core. The current
+is 7 µA (seven copies of iref).
+
+The oscillator bench (``signoff sim signoff/thembs.toml osc``, run at each
+corner on the final revision, schematic) gives these periods, each averaged
+over 25 cycles from 400 ns into its window. The replica is at code 16 and its
+drivers are in trickle. Counts per LSB are the change of the both-edge count
+over a 12-cycle window, summed over both states, from code 16 to code 17.
 
 .. list-table::
    :header-rows: 1
@@ -131,42 +141,56 @@ trickle. Start-up is measured on C_ref0.
      - start (ns)
      - replica 0 / 1 (ns)
      - C_ref0 / C_ref1 (ns)
+     - counts per LSB
      - replica gate ripple (mV)
      - idle current (nA)
    * - tt
-     - 27.4
-     - 7.430 / 9.235
-     - 7.402 / 9.233
-     - 364
-     - 0.92
+     - 30.4
+     - 11.32 / 14.53
+     - 11.12 / 14.51
+     - 10.6
+     - 445
+     - 4.1
    * - slow
-     - 38.0
-     - 11.80 / 15.19
-     - 11.88 / 15.44
-     - 481
-     - 0.044
+     - 38.5
+     - 15.56 / 20.28
+     - 15.49 / 20.60
+     - 8.7
+     - 583
+     - 0.05
    * - fast
-     - 28.4
-     - 5.591 / 6.822
-     - 5.471 / 6.722
-     - 289
-     - 53
+     - 25.6
+     - 9.17 / 11.59
+     - 8.73 / 11.35
+     - 10.2
+     - 344
+     - 186
 
-The references should read half a replica LSB (0.29 fF, about 0.014 ns) longer
-than the replica. At tt the replica is instead 0.55 fF above C_ref0 and 0.04 fF
-above C_ref1. It falls below both at slow and rises further above them at fast,
-because the drivers' excess capacitance does not track the MOSCAPs (design
-review C2). A window of 12 clock cycles holds about 780 counts at slow and 1760
-at fast, inside the logic's plausible range of 300 to 3600. The oscillator adds
-about 75 fF to every load (20 fF of it the wiring estimate), which halves the
-count's sensitivity to the replica.
+The counts per LSB meet the floor of 8.5 at every corner, with little margin
+at slow. Earlier revisions read 11.9 / 8.6 / 18.6 (6 µA, 10-cycle averages)
+and 12.4 / 7.4 / 17.4 (7 µA with a Schmitt trigger of twice the size). The
+state-0 windows are the noisy ones, because the trickle-held replica gate in
+state 0 rides the oscillator's triangle (design review C3) and its average
+level drifts after each boost.
+
+From the two references at tt the period is 0.076 to 0.092 ns per fF plus
+about 3.6 to 4 ns that does not scale with the load, mostly the comparator's
+delay on a slow ramp. That fixed part, not parasitic capacitance, now limits
+the sensitivity, and more current does not raise it.
+
+At code 16 the replica's count sum is 20 counts below the references' at tt
+(1.9 LSB more capacitance, as intended, see below), 6 counts above at slow and
+88 counts below at fast. The fast figure puts the search about 8 LSB low.
+It is the replica's drivers and its state-0 gate not tracking the array over
+corners (design review C2 and C3), and it stays open for the corner work.
 
 Reflection against the code
 ---------------------------
 
 The calibrated bench's .ac deck (``ac_deck`` in scripts/calibrated.py) was run
 by itself at tt for fixed codes, with the whole analog top level and its
-drivers in trickle. This is a sweep of the schematic, not a calibration.
+drivers in trickle, on the revision with shared driver inputs. This is a sweep
+of the schematic, not a calibration.
 
 .. list-table::
    :header-rows: 1
@@ -178,45 +202,113 @@ drivers in trickle. This is a sweep of the schematic, not a calibration.
      - d (Ω)
      - a (Ω)
      - r0 / r1 (Ω)
+   * - 11
+     - 0.795
+     - 0.055
+     - 0.769 / 0.819
+     - -4.21
+     - 51.8
+     - 2.25 / 1.19
    * - 12
      - 0.790
      - 0.030
      - 0.785 / 0.811
      - -2.34
      - 51.1
-     - 2.12 / 1.14
+     - 2.11 / 1.13
    * - 13
      - 0.783
      - 0.006
      - 0.800 / 0.805
      - -0.66
      - 50.4
-     - 2.20 / 1.17
+     - 2.19 / 1.17
    * - 14
      - 0.777
      - 0.018
      - 0.815 / 0.798
      - 1.07
      - 49.8
-     - 2.17 / 1.16
+     - 2.16 / 1.16
    * - 15
      - 0.770
      - 0.042
      - 0.829 / 0.792
      - 2.71
      - 49.1
-     - 2.25 / 1.20
+     - 2.24 / 1.19
    * - 16
      - 0.765
      - 0.068
      - 0.843 / 0.784
      - 4.53
      - 48.4
-     - 1.90 / 1.05
+     - 1.89 / 1.04
 
-The drivers move the mean by about +4.5 Ω at the reset code, so a
-calibration at tt must end at code 12 to 15 to meet the magnitude difference,
-best at 13. No calibrated run has shown where the search ends yet.
+The drivers move the mean by about +4.5 Ω at the reset code, so the array is
+centred at code 13.4 at tt. C_ref0 and C_ref1 were resized to the replica's
+periods at code 13.9 (the centre plus half an LSB), 1.31 fF smaller each
+(71.17 fF and 108.20 fF), so that the search ends at code 13 or 14.
+
+Count window
+------------
+
+The two-flop synchronisers delay each sample by one clk cycle. The first cut
+took its window samples at cycle 1 and at the next window's cycle 0, so each
+window counted the boost cycle and missed its own last cycle, and a replica
+window read low by about 131 counts. The samples are now read at cycle 2 and
+at the next window's (or the decision's) cycle 1, so a window counts cycles 1
+to 12 exactly. The state-1 count joins the sum in the decision cycle itself,
+so a step still takes 2 × (1 + G) + 2 cycles and the calibration ends 86.25 µs
+after reset release in the Icarus test. The test's oscillator that stops while
+boost is high reads the same 12 window counts and code as one that keeps
+running; the first cut's logic fails both cases (code 5 instead of 17).
+
+Cost of the calibrated run
+--------------------------
+
+The whole-circuit calibrated run is the longest in CI. Its cost is time points
+times Newton iterations times about 1 ms per iteration for the 268 PSP devices
+of the analog top level (339 in the first cut, before the drivers shared one
+input inverter per group and one low-side hold bias). Three attempts were made
+to run it with free time steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - first cut, 0.1 ns step cap (design review)
+     - runs; 10,000 points per µs, about 90 s of CPU per µs of calibration
+   * - steered oscillator, supply through 1 Ω and 1 nF, pads of 0.5 pF on the
+       logic pins and 1 pF on iref, step caps of 2, 1, 0.5, 0.4 and 0.25 ns
+     - the oscillator alone (bias, oscillator and three capacitor loads) ran
+       20 µs at 0.25 ns with 4.1 points per ns and 3.6 iterations per point,
+       but stopped at 1.5 to 2.5 µs at 0.4 and 0.5 ns. The whole circuit
+       stopped at 2.38 µs at 0.25 ns, and the osc bench at 0.27 µs.
+   * - comparator slowed on purpose (50 fF on the Schmitt output, 2 fF on
+       every oscillator node, chgtol = 1e-15), 1 ns step cap
+     - the oscillator alone ran 20 µs, but at 412 Newton iterations per
+       period and with its period stretched from 17 to 29 ns. With 100 fF and
+       a Schmitt trigger of twice the size it stopped at 2.4 to 3.5 µs.
+
+The cause is in the kit's PSP model as ngspice loads it. An inverter of two
+sg13_lv devices driven by a slow ramp, with a 5 ns step cap, crosses its whole
+swing in one 5 ns step, so the OSDI devices add nothing to the truncation
+error. A regenerative flip is therefore taken inside one long step, where
+Newton cycles between the two states of the Schmitt trigger. The model has no
+iteration limiting, so the iterate runs off to tens of kilovolts and the model
+returns NaN (seen with a probe loaded around the model's evaluation, outside
+the project).
+ngspice starts each retry from that iterate, so every smaller step fails too
+and the run stops with 'timestep too small' at whichever node comes first.
+Explicit wire capacitance on the switching nodes lets the truncation error see
+the flip only after it has started, which is too late.
+
+The benches that run the oscillator therefore keep a 0.1 ns step cap. At that
+cap the whole circuit costs about 60 s of CPU per simulated µs once the
+oscillator runs, about 6,300 s for a run at tt against the bar of 1,500 s, so
+the calibrated bench's time-out still stops it in CI and its rows stay open.
 
 Design failures
 ---------------

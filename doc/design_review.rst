@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and with Python against the kit's model
 files, without circuit simulation, and the plan was fixed for every finding. A
-second reading of the plan added cases C1 to C3. The table keeps each failing
+second reading of the plan added cases C1 to C3, and a review of the first cut
+added R1 to R9. The table keeps each failing
 case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
@@ -50,8 +51,12 @@ case, its severity, the fix and the test or run that now covers it.
        check on every count, and a fall-back to code 16 with cal_fault and a
        normal hand-over.
      - The logic test cases dead_oscillator, runaway_oscillator and
-       oscillator_dies_mid_search. A whole-circuit run with iref open is not
-       run yet.
+       oscillator_dies_mid_search. The whole circuit with iref open
+       (``make iref-open``, tt, schematic, 477 s of CPU) ends with cal_fault,
+       code 16 and cal_done 10.1 µs after reset release, but 10 of the 20
+       half-bits of the FM0 pattern are wrong. The drivers' edge and hold
+       currents mirror iref too, so the base gate is not driven and floats
+       near 0.57 V. Listed as open in signoff/pending.
    * - DR5
      - Parked trim units add capacitance to both states. Units that are scaled
        copies of the branch (c1/c0 = 1.5) leave the base group unable to supply
@@ -121,3 +126,77 @@ case, its severity, the fix and the test or run that now covers it.
      - unit_cv prints c0_swing_ratio for 0.2 V and 0.04 V swings. osc prints
        the replica gate ripple (300 to 490 mV over the corners). Listed as
        open in signoff/pending.
+   * - R1
+     - The calibrated run costs about 2.5 hours of CPU at tt, because the
+       first cut's oscillator needs 0.1 ns steps, so most rows have no figure.
+     - high
+     - Bench pins with pads, a supply through 1 Ω with 1 nF, iref into a
+       1 pF pad, a steered oscillator and 268 instead of 339 PSP devices. Free
+       steps still fail: the kit's PSP model adds no truncation error and has
+       no iteration limiting, so a comparator flip inside one long step sends
+       Newton to NaN (design notes, three attempts). The run keeps 0.1 ns
+       steps and costs about 6,300 s at tt. Not met.
+     - calibrated prints cpu_s, points_per_us and iterations_per_point.
+       Listed as open in signoff/pending.
+   * - R2
+     - Eight whole-circuit runs for the mismatch row and two for the cap_cmim
+       corners cannot fit in CI.
+     - high
+     - The trim bench times each load the search visits on transistors,
+       applies the logic's rule in Python and takes the calibrated bench's
+       .ac deck at every reachable code.
+     - trim bench. One table of synthetic periods gives the same codes in the
+       Icarus test and in the search's pytest.
+   * - R3
+     - The oscillator's waveform is not a triangle, with a charge-sharing
+       step at each reversal and 75 fF of its own on every load.
+     - medium
+     - The timing current is steered into dump diodes rather than switched,
+       and the oscillator's devices and wiring estimate are smaller.
+     - osc prints the periods of every load and the counts per LSB.
+   * - R4
+     - One kit device with a large m takes a single dW draw, so the mismatch
+       run overstates the replica-to-array mismatch.
+     - medium
+     - One mismatch sample was compared with the base group and its replica
+       split into 8 instances (design notes).
+     - trim bench, the comparison in the design notes.
+   * - R5
+     - The README's main command ran a 2.5-hour job through a script that
+       wrote its own corner header.
+     - low
+     - The script is gone. ``make calibrated`` runs the bench through
+       ``signoff sim``, but the run still takes far longer than minutes.
+     - README.
+   * - R6
+     - The synchronisers delay both count samples, so each window counts the
+       boost cycle and misses its last one, and the search runs toward code 0.
+     - high
+     - Both samples are read one cycle later, so a window counts cycles 1 to
+       G.
+     - The Icarus test's cases with an oscillator that stops while boost is
+       high, on every load and on the replica alone.
+   * - R7
+     - A trim bench that takes its .ac without the array's drivers misreads
+       the mean by 4.5 Ω.
+     - medium
+     - The trim bench takes the calibrated bench's own .ac deck.
+     - trim bench.
+   * - R8
+     - Count resolution misses its share at slow (7.4 counts per LSB).
+     - high
+     - Less fixed capacitance on the loads and 7 µA of timing current. The
+       osc bench reads 10.6, 8.7 and 10.2 counts per LSB at tt, slow and
+       fast. The trim bench reports the worst figure over the codes that one
+       count per window can reach.
+     - osc prints counts_per_lsb, trim prints counts_per_lsb and the worst
+       figures.
+   * - R9
+     - Cutting devices from the trim and replica drivers saves little and
+       breaks the replica's one-eighth scaling.
+     - medium
+     - Only shared devices were cut, identically for array and replica: one
+       kit inverter per group drives both drivers' inputs, and thembs_bias
+       makes one low-side hold bias for all twelve drivers.
+     - osc prints the replica's and the references' periods at tt, slow and
+       fast (design notes).
