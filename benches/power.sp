@@ -37,7 +37,9 @@ rrectifier antenna rf 50
 
 .control
 save i(vdd) v(vdd) v(iref) v(xdut.gate_base)
-tran 1n 11.0u 0 2n
+* The base gate toggles with every half-bit; 2 ns steps stopped the run with the
+* eight-instance base group.
+tran 1n 11.0u 0 0.5n
 * three whole bit periods after settling; 1 uA into iref gives uW = volts
 meas tran supply_current avg i(vdd) from=6.25u to=10.9375u
 meas tran supply_voltage avg v(vdd) from=6.25u to=10.9375u

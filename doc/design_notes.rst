@@ -264,13 +264,163 @@ after reset release in the Icarus test. The test's oscillator that stops while
 boost is high reads the same 12 window counts and code as one that keeps
 running; the first cut's logic fails both cases (code 5 instead of 17).
 
+Trim bench
+----------
+
+The trim bench (scripts/trim.py) runs the logic's search on transistor periods.
+Its timing decks hold the analog top level less the array's drivers, whose
+gates are tied to vss through 1 kΩ. Dropping those drivers moved a count by at
+most 0.1 and saved a third of the CPU. Each replica window is a 200 ns boost
+and a 1 µs count, and the rest of the logic's 6 µs window is taken at the
+period of the last 0.25 µs. Against a fully simulated window at code 13 this
+reads 0.67 counts high in state 0 and 0.23 in state 1 (schematic, tt, an
+earlier oscillator revision). The search (scripts/trim_search.py) then gives
+the nominal code and every code that one count per window can reach, and the
+calibrated bench's .ac deck is run at each of them. A run costs about 39 s of
+CPU per simulated µs and 5 to 9 decks, 9 to 15 minutes in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run (schematic)
+     - code
+     - magnitude difference
+     - d (Ω)
+     - absorbed 0 / 1
+     - counts per LSB
+     - CPU (s)
+   * - tt, ``signoff sim ... trim --corner tt``
+     - 12
+     - 0.030
+     - -2.34
+     - 0.785 / 0.811
+     - 12.5
+     - 545
+   * - mismatch seed 1, base group as one instance
+     - 10
+     - 0.100
+     - -7.48
+     - 0.743 / 0.834
+     - 12.8
+     - 548
+   * - mismatch seed 1, base group and replica split into eight
+     - 12
+     - 0.037
+     - -2.89
+     - 0.781 / 0.815
+     - 12.8
+     - 657
+   * - cmim_low
+     - 0
+     - 0.408
+     - -32.5
+     - 0.549 / 0.931
+     - 11.1
+     - 653
+
+The two mismatch runs were made by hand with signoff's header for sample 1,
+because ``signoff sim`` takes no single sample. The split run's .ac failed its
+operating point at reltol = 1e-3 and was repeated at 3e-4, and every bench now
+runs at the configuration's 3e-4. At 1e-3 one timing window had also settled
+to a wrong period (cmim_high, code 26, state 1, 19.2 ns against 24.5 ns).
+
+The sign-off run (``signoff run signoff/thembs.toml``, schematic) ran the
+eight mismatch samples with the split base group. They end at codes 12 to 14
+with magnitude differences of 0.013 to 0.040 and d of -3.1 to +1.1 Ω, so the
+mismatch row is met. The counts between the final code and its neighbour
+range from 5.2 to 13.8. At cmim_high the search ends at code 24 (d = +23.1 Ω)
+and at cmim_low at code 0 (d = -32.5 Ω).
+
+At tt the search ends at code 12, one to two codes below the array's centre at
+13.4. The replica's count sum does not step evenly with the code (3.75 to 12.5
+counts per LSB between neighbouring codes), because its trickle-held gates
+drift by up to 0.1 V in the first microsecond after each boost and move the
+period by about 1 % (design review C3).
+
+At the cap_cmim corners the search moves the wrong way. The references are
+plain cap_cmim and move by 6 to 7 % in counts, while the replica, a slice in
+series with a MOSCAP, moves by about 2 %. At cmim_low the search goes to code 0
+(d = -32.5 Ω), although code 16 reads d = -2.75 Ω there. At cmim_high (an
+earlier oscillator revision) it went to code 24 where the array's centre is
+near code 10. These corners are printed only, but the reference needs a
+MOSCAP share of its own before they can be met.
+
+Mismatch representation
+-----------------------
+
+The kit draws dW and dL once per instance and does not scale them with m, so
+the 504-unit base group under one instance took one full draw. One mismatch
+sample (seed 1, tt) was run with the base group and its replica each as one
+instance and as eight instances, every other device keeping its draw (the
+reference periods agree within 0.05 counts). The single instance gives code 10
+and d = -7.5 Ω, the split gives code 12 and d = -2.9 Ω, at about 20 % more CPU
+in the trim bench. The core now uses the split, which is closer to the
+physical spread of 504 units. This is one sample only.
+
+Whole circuit, run by hand
+--------------------------
+
+The calibrated bench was run to its end once at each corner outside CI, with
+``scripts/calibrated.py`` on signoff's header and netlist for that corner and
+the base group still one instance (schematic, 0.1 ns step cap).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibration time (µs)
+     - code
+     - pattern errors
+     - magnitude difference (untrimmed)
+     - d (Ω, untrimmed)
+     - absorbed 0 / 1
+     - CPU (s)
+   * - tt
+     - 81.1
+     - 0
+     - 0
+     - 0.316 (0.068)
+     - -25.4 (4.5)
+     - 0.586 / 0.893
+     - 6272
+   * - slow
+     - 82.1
+     - 0
+     - 0
+     - 0.383 (0.005)
+     - -31.0 (-0.5)
+     - 0.550 / 0.917
+     - 5613
+   * - fast
+     - 44.1
+     - 23
+     - 0
+     - 0.323 (0.154)
+     - 21.0 (10.3)
+     - 0.955 / 0.714
+     - 5002
+
+Every corner resets, calibrates and then follows the FM0 pattern with no
+wrong half-bit, so the whole circuit works as a circuit. Its calibration does
+not: tt and slow end at code 0 where the trim bench ends at code 12 at tt, and
+the calibration times disagree with the logic's 86.25 µs in the Icarus test
+(by 5 µs at tt and 42 µs at fast, which is three whole steps). A count window
+in the whole circuit differs from the trim bench's in two ways: it lasts the
+full 6 µs after a 500 ns boost, during which the replica's trickle-held gates
+drift (design review C3), and it is counted by the logic through the
+co-simulation bridges. Which of them moves the code, and what shortens the
+calibration, was not found in this round. The runs saved only the base gate's
+waveform, and the next run must keep the logic's window counts. Points per µs
+were 13,100, 12,500 and 11,900 at 3.1, 3.0 and 2.8 Newton iterations per point.
+
 Cost of the calibrated run
 --------------------------
 
 The whole-circuit calibrated run is the longest in CI. Its cost is time points
-times Newton iterations times about 1 ms per iteration for the 268 PSP devices
-of the analog top level (339 in the first cut, before the drivers shared one
-input inverter per group and one low-side hold bias). Three attempts were made
+times Newton iterations times 1 to 1.7 ms per iteration for the PSP devices of
+the analog top level: 268 after the drivers came to share one input inverter
+per group and one low-side hold bias, 282 with the base group and its replica
+split into eight, against 339 in the first cut. Three attempts were made
 to run it with free time steps.
 
 .. list-table::
@@ -307,8 +457,9 @@ the flip only after it has started, which is too late.
 
 The benches that run the oscillator therefore keep a 0.1 ns step cap. At that
 cap the whole circuit costs about 60 s of CPU per simulated µs once the
-oscillator runs, about 6,300 s for a run at tt against the bar of 1,500 s, so
-the calibrated bench's time-out still stops it in CI and its rows stay open.
+oscillator runs, 6,272 s for the run at tt against the bar of 1,500 s (5,613 s
+at slow and 5,002 s at fast), so the calibrated bench's time-out still stops
+it in CI and its rows stay open.
 
 Design failures
 ---------------
@@ -402,20 +553,34 @@ Loads parked at vss
 Replica excess over one eighth
    The drivers' output capacitance does not scale with the group below the
    kit's minimum widths, so the replica's drivers add more than one eighth of
-   the array's. From the oscillator's periods at tt the replica was 2.3 fF
-   (state 0) and 2.8 fF (state 1) larger than intended, which would have left
-   the array about 14 fF, or 5 Ω, off after calibration. C_ref0 and C_ref1 were
-   enlarged by that excess at tt. This does not track the MOSCAPs over corners,
-   so the case stays open (see the design review, C2).
+   the array's. The first cut enlarged C_ref0 and C_ref1 by the excess read at
+   tt. They are now sized to the replica's periods at the code that centres
+   the array at tt, which takes in the excess at tt only. At code 16 the
+   replica then reads 0.7 LSB below the references at slow and 8 LSB above
+   them at fast, so the case stays open (see the design review, C2).
 
 Oscillator time step
-   The oscillator's Schmitt trigger stops the transient with 'timestep too
-   small' when it first flips if the largest step is 0.2 ns or more, with or
-   without extra node capacitance, a larger gmin, tighter tolerances, more
-   iterations or trapezoidal integration. The benches run at 0.1 ns. A
-   whole-circuit calibrated run at tt (the deck of ``make calibrated``, on the
-   revision before the drivers' internal wire estimates) advanced about 1 µs of
-   the calibration per 90 s of CPU once it had the machine to itself. It was
-   stopped at 47 µs of its 106 µs, so no figure was read from it. A whole run
-   would take about 2.5 hours against the 8 minutes planned (DR9), so the
-   calibrated bench's time-out stops it in CI and its rows are listed as open.
+   The first cut's oscillator stopped the transient with 'timestep too small'
+   at its first flip with steps of 0.2 ns or more. The steered oscillator does
+   too, at 0.25 ns inside the whole circuit. The cause is the kit's PSP model
+   as ngspice loads it, which adds no truncation error and has no iteration
+   limiting (see Cost of the calibrated run). The benches that run the
+   oscillator keep 0.1 ns steps.
+
+Switched timing current
+   The first cut switched its timing current off at each reversal. The idle
+   source's drain swung to the rail, and its charge was dumped into the load
+   at the next reversal, a step that fed straight back into the comparator.
+   The source and the sink now always conduct and are steered into dump
+   diodes near the middle of the triangle.
+
+Drivers without a reference current
+   With iref open the logic falls back to code 16 with cal_fault as designed,
+   but the drivers' edge and hold currents mirror iref as well, so the base
+   gate is not driven and 10 of 20 FM0 half-bits are wrong (``make
+   iref-open``). Still open.
+
+Power bench step
+   With the base group split into eight instances the power bench stopped
+   with 'timestep too small' at 7.25 µs on the supply's branch at 2 ns steps,
+   where the base gate toggles. It runs at 0.5 ns (3.17 µW at tt).

@@ -89,9 +89,9 @@ case, its severity, the fix and the test or run that now covers it.
      - medium
      - At most 8 minutes of CPU per calibrated run, one kit device per group,
        and circuit faults aimed at the deck benches.
-     - calibrated prints cpu_s for every run. Not met: the oscillator needs
-       0.1 ns steps and the run costs about 90 s per simulated µs of
-       calibration (design notes). Listed as open in signoff/pending.
+     - calibrated prints cpu_s for every run. Not met: the oscillator still
+       needs 0.1 ns steps and a run costs 5,000 to 6,300 s (R1, design notes).
+       Listed as open in signoff/pending.
    * - C1
      - Wiring on the replica's top plates counts eightfold, and nothing on the
        reference side cancels it. Each 1 fF on the replica alone reads as 8 fF
@@ -131,11 +131,11 @@ case, its severity, the fix and the test or run that now covers it.
        first cut's oscillator needs 0.1 ns steps, so most rows have no figure.
      - high
      - Bench pins with pads, a supply through 1 Ω with 1 nF, iref into a
-       1 pF pad, a steered oscillator and 268 instead of 339 PSP devices. Free
+       1 pF pad, a steered oscillator and 282 instead of 339 PSP devices. Free
        steps still fail: the kit's PSP model adds no truncation error and has
        no iteration limiting, so a comparator flip inside one long step sends
        Newton to NaN (design notes, three attempts). The run keeps 0.1 ns
-       steps and costs about 6,300 s at tt. Not met.
+       steps and costs 6,272 s at tt. Not met.
      - calibrated prints cpu_s, points_per_us and iterations_per_point.
        Listed as open in signoff/pending.
    * - R2
@@ -187,8 +187,11 @@ case, its severity, the fix and the test or run that now covers it.
      - high
      - Less fixed capacitance on the loads and 7 µA of timing current. The
        osc bench reads 10.6, 8.7 and 10.2 counts per LSB at tt, slow and
-       fast. The trim bench reports the worst figure over the codes that one
-       count per window can reach.
+       fast between codes 16 and 17, but the trim bench's mismatch run reads
+       5.2 to 13.8 between its final code and the next, because the replica's
+       gates drift after each boost (C3). The trim bench reports the worst
+       figure over the codes that one count per window can reach. Partly
+       met, listed in signoff/pending.
      - osc prints counts_per_lsb, trim prints counts_per_lsb and the worst
        figures.
    * - R9

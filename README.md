@@ -23,27 +23,30 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 ## Results
 
-No block is drawn yet, so every figure is from the schematic. Settle, oscillator
-start-up and power come from `signoff run signoff/thembs.toml` on the commit that
-added this table (run folder build/signoff/thembs). The calibration time is from
-the logic test in Icarus (`make logic`).
+No block is drawn yet, so every figure is from the schematic. The table comes
+from `signoff run signoff/thembs.toml` (run folder build/signoff/thembs) on the
+commit that added it, except the two rows marked as run by hand.
 
 | figure | limit | value | run |
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.013 to 0.040 (codes 12 to 14) | trim, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, schematic |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.40 µW | power, schematic |
-| oscillator start-up | ≤ 2000 ns | 27 to 38 ns over tt, slow, fast | osc, schematic |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, schematic |
+| oscillator start-up | ≤ 2000 ns | 25.6 to 38.5 ns over tt, slow, fast | osc, schematic |
+| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand |
+| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.316 (tt), 0.383 (slow), 0.323 (fast) | calibrated, run by hand |
 
-The whole-circuit calibrated run needs about 2.5 hours of CPU at the typical
-corner, because the oscillator needs 0.1 ns steps, so its 10-minute time-out in
-the configuration stops it in CI. `make calibrated` runs it at the typical corner
-outside signoff. No such run has finished yet. The design notes give a sweep of
-the bench's .ac deck over fixed codes at tt, which meets every reflection row at
-codes 12 to 15 (magnitude difference 0.006 at code 13, 0.068 at the reset code).
+The whole-circuit calibrated run keeps 0.1 ns steps, because the kit's PSP
+model adds no truncation error and has no iteration limiting, and a run costs
+5,000 to 6,300 s of CPU. Its 10-minute time-out in the configuration stops it
+in CI. Run by hand at each corner it resets, calibrates and follows the FM0
+pattern with no wrong half-bit, but it ends at code 0 at tt and slow where the
+trim bench ends at code 12, so its calibration is not yet right. The design
+notes give these runs, the trim bench's and the attempts at a faster run.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
@@ -57,9 +60,14 @@ reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
 Install the Python packages and run the main job, the calibrated bench at the
-typical corner:
+typical corner through `signoff sim`:
 
     python3 -m pip install numpy scipy pytest && make calibrated
+
+It stops at the bench's 10-minute time-out, because a whole run takes about
+1.7 hours of CPU. `make trim` runs the trim bench at the typical corner (about
+13 minutes), `make iref-open` the whole circuit with iref open (8 minutes), and
+`make osc`, `make settle` and `make power` the deck benches.
 
 Run the tests (the reflection script, the FM0 measurement and the calibration
 logic in Icarus):
@@ -76,7 +84,7 @@ logic in Icarus):
 | spice/ | one subcircuit a block: core, driver, edge timer, bias, oscillator, and the analog top level |
 | rtl/ | thembs_cal, the calibration logic |
 | benches/ | ngspice decks, and the co-simulation wrapper of the logic |
-| scripts/ | the calibrated bench, the reflection script and the FM0 measurement |
+| scripts/ | the calibrated and trim benches with their shared deck pieces, the logic's search rule in Python, the reflection script and the FM0 measurement |
 | tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
