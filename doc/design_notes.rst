@@ -412,6 +412,14 @@ co-simulation bridges. Which of them moves the code, and what shortens the
 calibration, was not found in this round. The runs saved only the base gate's
 waveform, and the next run must keep the logic's window counts. Points per µs
 were 13,100, 12,500 and 11,900 at 3.1, 3.0 and 2.8 Newton iterations per point.
+ngspice reports that it reduces trtol to 1 for the XSPICE devices of this deck.
+
+One check was run on the bridges alone: the same deck at tt with the analog top
+level replaced by an ideal 86 MHz square wave on osc_clk. The logic then ends
+83.6 µs after reset release, 2.5 µs before the Icarus test's figure once the
+bench's earlier first clock edge is allowed for, about one clock cycle per
+search step. That does not explain the three missing steps at fast, and it was
+not followed further.
 
 Cost of the calibrated run
 --------------------------
