@@ -59,6 +59,28 @@ def antenna_lines():
     ])
 
 
+def supply_lines(reference=True):
+    """Bench supply through its source resistance, decoupled, and iref into its pad."""
+    lines = ["* supply through its source resistance, decoupled",
+             "vsupply supply 0 {vdd}", "rsupply supply vdd 1", "csupply vdd 0 1n",
+             "* bench reference current into its pad"]
+    if reference:
+        lines.append("ireference 0 iref dc 1u")
+    lines.append("cpad_iref iref 0 1p")
+    return "\n".join(lines)
+
+
+def rusage_value(output, name):
+    """A figure of ngspice's 'rusage all' report, such as 'Transient timepoints'."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.MULTILINE)
+    if not match:
+        raise BenchError(f"ngspice's rusage did not report {name}")
+    try:
+        return float(match.group(1))
+    except ValueError as error:
+        raise BenchError(f"{name} is not a number: {match.group(1)}") from error
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import fm0  # noqa: E402
 import reflection  # noqa: E402
 from analog_bench import (BenchError, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
-                          common_includes, environment, pwl, run_ngspice, spiceinit, value_of)
+                          common_includes, environment, pwl, run_ngspice, rusage_value,
+                          spiceinit, supply_lines, value_of)
 import analog_bench  # noqa: E402
 
 CLOCK_PERIOD = 500e-9
@@ -53,18 +54,10 @@ def transient_deck(env, image):
         previous = fm0_points[-1][1]
         fm0_points += [(start, previous), (start + EDGE, level * vdd)]
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
-    reference = "" if iref_open() else "ireference 0 iref dc 1u"
     return f"""* THEMBS calibrated run, transient
 {common_includes(env)}
 
-* supply through its source resistance, decoupled
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-csupply vdd 0 1n
-
-* bench reference current into its pad
-{reference}
-cpad_iref iref 0 1p
+{supply_lines(reference=not iref_open())}
 
 * bench logic sources through 1 kohm and a pad into kit cells
 vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_PERIOD / 4:.3e} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE:.4e} {CLOCK_PERIOD})
@@ -117,13 +110,6 @@ def ac_deck(env, code):
     return analog_bench.ac_deck(env, runs, "* THEMBS calibrated run, .ac in each state")
 
 
-def rusage_count(output, name):
-    match = re.search(rf"^{name}\s*=\s*(\d+)\s*$", output, re.MULTILINE)
-    if not match:
-        raise BenchError(f"ngspice's rusage did not report {name}")
-    return int(match.group(1))
-
-
 def read_gate(path):
     times, values = [], []
     for line in path.read_text().splitlines():
@@ -148,8 +134,8 @@ def main():
                     str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
 
     output = run_ngspice(folder, "transient", transient_deck(env, image))
-    points = rusage_count(output, "Transient timepoints")
-    iterations = rusage_count(output, "Transient iterations")
+    points = rusage_value(output, "Transient timepoints")
+    iterations = rusage_value(output, "Transient iterations")
     release = value_of(output, "release_time")
     done = value_of(output, "done_time")
     fault = value_of(output, "fault_level") > vdd / 2

@@ -38,11 +38,8 @@ TAIL_CYCLES = 5
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-RUSAGE = {
-    "analysis_s": re.compile(r"^Total analysis time \(seconds\)\s*=\s*(\S+)", re.MULTILINE),
-    "points": re.compile(r"^Transient timepoints\s*=\s*(\S+)", re.MULTILINE),
-    "iterations": re.compile(r"^Transient iterations\s*=\s*(\S+)", re.MULTILINE),
-}
+RUSAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Transient timepoints",
+          "iterations": "Transient iterations"}
 
 
 def subcircuit_lines(text, name):
@@ -148,13 +145,7 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
 {timing_includes(env)}
 {top_text}
 
-* supply through its source resistance, decoupled, and iref into its pad, as in the
-* calibrated bench's transient
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-csupply vdd 0 1n
-ireference 0 iref dc 1u
-cpad_iref iref 0 1p
+{bench.supply_lines()}
 
 * logic sources through 1 kohm into the kit cells of the top level
 {chr(10).join(lines)}
@@ -254,13 +245,7 @@ def periods_of(plan, times, values, threshold):
 
 
 def run_cost(output):
-    cost = {}
-    for name, pattern in RUSAGE.items():
-        match = pattern.search(output)
-        if not match:
-            raise bench.BenchError(f"rusage lacks {name}")
-        cost[name] = float(match.group(1))
-    return cost
+    return {key: bench.rusage_value(output, name) for key, name in RUSAGE.items()}
 
 
 class Periods:
