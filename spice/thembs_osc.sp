@@ -77,8 +77,10 @@ cref0_wire ref0 vss 5f
 cref1_wire ref1 vss 5f
 
 * schmitt comparator
-* Feedback devices at half the input devices' width and of the same length keep the DC
-* hysteresis within 0.21 to 0.33 V over the corners. Longer feedback devices spread it more.
+* Feedback devices at half the input devices' width and of the same length, the ratio that
+* kept the first cut's DC hysteresis within 0.21 to 0.33 V over the corners. Longer feedback
+* devices spread it more. The hysteresis that sets the triangle is about 0.32 V at tt,
+* read from the periods of the two references (osc bench).
 xpinput pmid sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets the falling threshold with xpfeedback
 xpoutput compare sense pmid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small load on sense
 xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xpinput
