@@ -26,4 +26,10 @@ module thembs_cal_cosim (
 
   assign outputs = {state, boost, trim, osc_en, osc_sel, cal_done, cal_fault};
 
+  // each window's count where the logic consumes it, for the bench's log
+  always @(posedge calibration.gated_clk)
+    if (calibration.end_sample)
+      $display("window %0d count %0d code %0d at %0t ns", calibration.last_window,
+               calibration.window_count, calibration.code, $time);
+
 endmodule

@@ -74,8 +74,11 @@ cpad_fm0 fm0_pin 0 {PAD_CAPACITANCE}
 xfm0_in fm0 fm0_pin vdd 0 sg13g2_buf_1
 
 * calibration logic in Icarus
+* One threshold on the input bridge. Between two thresholds the bridge gives the logic an
+* unknown level, and Icarus takes both 0 to x and x to 1 as a rising edge, so an edge that a
+* time point caught half way counted twice on clk and on osc_clk.
 abridge_in [clk rst_n fm0 osc_clk] [d_clk d_rst_n d_fm0 d_osc_clk] logic_in
-.model logic_in adc_bridge in_low={0.4 * vdd:.4f} in_high={0.6 * vdd:.4f} rise_delay=10p fall_delay=10p
+.model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p
 alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["{image}"]
 abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
@@ -110,6 +113,12 @@ def ac_deck(env, code):
     return analog_bench.ac_deck(env, runs, "* THEMBS calibrated run, .ac in each state")
 
 
+def window_counts(output):
+    """The logic's window counts as its co-simulation wrapper prints them."""
+    return [(int(window), int(count), int(code)) for window, count, code in
+            re.findall(r"window (\d+) count (\d+) code (\d+) at \d+ ns", output)]
+
+
 def read_gate(path):
     times, values = [], []
     for line in path.read_text().splitlines():
@@ -141,6 +150,11 @@ def main():
     fault = value_of(output, "fault_level") > vdd / 2
     code = sum((value_of(output, f"{node}_level") > vdd / 2) << bit
                for bit, node in zip(range(4, -1, -1), TRIM_NODES))
+    windows = window_counts(output)
+    (folder / "windows.txt").write_text(
+        "".join(f"{window} {count} {trial}\n" for window, count, trial in windows))
+    if not fault and len(windows) != 12:
+        raise BenchError(f"the logic printed {len(windows)} window counts, not 12")
     if done > PATTERN_START:
         raise BenchError(f"calibration ended at {done * 1e6:.2f} us, after the pattern began")
 

@@ -1,0 +1,26 @@
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "calibrated"
+sys.path.insert(0, str(ROOT / "scripts"))
+import calibrated  # noqa: E402
+
+
+def test_window_counts_are_read_through_progress_text():
+    windows = calibrated.window_counts((CASES / "windows_log.txt").read_text())
+    assert [window for window, _, _ in windows] == list(range(12))
+    assert windows[0] == (0, 1034, 16)
+    assert all(1030 < count < 1040 for _, count, _ in windows)
+
+
+def test_no_window_counts_in_a_log_without_them():
+    assert calibrated.window_counts("Reference value :  1.0e-06\ndone_time = 8e-05\n") == []
+
+
+def test_input_bridge_has_one_threshold():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": ".",
+           "SIGNOFF_VDD": "1.2"}
+    deck = calibrated.transient_deck(env, "logic.vvp")
+    bridge = next(line for line in deck.splitlines() if "adc_bridge" in line)
+    assert "in_low=0.6000 in_high=0.6000" in bridge
