@@ -428,7 +428,7 @@ The whole-circuit calibrated run is the longest in CI. Its cost is time points
 times Newton iterations times 1 to 1.7 ms per iteration for the PSP devices of
 the analog top level: 268 after the drivers came to share one input inverter
 per group and one low-side hold bias, 282 with the base group and its replica
-split into eight, against 339 in the first cut. Three attempts were made
+split into eight, against 339 in the first cut. Four attempts were made
 to run it with free time steps.
 
 .. list-table::
@@ -449,11 +449,25 @@ to run it with free time steps.
      - the oscillator alone ran 20 µs, but at 412 Newton iterations per
        period and with its period stretched from 17 to 29 ns. With 100 fF and
        a Schmitt trigger of twice the size it stopped at 2.4 to 3.5 µs.
+   * - present circuit with the corrected input bridge (see Design failures),
+       whole deck at tt for 5 to 8 µs, step caps of 0.25, 0.5 and 1 ns,
+       ngspice's trtol for XSPICE decks (xtrtol) at 1, 2 and 3, reltol 3e-4
+       and 1e-3, chgtol 1e-18
+     - only trtol = 1 with reltol = 3e-4 runs: 0.25 ns with and without the
+       logic, and 0.5 and 1 ns with chgtol = 1e-18 at three to five times the
+       CPU (stopped by hand at 6 µs). Every looser setting stops at the oscillator's first or second
+       flip, 20 to 35 ns after osc_en. The run that goes is held by the
+       truncation error, not by the cap: about 12,000 points per µs, no fewer
+       than at 0.1 ns. Of about 104 points per period, 59 fall in the two
+       comparator transitions (about 0.9 ns each, down to 5 ps steps at the
+       osc_clk edge) and 31 at the cap on the ramps.
 
 The cause is in the kit's PSP model as ngspice loads it. An inverter of two
 sg13_lv devices driven by a slow ramp, with a 5 ns step cap, crosses its whole
-swing in one 5 ns step, so the OSDI devices add nothing to the truncation
-error. A regenerative flip is therefore taken inside one long step, where
+swing in one 5 ns step. ngspice does take the OSDI devices' node charges into
+its truncation error, but a small device moves a few femtocoulombs, below the
+default chgtol of 1e-14 C, so only a tight trtol or a far smaller chgtol lets
+the error see a flip coming. A regenerative flip is therefore taken inside one long step, where
 Newton cycles between the two states of the Schmitt trigger. The model has no
 iteration limiting, so the iterate runs off to tens of kilovolts and the model
 returns NaN (seen with a probe loaded around the model's evaluation, outside
@@ -592,3 +606,15 @@ Power bench step
    With the base group split into eight instances the power bench stopped
    with 'timestep too small' at 7.25 µs on the supply's branch at 2 ns steps,
    where the base gate toggles. It runs at 0.5 ns (3.17 µW at tt).
+
+Input bridge with two thresholds
+   The calibrated bench's input bridge had thresholds at 0.4 and 0.6 of vdd.
+   An input caught between them at a time point reached the logic as an
+   unknown level, and Icarus takes both 0 to x and x to 1 as a rising edge.
+   Such an edge counted twice on osc_clk and clocked the logic twice on clk,
+   so windows lost cycles at random and the search drifted with the step
+   size. With an ideal 86 MHz osc_clk and no analog top level the logic ended
+   83.6 µs after release at 0.1 ns steps and 76.1 µs at 0.5 ns. With one
+   threshold at vdd/2 the same deck ends at 86.1 µs (the Icarus test gives
+   86.25 µs and releases reset a quarter cycle earlier) and every window reads
+   1034 or 1035 counts. The bench now prints the logic's window counts.
