@@ -44,7 +44,7 @@ rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
-xbias iref osc_en iosc pbias nlow vdd 0 thembs_bias
+xbias iref osc_en iosc pbias nlow vdd vdd 0 thembs_bias
 xosc replica ref0 ref1 osc_en sel0 sel1 iosc osc_clk vdd_osc 0 thembs_osc
 xclock_load clock_out osc_clk vdd 0 sg13g2_buf_1
 

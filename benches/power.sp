@@ -25,8 +25,9 @@ renable low_source osc_en 1k
 rboost low_source boost 1k
 rsel0 low_source sel0 1k
 rsel1 low_source sel1 1k
+rcal_fault low_source cal_fault 1k
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 thembs_analog
 cosc_clk_load osc_clk 0 2f
 
 * bench antenna and rectifier

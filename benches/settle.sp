@@ -26,7 +26,7 @@ xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
 * bias, oscillator current off
-xbias iref low iosc pbias nlow vdd 0 thembs_bias
+xbias iref low iosc pbias nlow vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
 
 * array drivers

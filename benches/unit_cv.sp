@@ -29,7 +29,7 @@ rlow low_pin 0 1k
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 rhigh vdd high_pin 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
-xbias iref low iosc pbias nlow vdd 0 thembs_bias
+xbias iref low iosc pbias nlow vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
 xdrive level_b group_gate low high iref pbias nlow vdd 0 thembs_driver size=1
 xmos_group 0 group_gate 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m=504 rfmode=1

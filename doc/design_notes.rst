@@ -452,15 +452,18 @@ to run it with free time steps.
    * - present circuit with the corrected input bridge (see Design failures),
        whole deck at tt for 5 to 8 µs, step caps of 0.25, 0.5 and 1 ns,
        ngspice's trtol for XSPICE decks (xtrtol) at 1, 2 and 3, reltol 3e-4
-       and 1e-3, chgtol 1e-18
-     - only trtol = 1 with reltol = 3e-4 runs: 0.25 ns with and without the
+       and 1e-3, chgtol 1e-18, method gear and trap
+     - only trtol = 1 with reltol = 3e-4 and gear runs: 0.25 ns with and without the
        logic, and 0.5 and 1 ns with chgtol = 1e-18 at three to five times the
        CPU (stopped by hand at 6 µs). Every looser setting stops at the oscillator's first or second
        flip, 20 to 35 ns after osc_en. The run that goes is held by the
        truncation error, not by the cap: about 12,000 points per µs, no fewer
        than at 0.1 ns. Of about 104 points per period, 59 fall in the two
        comparator transitions (about 0.9 ns each, down to 5 ps steps at the
-       osc_clk edge) and 31 at the cap on the ramps.
+       osc_clk edge) and 31 at the cap on the ramps. Ideal copies of the
+       comparator's output and inner nodes onto 1 pF, which load nothing and
+       let the truncation error see those voltages, did not help: 1 ns and
+       0.5 ns caps still stopped at the first and second flip.
 
 The cause is in the kit's PSP model as ngspice loads it. An inverter of two
 sg13_lv devices driven by a slow ramp, with a 5 ns step cap, crosses its whole
@@ -583,11 +586,12 @@ Replica excess over one eighth
 
 Oscillator time step
    The first cut's oscillator stopped the transient with 'timestep too small'
-   at its first flip with steps of 0.2 ns or more. The steered oscillator does
-   too, at 0.25 ns inside the whole circuit. The cause is the kit's PSP model
-   as ngspice loads it, which adds no truncation error and has no iteration
-   limiting (see Cost of the calibrated run). The benches that run the
-   oscillator keep 0.1 ns steps.
+   at its first flip with steps of 0.2 ns or more. The steered oscillator did
+   too at 0.25 ns inside the whole circuit on an earlier revision. The present
+   circuit runs there, but only under the trtol of 1 that XSPICE sets, and at
+   no fewer points than at 0.1 ns. The cause is the kit's PSP model as ngspice loads it, which has no iteration limiting
+   and whose charges sit below the default chgtol (see Cost of the calibrated
+   run). The benches that run the oscillator keep 0.1 ns steps.
 
 Switched timing current
    The first cut switched its timing current off at each reversal. The idle
@@ -599,8 +603,14 @@ Switched timing current
 Drivers without a reference current
    With iref open the logic falls back to code 16 with cal_fault as designed,
    but the drivers' edge and hold currents mirror iref as well, so the base
-   gate is not driven and 10 of 20 FM0 half-bits are wrong (``make
-   iref-open``). Still open.
+   gate was not driven and 10 of 20 FM0 half-bits were wrong (``make
+   iref-open``). thembs_bias now feeds its reference diode from a long PMOS
+   of about 1 µA (0.73 to 1.16 µA over tt, slow and fast, from an operating point of
+   the device alone) through a switch that cal_fault closes, so the source is
+   off in normal operation. The run then ends with code 16, cal_fault and no
+   wrong half-bit (tt, schematic, 503 s of CPU). It stopped with 'timestep
+   too small' at 0.5 ns steps where the drivers wake and pull the floating
+   gates to their rails, so this run keeps 0.2 ns steps.
 
 Power bench step
    With the base group split into eight instances the power bench stopped

@@ -49,14 +49,16 @@ case, its severity, the fix and the test or run that now covers it.
      - high
      - Free-running Gray counters sampled in the clk domain, a plausibility
        check on every count, and a fall-back to code 16 with cal_fault and a
-       normal hand-over.
+       normal hand-over. The drivers' edge and hold currents mirror iref too,
+       so while cal_fault is high thembs_bias feeds its reference diode from
+       an internal source of about 1 µA.
      - The logic test cases dead_oscillator, runaway_oscillator and
        oscillator_dies_mid_search. The whole circuit with iref open
-       (``make iref-open``, tt, schematic, 477 s of CPU) ends with cal_fault,
-       code 16 and cal_done 10.1 µs after reset release, but 10 of the 20
-       half-bits of the FM0 pattern are wrong. The drivers' edge and hold
-       currents mirror iref too, so the base gate is not driven and floats
-       near 0.57 V. Listed as open in signoff/pending.
+       (``make iref-open``, tt, schematic, 503 s of CPU) ends with cal_fault,
+       code 16 and cal_done 10.6 µs after reset release, and then follows
+       the 20 half-bits of the FM0 pattern with none wrong. Before the
+       fallback source the base gate was not driven and 10 half-bits were
+       wrong.
    * - DR5
      - Parked trim units add capacitance to both states. Units that are scaled
        copies of the branch (c1/c0 = 1.5) leave the base group unable to supply
@@ -132,10 +134,12 @@ case, its severity, the fix and the test or run that now covers it.
      - high
      - Bench pins with pads, a supply through 1 Ω with 1 nF, iref into a
        1 pF pad, a steered oscillator and 282 instead of 339 PSP devices. Free
-       steps still fail: the kit's PSP model adds no truncation error and has
-       no iteration limiting, so a comparator flip inside one long step sends
-       Newton to NaN (design notes, three attempts). The run keeps 0.1 ns
-       steps and costs 6,272 s at tt. Not met.
+       steps still fail: the kit's PSP model has no iteration limiting and a
+       small device's charge lies below ngspice's chgtol, so a comparator flip
+       inside one long step sends Newton to NaN. Under the trtol of 1 that
+       XSPICE sets, free steps run but take no fewer points than the 0.1 ns
+       cap (design notes, four attempts). The run keeps 0.1 ns steps and
+       costs 6,272 s at tt. Not met.
      - calibrated prints cpu_s, points_per_us and iterations_per_point.
        Listed as open in signoff/pending.
    * - R2

@@ -108,7 +108,7 @@ def ac_deck(env, runs, title="* THEMBS .ac in each state"):
         ]
     inputs = "\n".join(
         [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
-         for node in ["state", "boost", "osc_en", "sel0", "sel1"] + TRIM_NODES])
+         for node in ["state", "boost", "osc_en", "sel0", "sel1", "cal_fault"] + TRIM_NODES])
     return f"""{title}
 {common_includes(env)}
 
@@ -118,7 +118,7 @@ ireference 0 iref dc 1u
 * logic levels held through kit cells inside thembs_analog
 {inputs}
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 thembs_analog
 cosc_clk_load osc_clk 0 2f
 
 {antenna_lines()}

@@ -21,22 +21,30 @@ import analog_bench  # noqa: E402
 CLOCK_PERIOD = 500e-9
 RESET_RELEASE = 1e-6
 PATTERN_START = 89e-6
+# With iref open the logic gives up in its first reference window, near 11 us.
+PATTERN_START_IREF_OPEN = 13e-6
 HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
 EDGE = 1e-9
 PAD_CAPACITANCE = "0.5p"
-# The kit's PSP models add nothing to ngspice's truncation error and have no iteration
-# limiting, so a comparator flip taken in one long step can send Newton to NaN, from which
-# ngspice never recovers. Only 0.1 ns steps have run the oscillator inside the whole circuit
-# (see the design notes). With iref open nothing oscillates and longer steps are safe.
+# The kit's PSP models have no iteration limiting, and a small device's charge is below
+# ngspice's chgtol, so a comparator flip taken in one long step can send Newton to NaN, from
+# which ngspice never recovers. Free steps run only under the trtol of 1 that XSPICE sets,
+# at no fewer points than this cap (see the design notes). With iref open nothing
+# oscillates, but 0.5 ns steps stopped where the fallback reference wakes the drivers and
+# they pull the floating gates to their rails.
 MAX_STEP = 0.1e-9
-MAX_STEP_IREF_OPEN = 1e-9
+MAX_STEP_IREF_OPEN = 0.2e-9
+
+
+def pattern_start():
+    return PATTERN_START_IREF_OPEN if iref_open() else PATTERN_START
 
 
 def stop_time():
-    return PATTERN_START + len(fm0.encode(PATTERN_BITS)) * HALF_BIT + 1e-6
+    return pattern_start() + len(fm0.encode(PATTERN_BITS)) * HALF_BIT + 1e-6
 
 
 def iref_open():
@@ -50,7 +58,7 @@ def transient_deck(env, image):
     stop = stop_time()
     fm0_points = [(0.0, 0.0)]
     for index, level in enumerate(levels):
-        start = PATTERN_START + index * HALF_BIT
+        start = pattern_start() + index * HALF_BIT
         previous = fm0_points[-1][1]
         fm0_points += [(start, previous), (start + EDGE, level * vdd)]
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
@@ -84,7 +92,7 @@ alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 
 abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 thembs_analog
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 thembs_analog
 cosc_clk_load osc_clk 0 2f
 
 {antenna_lines()}
@@ -155,12 +163,12 @@ def main():
         "".join(f"{window} {count} {trial}\n" for window, count, trial in windows))
     if not fault and len(windows) != 12:
         raise BenchError(f"the logic printed {len(windows)} window counts, not 12")
-    if done > PATTERN_START:
+    if done > pattern_start():
         raise BenchError(f"calibration ended at {done * 1e6:.2f} us, after the pattern began")
 
     times, gate = read_gate(folder / "gate.txt")
     levels = fm0.encode(PATTERN_BITS)
-    errors = fm0.count_errors(times, gate, levels, PATTERN_START, HALF_BIT, vdd / 2)
+    errors = fm0.count_errors(times, gate, levels, pattern_start(), HALF_BIT, vdd / 2)
 
     ac_output = run_ngspice(folder, "ac", ac_deck(env, code))
     (folder / "ac_results.txt").write_text(ac_output)

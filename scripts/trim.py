@@ -137,6 +137,8 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
     for node, points in sources.items():
         lines.append(f"v{node} {node}_source 0 {bench.pwl(points)}")
         lines.append(f"r{node} {node}_source {node} {bench.SOURCE_RESISTANCE}")
+    lines.append("vcal_fault cal_fault_source 0 dc 0")
+    lines.append(f"rcal_fault cal_fault_source cal_fault {bench.SOURCE_RESISTANCE}")
     for bit, node in zip(range(4, -1, -1), bench.TRIM_NODES):
         lines.append(f"v{node} {node}_source 0 dc {((code >> bit) & 1) * vdd}")
         lines.append(f"r{node} {node}_source {node} {bench.SOURCE_RESISTANCE}")
@@ -150,7 +152,7 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
 * logic sources through 1 kohm into the kit cells of the top level
 {chr(10).join(lines)}
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd 0 {top_name}
+xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 {top_name}
 cosc_clk_load osc_clk 0 2f
 
 {bench.antenna_lines()}

@@ -1,5 +1,5 @@
 * THEMBS analog top level
-.subckt thembs_analog rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 osc_clk vdd vss
+.subckt thembs_analog rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd vss
 
 * logic interface, kit cells
 xbuffer_state state_buffered state vdd vss sg13g2_buf_1
@@ -9,6 +9,7 @@ xbuffer_enable enable osc_en vdd vss sg13g2_buf_1
 xbuffer_sel0 select0 sel0 vdd vss sg13g2_buf_1
 xbuffer_sel1 select1 sel1 vdd vss sg13g2_buf_1
 xbuffer_clock osc_clk osc_raw vdd vss sg13g2_buf_1
+xinvert_fault fault_b cal_fault vdd vss sg13g2_inv_1
 
 * driver inputs, one kit inverter per group shared by the array's and the replica's driver
 * The output switches' gate capacitance couples a driver's output to its inb, so inb needs a
@@ -21,7 +22,7 @@ xinput_trim2 inb_trim2 trim2 vdd vss sg13g2_inv_2
 xinput_trim3 inb_trim3 trim3 vdd vss sg13g2_inv_2
 xinput_trim4 inb_trim4 trim4 vdd vss sg13g2_inv_2
 
-xbias iref enable iosc pbias nlow vdd vss thembs_bias
+xbias iref enable iosc pbias nlow fault_b vdd vss thembs_bias
 
 * array drivers, sizes in base-group units (504 MOSCAP units)
 * Only the base toggles while modulating, so only its driver times its own edge window.

@@ -1,5 +1,5 @@
 * THEMBS bias: mirrors of the bench reference current
-.subckt thembs_bias iref osc_en iosc pbias nlow vdd vss
+.subckt thembs_bias iref osc_en iosc pbias nlow fault_b vdd vss
 
 * reference diode, 1 uA in; its gate is nbias for the drivers
 xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ moderate inversion, edge mirrors flat over corners
@@ -16,4 +16,9 @@ xnhold_filter vss nlow vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=
 * oscillator current, 1 uA sunk while enabled
 xnosc switched iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ copy of the diode
 xnenable iosc osc_en switched vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, small drop
+* fallback reference, on only while cal_fault is high
+* With iref open the logic raises cal_fault and hands the array to fm0, but every driver
+* current mirrors iref, so this source then stands in for the bench current.
+xfallback fallback vss vdd vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 1 uA into the diode
+xfallback_switch iref fault_b fallback vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, drain on iref
 .ends thembs_bias

@@ -24,3 +24,18 @@ def test_input_bridge_has_one_threshold():
     deck = calibrated.transient_deck(env, "logic.vvp")
     bridge = next(line for line in deck.splitlines() if "adc_bridge" in line)
     assert "in_low=0.6000 in_high=0.6000" in bridge
+
+
+def test_iref_open_deck_leaves_iref_open_and_ties_the_fault_to_the_bias(monkeypatch):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": ".",
+           "SIGNOFF_VDD": "1.2"}
+    monkeypatch.setenv("THEMBS_IREF", "open")
+    deck = calibrated.transient_deck(env, "logic.vvp")
+    assert not any(line.startswith("ireference") for line in deck.splitlines())
+    assert calibrated.pattern_start() < calibrated.PATTERN_START
+    dut = next(line for line in deck.splitlines() if line.startswith("xdut"))
+    assert " cal_fault " in dut
+    monkeypatch.delenv("THEMBS_IREF")
+    deck = calibrated.transient_deck(env, "logic.vvp")
+    assert any(line.startswith("ireference") for line in deck.splitlines())
+    assert calibrated.pattern_start() == calibrated.PATTERN_START
