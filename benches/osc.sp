@@ -61,6 +61,10 @@ xcore rf replica ref0 ref1 0 0 0 0 0 0
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core
 rrectifier rf 0 50
 
+* ngspice sets trtol to 1 in the calibrated bench, whose logic is an XSPICE device, and the
+* period moves with it, so this deck takes it too.
+.option trtol=1
+
 .control
 save v(osc_en) v(osc_clk) v(rep_base) i(voscillator)
 * The step cap keeps comparator flips out of single long steps (see the design notes).

@@ -361,65 +361,61 @@ Whole circuit, run by hand
 --------------------------
 
 The calibrated bench was run to its end once at each corner outside CI, with
-``scripts/calibrated.py`` on signoff's header and netlist for that corner and
-the base group still one instance (schematic, 0.1 ns step cap).
+``scripts/calibrated.py`` on signoff's header and netlist for that corner
+(schematic, 0.1 ns step cap, input bridge with one threshold, revision before
+the fallback reference in thembs_bias, which is off in these runs). The .ac of
+each run was repeated on that revision's top level after the transient, since
+the top level had gained its cal_fault port meanwhile. CPU is ngspice's
+analysis time on a loaded machine.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - calibration time (µs)
-     - code
+     - code (trim bench)
      - pattern errors
      - magnitude difference (untrimmed)
      - d (Ω, untrimmed)
      - absorbed 0 / 1
      - CPU (s)
    * - tt
-     - 81.1
+     - 86.13
+     - 12 (12)
      - 0
-     - 0
-     - 0.316 (0.068)
-     - -25.4 (4.5)
-     - 0.586 / 0.893
-     - 6272
+     - 0.030 (0.068)
+     - -2.34 (4.53)
+     - 0.785 / 0.811
+     - 7718
    * - slow
-     - 82.1
+     - 86.13
+     - 15 (16, 15 reachable)
      - 0
-     - 0
-     - 0.383 (0.005)
-     - -31.0 (-0.5)
-     - 0.550 / 0.917
-     - 5613
+     - 0.031 (0.005)
+     - -2.40 (-0.54)
+     - 0.792 / 0.819
+     - 7222
    * - fast
-     - 44.1
-     - 23
+     - 86.13
+     - 4 (4)
      - 0
-     - 0.323 (0.154)
-     - 21.0 (10.3)
-     - 0.955 / 0.714
-     - 5002
+     - 0.142 (0.154)
+     - -10.96 (10.30)
+     - 0.704 / 0.839
+     - 8345
 
-Every corner resets, calibrates and then follows the FM0 pattern with no
-wrong half-bit, so the whole circuit works as a circuit. Its calibration does
-not: tt and slow end at code 0 where the trim bench ends at code 12 at tt, and
-the calibration times disagree with the logic's 86.25 µs in the Icarus test
-(by 5 µs at tt and 42 µs at fast, which is three whole steps). A count window
-in the whole circuit differs from the trim bench's in two ways: it lasts the
-full 6 µs after a 500 ns boost, during which the replica's trickle-held gates
-drift (design review C3), and it is counted by the logic through the
-co-simulation bridges. Which of them moves the code, and what shortens the
-calibration, was not found in this round. The runs saved only the base gate's
-waveform, and the next run must keep the logic's window counts. Points per µs
-were 13,100, 12,500 and 11,900 at 3.1, 3.0 and 2.8 Newton iterations per point.
-ngspice reports that it reduces trtol to 1 for the XSPICE devices of this deck.
-
-One check was run on the bridges alone: the same deck at tt with the analog top
-level replaced by an ideal 86 MHz square wave on osc_clk. The logic then ends
-83.6 µs after reset release, 2.5 µs before the Icarus test's figure once the
-bench's earlier first clock edge is allowed for, about one clock cycle per
-search step. That does not explain the three missing steps at fast, and it was
-not followed further.
+Every corner resets, calibrates in 86.13 µs and follows the FM0 pattern with no
+wrong half-bit. The earlier runs ended at code 0 and took 81 and 44 µs because
+the input bridge counted some edges twice (Design failures). With the trim
+bench's decks at trtol = 1, as ngspice sets it for the XSPICE deck, the trim
+bench (``signoff sim ... trim``, schematic) gives the same code at tt and fast
+and the same figures, and at slow it ends at 16 with 15 among the codes that
+one count per window can reach. The references' deck at tt reads 1076.0,
+825.8, 1051.6 and 823.8 counts for ref0, ref1 and code 16 in both states, the
+whole circuit 1076, 826, 1051 and 824. At the default trtol of 7 the same deck
+read 1079.1, 827.7, 1058.8 and 826.4, so the period moves by up to 0.7 % with
+the time step. Fast misses mag_diff (d = -11 Ω) because the replica's drivers
+do not scale to one eighth there (design review C2).
 
 Cost of the calibrated run
 --------------------------
@@ -611,6 +607,14 @@ Drivers without a reference current
    wrong half-bit (tt, schematic, 503 s of CPU). It stopped with 'timestep
    too small' at 0.5 ns steps where the drivers wake and pull the floating
    gates to their rails, so this run keeps 0.2 ns steps.
+
+Trim bench at the default trtol
+   The trim bench ran at ngspice's default trtol of 7 while the calibrated
+   bench runs at 1, and the replica's period moved by up to 0.7 % between
+   them, so the trim bench read 7.8 counts more on the replica in state 0 at
+   tt. Its timing decks and the osc bench now set trtol = 1. Under it the osc
+   bench reads 10.5, 8.3 and 13.6 counts per LSB at tt, slow and fast, so slow
+   misses the floor of 8.5.
 
 Power bench step
    With the base group split into eight instances the power bench stopped

@@ -23,8 +23,8 @@ FIRST_WINDOW = 100e-9
 # window's count by 0.3 at most against the logic's 500 ns (schematic, tt).
 BOOST = 200e-9
 # The replica's period settles for microseconds after boost, the references' within 100 ns.
-# A replica window read 0.6 counts high in state 0 against a whole simulated window
-# (schematic, tt, code 13).
+# Against a whole 6 us window after a 500 ns boost the estimate read 0.8 counts high in
+# state 0 and 0.4 in state 1 (schematic, tt, code 16).
 MEASURE = 1e-6
 MEASURE_REFERENCE = 0.5e-6
 STEP = 0.1e-9
@@ -145,6 +145,9 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
     windows = ", ".join(describe(load) for load in loads)
     return f"""* THEMBS trim bench, oscillator periods of {windows}
 {timing_includes(env)}
+* ngspice sets trtol to 1 in the calibrated bench, whose logic is an XSPICE device, and the
+* period moves with it (0.7 % on the replica in state 0 at tt), so these decks take it too.
+.option trtol=1
 {top_text}
 
 {bench.supply_lines()}

@@ -345,6 +345,7 @@ def test_timing_deck_keeps_the_header_tolerance():
            "SIGNOFF_VDD": "1.2"}
     deck = trim.timing_deck(env, "", "thembs_timing", 16, [(16, 0), (16, 1)], "clock.txt")
     assert ".include header.spice" in deck and ".include cells.spice" in deck
-    assert not re.search(r"^\.option", deck, re.MULTILINE | re.IGNORECASE)
+    options = re.findall(r"^\.option.*$", deck, re.MULTILINE | re.IGNORECASE)
+    assert options == [".option trtol=1"]
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" in ac and "reltol" not in ac

@@ -37,16 +37,18 @@ commit that added it, except the two rows marked as run by hand.
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, schematic |
 | oscillator start-up | ≤ 2000 ns | 25.6 to 38.5 ns over tt, slow, fast | osc, schematic |
-| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand |
-| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.316 (tt), 0.383 (slow), 0.323 (fast) | calibrated, run by hand |
+| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand, schematic |
+| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand, schematic |
 
 The whole-circuit calibrated run keeps 0.1 ns steps, because the kit's PSP
-model adds no truncation error and has no iteration limiting, and a run costs
-5,000 to 6,300 s of CPU. Its 10-minute time-out in the configuration stops it
-in CI. Run by hand at each corner it resets, calibrates and follows the FM0
-pattern with no wrong half-bit, but it ends at code 0 at tt and slow where the
-trim bench ends at code 12, so its calibration is not yet right. The design
-notes give these runs, the trim bench's and the attempts at a faster run.
+model has no iteration limiting and free steps stop at a comparator flip unless
+trtol is 1, where they take no fewer points. A run costs 7,200 to 8,300 s of
+CPU, so its 10-minute time-out in the configuration stops it in CI. Run by hand
+at each corner it calibrates in 86.13 µs and follows the FM0 pattern with no
+wrong half-bit, and it ends at the trim bench's code (12 at tt, 4 at fast, 15
+at slow where the trim bench can reach 15 or 16). Fast misses the magnitude
+difference because the replica's drivers do not scale to one eighth there. The
+design notes give these runs, the trim bench's and the attempts at a faster run.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
@@ -66,7 +68,7 @@ typical corner through `signoff sim`:
 
 It stops at the bench's 10-minute time-out, because a whole run takes about
 1.7 hours of CPU. `make trim` runs the trim bench at the typical corner (about
-13 minutes), `make iref-open` the whole circuit with iref open (8 minutes), and
+13 minutes), `make iref-open` the whole circuit with iref open (9 minutes), and
 `make osc`, `make settle` and `make power` the deck benches.
 
 Run the tests (the reflection script, the FM0 measurement and the calibration
