@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 SOURCE_RESISTANCE = "1k"
 TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
+# the analog top level's ports in the benches, its subcircuit name left to the caller
+DUT = "xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0"
 
 
 class BenchError(Exception):
@@ -118,7 +120,7 @@ ireference 0 iref dc 1u
 * logic levels held through kit cells inside thembs_analog
 {inputs}
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 thembs_analog
+{DUT} thembs_analog
 cosc_clk_load osc_clk 0 2f
 
 {antenna_lines()}

@@ -92,7 +92,7 @@ alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 
 abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 thembs_analog
+{analog_bench.DUT} thembs_analog
 cosc_clk_load osc_clk 0 2f
 
 {antenna_lines()}

@@ -155,7 +155,7 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
 * logic sources through 1 kohm into the kit cells of the top level
 {chr(10).join(lines)}
 
-xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0 {top_name}
+{bench.DUT} {top_name}
 cosc_clk_load osc_clk 0 2f
 
 {bench.antenna_lines()}
