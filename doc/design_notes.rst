@@ -325,9 +325,13 @@ runs at the configuration's 3e-4. At 1e-3 one timing window had also settled
 to a wrong period (cmim_high, code 26, state 1, 19.2 ns against 24.5 ns).
 
 The sign-off run (``signoff run signoff/thembs.toml``, schematic) ran the
-eight mismatch samples with the split base group. They end at codes 12 to 14
-with magnitude differences of 0.013 to 0.040 and d of -3.1 to +1.1 Ω, so the
-mismatch row is met. The counts between the final code and its neighbour
+eight mismatch samples with the split base group. They ended at codes 12 to 14
+with magnitude differences of 0.013 to 0.040 and d of -3.1 to +1.1 Ω. With the
+fallback reference in thembs_bias (which shifts every later device's draw) and
+the timing decks at trtol = 1, the next sign-off run gave codes 9 to 13 and
+0.015 to 0.107, four of eight above 0.05 with d of -4.5 to -8.1 Ω, so the
+mismatch row is missed and the replica's match to the array holds for some
+draws only. The counts between the final code and its neighbour
 range from 5.2 to 13.8. At cmim_high the search ends at code 24 (d = +23.1 Ω)
 and at cmim_low at code 0 (d = -32.5 Ω).
 

@@ -25,13 +25,13 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 No block is drawn yet, so every figure is from the schematic. The table comes
 from `signoff run signoff/thembs.toml` (run folder build/signoff/thembs) on the
-commit that added it, except the two rows marked as run by hand.
+commit before it (57f1fd6), except the two rows marked as run by hand.
 
 | figure | limit | value | run |
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.013 to 0.040 (codes 12 to 14) | trim, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 9 to 13), 4 of 8 missed | trim, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, schematic |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
