@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic unit_cv settle osc power trim calibrated iref-open signoff ci clean
+.PHONY: all test logic logic-reset unit_cv settle osc power trim calibrated iref-open signoff ci clean
 
 all: test
 
@@ -14,6 +14,9 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o build/logic/thembs_cal_tb.vvp rtl/thembs_cal.sv tests/thembs_cal_tb.sv
 	vvp -n build/logic/thembs_cal_tb.vvp
+
+logic-reset:
+	python3 scripts/logic_reset.py
 
 unit_cv settle osc power:
 	$(SIM) $@ --corner $(CORNER)
