@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset unit_cv settle osc power trim calibrated iref-open signoff ci clean
+.PHONY: all test logic logic-reset unit_cv settle osc power trim calibrated iref-open flow signoff ci clean
 
 all: test
 
@@ -27,6 +27,9 @@ trim calibrated:
 # the whole circuit with nothing driving iref, outside the sign-off run
 iref-open:
 	THEMBS_IREF=open $(SIM) calibrated --corner tt --samples 0 --out build/signoff/iref_open
+
+flow:
+	python3 scripts/flow.py
 
 signoff:
 	signoff run $(CONFIG)
