@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset unit_cv settle osc power trim calibrated iref-open flow signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power model trim calibrated iref-open flow signoff ci clean
 
 all: test
 
@@ -18,7 +18,10 @@ logic:
 logic-reset:
 	python3 scripts/logic_reset.py
 
-unit_cv settle osc power:
+logic-bench:
+	python3 scripts/logic_bench.py
+
+unit_cv settle osc power model:
 	$(SIM) $@ --corner $(CORNER)
 
 trim calibrated:

@@ -128,11 +128,12 @@ gates and the Schmitt trigger are half the first cut's size, and the load
 wiring estimate is 5 fF for an oscillator placed beside the core. The current
 is 7 µA (seven copies of iref).
 
-The oscillator bench (``signoff sim signoff/thembs.toml osc``, run at each
-corner on the final revision, schematic) gives these periods, each averaged
-over 25 cycles from 400 ns into its window. The replica is at code 16 and its
-drivers are in trickle. Counts per LSB are the change of the both-edge count
-over a 12-cycle window, summed over both states, from code 16 to code 17.
+The oscillator bench's deck (``signoff sim signoff/thembs.toml osc`` at each
+corner, trtol = 1, schematic, with the PMOS feedback at the kit's minimum) gives
+these periods, each averaged over 25 cycles from 400 ns into its window. The
+replica is at code 16 and its drivers are in trickle. Counts per LSB are the
+change of the both-edge count over a 12-cycle window, summed over both states,
+from code 16 to code 17.
 
 .. list-table::
    :header-rows: 1
@@ -145,42 +146,45 @@ over a 12-cycle window, summed over both states, from code 16 to code 17.
      - replica gate ripple (mV)
      - idle current (nA)
    * - tt
-     - 30.4
-     - 11.32 / 14.53
-     - 11.12 / 14.51
-     - 10.6
-     - 445
-     - 4.1
+     - 30.2
+     - 11.06 / 14.14
+     - 10.86 / 14.11
+     - 11.5
+     - 442
+     - 4.0
    * - slow
-     - 38.5
-     - 15.56 / 20.28
-     - 15.49 / 20.60
-     - 8.7
-     - 583
+     - 38.3
+     - 15.38 / 20.02
+     - 15.30 / 20.30
+     - 9.7
+     - 579
      - 0.05
    * - fast
-     - 25.6
-     - 9.17 / 11.59
-     - 8.73 / 11.35
-     - 10.2
-     - 344
-     - 186
+     - 25.2
+     - 8.76 / 11.02
+     - 8.35 / 10.80
+     - 14.2
+     - 333
+     - 185
 
-The counts per LSB meet the floor of 8.5 at every corner, with little margin
-at slow. Earlier revisions read 11.9 / 8.6 / 18.6 (6 µA, 10-cycle averages)
-and 12.4 / 7.4 / 17.4 (7 µA with a Schmitt trigger of twice the size). The
+The counts per LSB meet the floor of 8.5 at every corner. With the PMOS
+feedback at half its input device's width the same deck read 10.5, 8.3 and
+13.6, and slow missed. Earlier revisions, at the default trtol, read
+10.6 / 8.7 / 10.2, 11.9 / 8.6 / 18.6 (6 µA, 10-cycle averages) and
+12.4 / 7.4 / 17.4 (7 µA with a Schmitt trigger of twice the size). More
+current does not help. At slow, 8 and 9 µA read 7.7 and 8.2 counts per LSB,
+because the replica's LSB step in period shrank faster than the period. The
 state-0 windows are the noisy ones, because the trickle-held replica gate in
 state 0 rides the oscillator's triangle (design review C3) and its average
 level drifts after each boost.
 
-From the two references at tt the period is 0.076 to 0.092 ns per fF plus
-about 3.6 to 4 ns that does not scale with the load, mostly the comparator's
-delay on a slow ramp. That fixed part, not parasitic capacitance, now limits
-the sensitivity, and more current does not raise it.
+From the two references at tt (before the feedback change) the period is
+0.076 to 0.092 ns per fF plus about 3.6 to 4 ns that does not scale with the
+load, mostly the comparator's delay on a slow ramp.
 
-At code 16 the replica's count sum is 20 counts below the references' at tt
-(1.9 LSB more capacitance, as intended, see below), 6 counts above at slow and
-88 counts below at fast. The fast figure puts the search about 8 LSB low.
+At code 16 the replica's count sum is 22 counts below the references' at tt
+(1.9 LSB more capacitance, as intended, see below), 4 counts above at slow and
+89 counts below at fast. The fast figure puts the search about 8 LSB low.
 It is the replica's drivers and its state-0 gate not tracking the array over
 corners (design review C2 and C3), and it stays open for the corner work.
 
@@ -486,6 +490,104 @@ oscillator runs, 6,272 s for the run at tt against the bar of 1,500 s (5,613 s
 at slow and 5,002 s at fast), so the calibrated bench's time-out still stops
 it in CI and its rows stay open.
 
+Port impedance model
+--------------------
+
+model/thembs_branch.va is the branch at rf as r in series with C, with C0
+and C1 linear in the code and r0 and r1 fixed per state. The model bench
+(scripts/model.py) fits them by least squares to the calibrated bench's .ac
+deck at codes 0, 8, 16, 24 and 31, compiles the model with OpenVAF, and
+compares the model's separation with the transistors' at codes 4, 12, 20 and
+28, midway between the fit's codes. Its figures are from ``signoff sim ...
+model`` at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - separation error (code)
+     - C0 at code 0 + per code (fF)
+     - C1 at code 0 + per code (fF)
+     - r0 / r1 (Ω)
+     - fit residual (Ω)
+     - CPU (s)
+   * - tt
+     - 0.0017 (4)
+     - 517.84 + 4.606
+     - 808.65 + 4.606
+     - 1.99 / 1.08
+     - 0.25
+     - 31
+   * - slow
+     - 0.0015 (4)
+     - 508.03 + 4.494
+     - 791.81 + 4.494
+     - 1.94 / 1.09
+     - 0.22
+     - 54
+   * - fast
+     - 0.0020 (4)
+     - 531.11 + 4.710
+     - 826.66 + 4.710
+     - 2.07 / 1.10
+     - 0.29
+     - 30
+
+The slope is the same in both states, as parking on both sides should give.
+Most of the residual is r, which steps by 0.1 to 0.25 Ω with trim bits 3 and
+4 while the model holds it fixed. At slow three of the eighteen operating
+points fall back to ngspice's transient start, whose default 10 µs left the
+base gate at 0.69 V and bent the fit to a residual of 2.6 Ω. Every .ac deck
+now runs that start for 100 µs.
+
+The logic bench (scripts/logic_bench.py) closes the loop of thembs_cal in
+Icarus around a behavioural branch with the model's equations, whose periods
+are set from the osc bench's figures in the Oscillator section. It ends at the
+code where the replica's count sum equals the references' (14 at tt, 16 at
+slow, 10 at fast in its own parameters), rounds k + 0.9 up, gives code 16 with
+cal_fault for a dead or runaway oscillator, keeps every count when the
+oscillator slows threefold while boost is high, recovers from reset in a
+window, a decision or after a fault, and follows 128 FM0 half-bits after the
+hand-over with the logic's clock stopped. The real RTL gives no failure. The
+planted reversal of the bit decision gives 124.
+
+Calibration logic flow
+----------------------
+
+The flow bench (scripts/flow.py) runs the kit's stock OpenROAD flow on
+thembs_cal with both Liberty corners, slow at 1.08 V and 125 C and fast at
+1.32 V and -40 C, a 5 % derate and 50 ps of setup and hold margin. Synthesis
+reads the RTL through read_slang, and a step after it replaces the RTL's
+latch and AND with the kit's clock-gating cell sg13g2_lgcp_1, which the kit
+marks dont_use, so the flow keeps it but never resizes it. The SDC takes clk
+at 500 ns and osc_clk at 6.5 ns, below the fastest period of 8.35 ns that the
+osc bench reads (C_ref0 at fast). The Gray counts cross into clk with no hold
+check and a maximum delay of one oscillator period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - slack slow (ns)
+     - slack fast (ns)
+     - routing violations
+   * - ``signoff sim signoff/thembs.toml flow``
+     - 0.250 (hold)
+     - 0.102 (hold)
+     - 0
+
+Both corners are bound by hold, at fast on a synchroniser's first stage. The
+worst setup slack is 3.41 ns at slow on the 14-bit oscillator counter. The
+block holds 205 flip-flops in 1,692 cells and ends at 42 % utilisation. The
+flow took 212 s of wall time and 336 s of CPU on two cores. The router's
+count is the only DRC figure, since no KLayout DRC or LVS was run on it.
+
+The reset test (scripts/logic_reset.py) asserts rst_n 200 times at seeded
+points, on and between clk edges, against normal, slow, dead, runaway and
+dying oscillators. It found no unknown output and no wrong reset value, while
+the planted case that leaves cal_fault out of the reset branch gives 4,652
+failures.
+
 Design failures
 ---------------
 
@@ -617,8 +719,17 @@ Trim bench at the default trtol
    bench runs at 1, and the replica's period moved by up to 0.7 % between
    them, so the trim bench read 7.8 counts more on the replica in state 0 at
    tt. Its timing decks and the osc bench now set trtol = 1. Under it the osc
-   bench reads 10.5, 8.3 and 13.6 counts per LSB at tt, slow and fast, so slow
-   misses the floor of 8.5.
+   bench read 10.5, 8.3 and 13.6 counts per LSB at tt, slow and fast, so slow
+   missed the floor of 8.5. The Schmitt trigger's PMOS feedback at the kit's
+   minimum width brought them to 11.5, 9.7 and 14.2 (see Oscillator).
+
+Operating point of the .ac deck
+   With the narrower PMOS feedback the trim bench's .ac deck at tt failed its
+   operating point at code 12 in state 1. Gmin stepping, source stepping and
+   the transient start all failed, with a singular matrix at an internal node
+   of a replica MOSCAP. The deck now sets rshunt = 1e12, 1 TΩ from every node,
+   which converges there and leaves state 0 at code 12 unchanged to six
+   digits (52.1096 - j303.517 Ω at the bench's antenna).
 
 Power bench step
    With the base group split into eight instances the power bench stopped

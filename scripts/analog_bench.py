@@ -87,13 +87,21 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
+# Where gmin and source stepping fail, ngspice finds the operating point by a transient,
+# 10 us long by default. That left the base group's gate at 0.69 V at slow, code 31, state 1,
+# still charging from its driver's trickle. 100 us puts it at the rail. At tt, code 12 the
+# deck gives the same impedances to six digits with and without it.
+OPERATING_TRANSIENT = "optran 1 1 1 100n 100u 0"
+TRANSIENT_OPERATING_POINT = "Transient op started"
+
+
 def ac_deck(env, runs, title="* THEMBS .ac in each state"):
     """Whole analog top level at 915 MHz, one .ac for each (label, state, code) of runs.
 
     The logic's levels are held through the kit cells inside thembs_analog, with boost low,
     so every driver is in trickle."""
     vdd = float(env["SIGNOFF_VDD"])
-    control = []
+    control = [OPERATING_TRANSIENT]
     for label, state, value in runs:
         control.append(f"alter vstate dc={state * vdd}")
         for bit, node in zip(range(4, -1, -1), TRIM_NODES):
@@ -122,6 +130,11 @@ ireference 0 iref dc 1u
 
 {DUT} thembs_analog
 cosc_clk_load osc_clk 0 2f
+
+* The operating point at tt, code 12, state 1 failed every fallback of ngspice, with a singular
+* matrix at an internal node of a replica MOSCAP. 1 Tohm from each node lets it converge and
+* left state 0 unchanged to six digits.
+.option rshunt=1e12
 
 {antenna_lines()}
 

@@ -77,13 +77,15 @@ cref0_wire ref0 vss 5f
 cref1_wire ref1 vss 5f
 
 * schmitt comparator
-* Feedback devices at half the input devices' width and of the same length, the ratio that
-* kept the first cut's DC hysteresis within 0.21 to 0.33 V over the corners. Longer feedback
-* devices spread it more. The hysteresis that sets the triangle is about 0.32 V at tt,
-* read from the periods of the two references (osc bench).
+* Feedback devices of the input devices' length. The NMOS feedback is half its input
+* device's width, the ratio that kept the first cut's DC hysteresis within 0.21 to 0.33 V
+* over the corners, and longer feedback devices spread it more. The PMOS feedback is at the
+* kit's minimum, a quarter of its input device. That lowers the falling threshold's share
+* of the hysteresis and shortens the period more than the comparator's fixed delay, which
+* lifted the counts per LSB at slow from 8.3 to 9.7 (osc bench, design notes).
 xpinput pmid sense vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ sets the falling threshold with xpfeedback
 xpoutput compare sense pmid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small load on sense
-xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xpinput
+xpfeedback vss compare pmid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, a quarter of xpinput
 xnoutput compare sense nmid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ small load on sense
 xninput nmid sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ sets the rising threshold with xnfeedback
 xnfeedback vdd compare nmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of xninput
