@@ -282,6 +282,8 @@ earlier oscillator revision). The search (scripts/trim_search.py) then gives
 the nominal code and every code that one count per window can reach, and the
 calibrated bench's .ac deck is run at each of them. A run costs about 39 s of
 CPU per simulated µs and 5 to 9 decks, 9 to 15 minutes in all.
+The three corner rows are from the revision with the Schmitt trigger's PMOS
+feedback at the kit's minimum, and the other rows from earlier ones.
 
 .. list-table::
    :header-rows: 1
@@ -298,8 +300,22 @@ CPU per simulated µs and 5 to 9 decks, 9 to 15 minutes in all.
      - 0.030
      - -2.34
      - 0.785 / 0.811
-     - 12.5
-     - 545
+     - 12.1
+     - 937
+   * - slow, ``signoff sim ... trim --corner slow``
+     - 16
+     - 0.005
+     - -0.54
+     - 0.807 / 0.811
+     - 8.6
+     - 1153
+   * - fast, ``signoff sim ... trim --corner fast``
+     - 4
+     - 0.142
+     - -10.96
+     - 0.704 / 0.832
+     - 14.3
+     - 1245
    * - mismatch seed 1, base group as one instance
      - 10
      - 0.100

@@ -189,9 +189,10 @@ case, its severity, the fix and the test or run that now covers it.
    * - R8
      - Count resolution misses its share at slow (7.4 counts per LSB).
      - high
-     - Less fixed capacitance on the loads and 7 µA of timing current. The
-       osc bench reads 10.6, 8.7 and 10.2 counts per LSB at tt, slow and
-       fast between codes 16 and 17, but the trim bench's mismatch run reads
+     - Less fixed capacitance on the loads, 7 µA of timing current and the
+       Schmitt trigger's PMOS feedback at the kit's minimum. At trtol = 1 the
+       osc bench reads 11.5, 9.7 and 14.2 counts per LSB at tt, slow and
+       fast between codes 16 and 17, but an earlier trim bench mismatch run read
        5.2 to 13.8 between its final code and the next, because the replica's
        gates drift after each boost (C3). The trim bench reports the worst
        figure over the codes that one count per window can reach. Partly
