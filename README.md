@@ -23,32 +23,41 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 ## Results
 
-No block is drawn yet, so every figure is from the schematic. The table comes
-from `signoff run signoff/thembs.toml` (run folder build/signoff/thembs) on the
-commit before it (57f1fd6), except the two rows marked as run by hand.
+No block is drawn yet, so every figure is from the schematic, or from the
+model or the RTL where the table says so. The figures come from `signoff sim`
+runs of each bench on this revision, except where the run column names
+another.
 
 | figure | limit | value | run |
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 9 to 13), 4 of 8 missed | trim, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 9 to 13), 4 of 8 missed | trim, sign-off run on 57f1fd6, before the Schmitt trigger's change |
+| trim bench, magnitude difference | printed | 0.030 (tt, code 12), 0.005 (slow, code 16), 0.142 (fast, code 4) | trim at each corner |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, schematic |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on 57f1fd6 |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, schematic |
-| oscillator start-up | ≤ 2000 ns | 25.6 to 38.5 ns over tt, slow, fast | osc, schematic |
-| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand, schematic |
-| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand, schematic |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on 57f1fd6 |
+| oscillator start-up | ≤ 2000 ns | 25.2 to 38.3 ns over tt, slow, fast | osc |
+| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0020 over tt, slow, fast | model (model and schematic) |
+| logic bench around the model | 0 failures | 0 | logic_bench, RTL |
+| reset test | 0 failures | 0 | logic_reset, RTL |
+| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.250 / 0.102 ns | flow, routed thembs_cal |
+| routing violations | 0 | 0 | flow |
+| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand on aee3abe, before the fallback reference and the Schmitt trigger's change |
+| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand on aee3abe |
 
 The whole-circuit calibrated run keeps 0.1 ns steps, because the kit's PSP
 model has no iteration limiting and free steps stop at a comparator flip unless
 trtol is 1, where they take no fewer points. A run costs 7,200 to 8,300 s of
-CPU, so its 10-minute time-out in the configuration stops it in CI. Run by hand
-at each corner it calibrates in 86.13 µs and follows the FM0 pattern with no
-wrong half-bit, and it ends at the trim bench's code (12 at tt, 4 at fast, 15
-at slow where the trim bench can reach 15 or 16). Fast misses the magnitude
-difference because the replica's drivers do not scale to one eighth there. The
-design notes give these runs, the trim bench's and the attempts at a faster run.
+CPU, so its 10-minute time-out in the configuration stops it in CI. Run by
+hand at each corner on aee3abe it calibrated in 86.13 µs and followed the FM0
+pattern with no wrong half-bit, and it ended at the trim bench's code of that
+revision (12 at tt, 4 at fast, 15 at slow where the trim bench could reach 15
+or 16).
+Fast misses the magnitude difference because the replica's drivers do not
+scale to one eighth there. The design notes give these runs, the trim bench's
+and the attempts at a faster run.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
@@ -57,7 +66,8 @@ listed with its reason in `signoff/pending`, which CI prints.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, besides ngspice 45 with its Icarus co-simulation, Icarus Verilog,
-Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+OpenVAF, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -67,12 +77,15 @@ typical corner through `signoff sim`:
     python3 -m pip install numpy scipy pytest && make calibrated
 
 It stops at the bench's 10-minute time-out, because a whole run takes about
-1.7 hours of CPU. `make trim` runs the trim bench at the typical corner (about
-13 minutes), `make iref-open` the whole circuit with iref open (9 minutes), and
-`make osc`, `make settle` and `make power` the deck benches.
+2 hours of CPU. `make trim` runs the trim bench at the typical corner (about
+16 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
+`make model` the model bench (1 minute), `make osc`, `make settle` and
+`make power` the deck benches, `make flow` the OpenROAD flow of the logic
+(4 minutes), and `make logic-bench` and `make logic-reset` the logic's own
+benches in Icarus.
 
-Run the tests (the reflection script, the FM0 measurement and the calibration
-logic in Icarus):
+Run the tests (the benches' measurement code, the reflection script, the model
+fit, the FM0 measurement and the calibration logic in Icarus):
 
     make test
 
@@ -85,8 +98,10 @@ logic in Icarus):
 |---|---|
 | spice/ | one subcircuit a block: core, driver, edge timer, bias, oscillator, and the analog top level |
 | rtl/ | thembs_cal, the calibration logic |
+| model/ | thembs_branch, the Verilog-A model of the port impedance |
+| flow/ | the OpenROAD configuration and SDC of thembs_cal |
 | benches/ | ngspice decks, and the co-simulation wrapper of the logic |
-| scripts/ | the calibrated and trim benches with their shared deck pieces, the logic's search rule in Python, the reflection script and the FM0 measurement |
+| scripts/ | the calibrated, trim and model benches with their shared deck pieces, the logic bench, reset test and flow bench, the logic's search rule in Python, the reflection script and the FM0 measurement |
 | tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
