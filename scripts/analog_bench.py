@@ -87,6 +87,20 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value}" for time, value in points) + ")"
 
 
+def ac_lines(label):
+    """One .ac at 915 MHz and the load seen from the antenna, labelled."""
+    return [
+        "ac lin 1 915meg 915meg",
+        "let load = v(antenna) / i(vsense)",
+        "let load_re = real(load)",
+        "let load_im = imag(load)",
+        "let load_freq = real(frequency)",
+        f'echo "{label}_freq = $&load_freq"',
+        f'echo "{label}_re = $&load_re"',
+        f'echo "{label}_im = $&load_im"',
+    ]
+
+
 # Where gmin and source stepping fail, ngspice finds the operating point by a transient,
 # 10 us long by default. That left the base group's gate at 0.69 V at slow, code 31, state 1,
 # still charging from its driver's trickle. 100 us puts it at the rail. At tt, code 12 the
@@ -106,16 +120,7 @@ def ac_deck(env, runs, title="* THEMBS .ac in each state"):
         control.append(f"alter vstate dc={state * vdd}")
         for bit, node in zip(range(4, -1, -1), TRIM_NODES):
             control.append(f"alter v{node} dc={((value >> bit) & 1) * vdd}")
-        control += [
-            "ac lin 1 915meg 915meg",
-            "let load = v(antenna) / i(vsense)",
-            "let load_re = real(load)",
-            "let load_im = imag(load)",
-            "let load_freq = real(frequency)",
-            f'echo "{label}_freq = $&load_freq"',
-            f'echo "{label}_re = $&load_re"',
-            f'echo "{label}_im = $&load_im"',
-        ]
+        control += ac_lines(label)
     inputs = "\n".join(
         [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
          for node in ["state", "boost", "osc_en", "sel0", "sel1", "cal_fault"] + TRIM_NODES])

@@ -5,72 +5,11 @@ Usage: logic_reset.py [RTL], by default rtl/thembs_cal.sv, built in $SIGNOFF_DIR
 or else build/logic_reset.
 """
 
-import os
-import pathlib
-import re
-import shutil
-import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "thembs_cal.sv"
-BENCH = ROOT / "tests" / "thembs_cal_reset_tb.sv"
-FAILURES = re.compile(r"failures = (\d+)")
+from icarus_bench import ROOT, IcarusBenchError as ResetTestError, failures, main  # noqa: F401
 
-
-class ResetTestError(Exception):
-    pass
-
-
-def failures(log):
-    """The count of the bench's one failures line."""
-    lines = [line for line in log.splitlines() if "failures" in line.lower()]
-    if len(lines) != 1:
-        raise ResetTestError(f"{len(lines)} failures lines in the log, not 1")
-    match = FAILURES.fullmatch(lines[0])
-    if not match:
-        raise ResetTestError(f"garbled line: {lines[0]!r}")
-    return int(match[1])
-
-
-def simulate(rtl, folder):
-    """The log of the bench on rtl, built and run in folder."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise ResetTestError(f"{tool} is not installed")
-    if not pathlib.Path(rtl).is_file():
-        raise ResetTestError(f"no RTL at {rtl}")
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "thembs_cal_reset_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(rtl), str(BENCH)],
-                           capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
-    if build.returncode != 0:
-        raise ResetTestError(f"iverilog exited {build.returncode}: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
-    log = run.stdout + run.stderr
-    (folder / "vvp.log").write_text(log)
-    if run.returncode != 0:
-        raise ResetTestError(f"vvp exited {run.returncode}")
-    return log
-
-
-def main():
-    rtl = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else RTL
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_reset")
-    try:
-        log = simulate(rtl, folder)
-        count = failures(log)
-    except (ResetTestError, OSError) as error:
-        print(f"logic_reset failed: {error}", file=sys.stderr)
-        return 1
-    # the bench's own lines go to stderr, so that only the count reads as a figure
-    for line in log.splitlines():
-        if not FAILURES.fullmatch(line):
-            print(line, file=sys.stderr)
-    print(f"failures = {count}")
-    return 0
-
+BENCHES = [ROOT / "tests" / "thembs_cal_reset_tb.sv"]
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("logic_reset", BENCHES, "thembs_cal_reset_tb.vvp"))

@@ -93,27 +93,13 @@ def compile_model(folder):
     return osdi
 
 
-def ac_lines(name):
-    """The calibrated bench's .ac and its results, labelled."""
-    return [
-        "ac lin 1 915meg 915meg",
-        "let load = v(antenna) / i(vsense)",
-        "let load_re = real(load)",
-        "let load_im = imag(load)",
-        "let load_freq = real(frequency)",
-        f'echo "{name}_freq = $&load_freq"',
-        f'echo "{name}_re = $&load_re"',
-        f'echo "{name}_im = $&load_im"',
-    ]
-
-
 def model_deck(osdi, parameters, keys):
     """The bench antenna on the branch model, one .ac for each (code, state)."""
     card = " ".join(f"{name}={parameters[name]:.10g}" for name in PARAMETERS)
     control = [f"pre_osdi {osdi}"]
     for code, state in keys:
         control += [f"alter @nbranch[state]={state}", f"alter @nbranch[code]={code}"]
-        control += ac_lines(label(code, state))
+        control += bench.ac_lines(label(code, state))
     return f"""* THEMBS branch model on the bench antenna
 .model fitted {MODULE} {card}
 nbranch rf 0 fitted state=0 code=0
