@@ -441,6 +441,44 @@ read 1079.1, 827.7, 1058.8 and 826.4, so the period moves by up to 0.7 % with
 the time step. Fast misses mag_diff (d = -11 Ω) because the replica's drivers
 do not scale to one eighth there (design review C2).
 
+The same script was run again at each corner on 7d234b7's circuit, with the
+fallback reference and the Schmitt trigger's PMOS feedback at the kit's
+minimum, at the same time as other jobs. The tt run's own .ac stopped at the
+operating point that the .ac deck now passes (Design failures), so it was
+repeated with the present deck after the transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibration time (µs)
+     - code (trim bench)
+     - pattern errors
+     - magnitude difference (untrimmed)
+     - absorbed 0 / 1
+     - CPU (s)
+   * - tt
+     - 86.13
+     - 12 (12)
+     - 0
+     - 0.030 (0.068)
+     - 0.785 / 0.811
+     - 9263
+   * - slow
+     - 86.13
+     - 16 (16)
+     - stopped at 92.126 µs
+     - 0.005 in the trim bench at code 16
+     - 0.807 / 0.811 in the trim bench
+     - 7310 until the stop
+   * - fast
+     - 86.13
+     - 4 (4)
+     - 0
+     - 0.142 (0.154)
+     - 0.704 / 0.839
+     - 9726
+
 Cost of the calibrated run
 --------------------------
 
@@ -738,6 +776,14 @@ Trim bench at the default trtol
    bench read 10.5, 8.3 and 13.6 counts per LSB at tt, slow and fast, so slow
    missed the floor of 8.5. The Schmitt trigger's PMOS feedback at the kit's
    minimum width brought them to 11.5, 9.7 and 14.2 (see Oscillator).
+
+Co-simulation stop in the FM0 pattern
+   At slow on 7d234b7's circuit the calibrated transient stopped at 92.126 µs,
+   four half-bits into the pattern, where d_cosim reported 'XSPICE time is
+   behind vtime' with both times equal, at an fm0 edge. The earlier runs at
+   tt, slow and fast printed the same message nine times at that instant and
+   went on, so the bench can stop there by chance. It is not mended yet and
+   stands in signoff/pending.
 
 Operating point of the .ac deck
    With the narrower PMOS feedback the trim bench's .ac deck at tt failed its

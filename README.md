@@ -32,7 +32,7 @@ another.
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 9 to 13), 4 of 8 missed | trim, sign-off run on 57f1fd6, before the Schmitt trigger's change |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 10 to 14), 3 of 8 missed | trim, sign-off run on 4d63865, schematic |
 | trim bench, magnitude difference | printed | 0.030 (tt, code 12), 0.005 (slow, code 16), 0.142 (fast, code 4) | trim at each corner |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on 57f1fd6 |
@@ -49,7 +49,7 @@ another.
 
 The whole-circuit calibrated run keeps 0.1 ns steps, because the kit's PSP
 model has no iteration limiting and free steps stop at a comparator flip unless
-trtol is 1, where they take no fewer points. A run costs 7,200 to 8,300 s of
+trtol is 1, where they take no fewer points. A run costs 7,200 to 9,700 s of
 CPU, so its 10-minute time-out in the configuration stops it in CI. Run by
 hand at each corner on aee3abe it calibrated in 86.13 µs and followed the FM0
 pattern with no wrong half-bit, and it ended at the trim bench's code of that
