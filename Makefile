@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power model trim calibrated iref-open flow signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match model trim calibrated iref-open flow layout layout-plot core crossings signoff ci clean
 
 all: test
 
@@ -21,7 +21,7 @@ logic-reset:
 logic-bench:
 	python3 scripts/logic_bench.py
 
-unit_cv settle osc power model:
+unit_cv settle osc power replica_match model:
 	$(SIM) $@ --corner $(CORNER)
 
 trim calibrated:
@@ -33,6 +33,21 @@ iref-open:
 
 flow:
 	python3 scripts/flow.py
+
+layout:
+	python3 scripts/layout_core.py
+
+layout-plot: layout
+	python3 scripts/layout_plot.py
+
+# the drawn core alone: drc, lvs, pex and its reactance rows
+core: layout
+	signoff run signoff/thembs_core.toml
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	python3 scripts/crossings.py run -j 3
+	python3 scripts/crossings.py table
 
 signoff:
 	signoff run $(CONFIG)

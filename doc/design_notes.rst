@@ -338,6 +338,12 @@ feedback at the kit's minimum, and the other rows from earlier ones.
      - 11.1
      - 653
 
+With the core's slices in the pieces of the drawn core, its wire estimates in
+the top level and the .ac deck without KLU, the trim bench (``signoff sim ...
+trim`` at each corner, schematic) gives the same codes and figures as the
+three corner rows to three digits, at 1,297, 1,281 and 1,375 s of CPU for tt,
+slow and fast while other jobs ran.
+
 The two mismatch runs were made by hand with signoff's header for sample 1,
 because ``signoff sim`` takes no single sample. The split run's .ac failed its
 operating point at reltol = 1e-3 and was repeated at 3e-4, and every bench now
@@ -380,6 +386,201 @@ reference periods agree within 0.05 counts). The single instance gives code 10
 and d = -7.5 Ω, the split gives code 12 and d = -2.9 Ω, at about 20 % more CPU
 in the trim bench. The core now uses the split, which is closer to the
 physical spread of 504 units. This is one sample only.
+
+Replica against the array over corners
+--------------------------------------
+
+The replica_match bench (``signoff sim ... replica_match`` at each corner,
+schematic, this revision) holds the core with all twelve drivers in trickle at
+code 16 and compares the array's capacitance at rf with eight times the
+replica's, small signal at 915 MHz, with the wiring estimates on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - array, state 0 / 1 (fF)
+     - eight replicas less the array, state 0 / 1 (fF)
+   * - tt
+     - 591.4 / 882.3
+     - +15.8 / +15.7
+   * - slow
+     - 579.7 / 863.6
+     - +16.1 / +16.0
+   * - fast
+     - 604.9 / 902.0
+     - +15.3 / +15.5
+
+The excess is the replica drivers' fixed capacitance (about 1.1 fF on each of
+its six gates, against 1.1 to 15 fF on the array's, from a deck of the drivers
+alone run by hand at each corner) less the difference of the top-plate
+estimates (eight times 2 fF against 21.8 fF). It moves by 0.8 fF over the
+corners, about 0.3 Ω of mean, so the references sized at tt carry it at slow
+and fast as well. The drivers' capacitance is therefore not what sends the
+search 7 LSB low at fast.
+
+The timed replica reads differently from its small-signal capacitance. Taking
+the osc bench's periods of C_ref0 and C_ref1 (73.2 and 110.2 fF with their
+wire estimates) as two points of a straight line, the replica's periods at code
+16 give the capacitance that the oscillator sees (osc bench on 7613524's
+circuit, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - timed less small signal, state 0 / 1 (fF)
+     - state-0 gate, mean level (mV)
+     - gate ripple, state 0 (mV)
+   * - tt
+     - -0.46 / -1.78
+     - 117
+     - 442
+   * - slow
+     - -0.84 / -1.91
+     - 188
+     - 579
+   * - fast
+     - +1.75 / -1.20
+     - 74
+     - 333
+
+The trickle-held state-0 gate does not sit at vss while it is timed. It rides
+the triangle with its mean 74 to 188 mV above vss, and at fast, where the
+threshold is lowest, its peaks reach into weak inversion. The state-0 replica
+then reads 2.2 fF more than at tt, relative to its small-signal value, which
+is about 18 fF of array in state 0, or 3 of the 7 LSB that fast loses. The rest
+is not traced yet. The osc bench times 25 cycles from 400 ns into a window,
+while the logic counts from the end of the boost over 6 µs, during which the
+gate's mean drifts (design review C3). Design review C2 stays open as the
+architecture states it: the array's gates do not carry eight times the replica
+drivers' fixed capacitance, and the references still carry the excess as read
+at tt. Loading each array gate with a cap_cmim and one MOSCAP unit would do it
+(about 2.3 fF on the base and 5.9 to 6.9 fF on the trim gates, fitted at tt in
+both states), but it moves the array's centre and is left for the resizing
+against the extracted wiring.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's ranges: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and
+cap_cmim bcs and wcs against ss (1.08 V, -40 C) and ff (1.32 V, 85 C). The
+corners and their rows are in crossings/thembs_crossings.toml, and ``make
+crossings`` runs ``signoff sim crossings/thembs_crossings.toml BENCH --corner
+NAME`` for each, into build/signoff/crossing_NAME_BENCH, and prints the table
+(scripts/crossings.py). The trim bench ran at the two transistor crossings
+only. All figures are from the schematic on 7613524. Figures in brackets come
+from the same generated deck run by hand with ngspice, with a 0.5 ns step cap
+(settle), an end at 7.3 µs (osc), or an .ac without KLU and the search
+recomputed from the run's clock files (trim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - limit
+     - ss 1.32 V -40 C
+     - ff 1.08 V 85 C
+     - ss cmim bcs
+     - ss cmim wcs
+     - ff cmim bcs
+     - ff cmim wcs
+   * - unit_cv, c1/c0
+     - none
+     - 1.915
+     - 1.882
+     - 1.867
+     - 1.924
+     - 1.867
+     - 1.928
+   * - unit_cv, r0 / r1 with driver (Ω)
+     - none
+     - 1.86 / 0.93
+     - 2.14 / 1.05
+     - 1.86 / 0.95
+     - 1.93 / 1.02
+     - 2.07 / 0.97
+     - 2.15 / 1.04
+   * - settle, error (%)
+     - at most 5
+     - stopped (0.036)
+     - 0.60
+     - 0.034
+     - 0.039
+     - stopped (0.81)
+     - 0.77
+   * - osc, start (ns)
+     - at most 2000
+     - 33.7
+     - 26.4
+     - 36.5
+     - void (40.2)
+     - 23.9
+     - 26.5
+   * - osc, counts per LSB
+     - none
+     - 8.64
+     - 16.8
+     - 7.69
+     - void (8.79)
+     - 9.54
+     - 19.2
+   * - power, total (µW)
+     - at most 6 at 1.2 V, 27 C
+     - 3.58
+     - 3.01
+     - 2.38
+     - 2.65
+     - 4.35
+     - 4.82
+   * - trim, code
+     - none
+     - void (15)
+     - 6
+     - not run
+     - not run
+     - not run
+     - not run
+   * - trim, separation
+     - at least 0.6
+     - void (0.784)
+     - 0.806
+     - not run
+     - not run
+     - not run
+     - not run
+   * - trim, magnitude difference
+     - at most 0.05
+     - void (0.038)
+     - 0.109, missed
+     - not run
+     - not run
+     - not run
+     - not run
+   * - trim, absorbed 0 / 1
+     - at least 0.75
+     - void (0.781 / 0.809)
+     - 0.733, missed / 0.834
+     - not run
+     - not run
+     - not run
+     - not run
+
+The settle deck stopped with 'timestep too small' at an FM0 edge at two
+crossings, on the supply's branch. With a 0.5 ns step cap it runs through
+there, but the same cap stops it at the locked slow corner at 413 ns, so the
+deck keeps its 2 ns cap and both crossings stay in signoff/pending. The osc
+deck's last window was too short for 25 periods once the period passes 16 ns,
+and the deck now ends at 7.3 µs. The trim bench's .ac operating point failed
+with KLU at the PSP noise node of a replica MOSCAP, and the same deck
+converged without KLU and gave the same impedances to six digits at ff,
+1.08 V, 85 C, so the .ac deck now leaves KLU out. Neither crossing has been
+run again since those two changes. At ff, 1.08 V and 85 C the search ends at
+code 6 with d = -8.3 Ω and misses the magnitude difference and the state-0
+absorbed fraction, as at fast (design review C3, see Replica against the array
+over corners). The counts per LSB fall to 7.69 at ss with cap_cmim bcs and 8.34
+in the trim bench at ss, 1.32 V, -40 C, below the floor of 8.5.
 
 Whole circuit, run by hand
 --------------------------
@@ -642,6 +843,146 @@ dying oscillators. It found no unknown output and no wrong reset value, while
 the planted case that leaves cal_fault out of the reset branch gives 4,652
 failures.
 
+Core layout
+-----------
+
+``make layout`` draws the core (scripts/layout_core.py) as nine tiles in a row,
+186 by 84 µm (15,567 µm² bounding box, doc/layout_core.png). Each tile holds one
+piece of every group, stacked with the smallest at the bottom: slices of 1, 2,
+4, 8, 16 and 63 units, each over its own MOSCAP units. The middle tile is the
+replica and the four tiles on each side are the array, so every array group is
+eight pieces equal to the replica's piece and its centroid falls on the
+replica's in both directions. Each reference is split into two halves in the
+order ref0, ref1, replica, ref1, ref0, so each pair is centred on the replica
+in x. Their bottoms line up with the lowest slice, so that the three oscillator
+loads leave from the same height; their centres sit 27 µm below the replica's
+capacitance-weighted centroid.
+
+The units sit on a 1.2 by 1.4 µm grid. Every free place next to an active unit
+holds a dummy with gate, source, drain and bulk on vss, which rings each piece
+and closes both ends of the row, and every tile has a column of substrate ties.
+Each row of a piece has a Metal2 gate line, joined by a Metal2 strap and a via
+stack to the piece's Metal5 bottom plate and by a Metal4 line to a Metal3 bus
+per group below the tiles (array) or to the port (replica). A Metal1 gate line,
+tried first, added 0.32 fF per unit to vss, and the Metal2 line with its pads
+adds 0.16 fF.
+Top plates join through a TopMetal1 spine in each tile, and the array's spines
+meet in the rf bus along the top edge. The replica and the four reference halves
+drop TopMetal1 stubs to three TopMetal2 straps of equal length and width below
+the row. Of the three strap orders extracted, the one drawn loads the three most
+nearly alike.
+
+Splitting the slices adds perimeter, so the schematic lists the pieces as drawn.
+This keeps every group's capacitance within 0.1 % of the single slice, with
+0.6 to 4.4 % less area. The wire estimates (cwire) left the core's schematic,
+because lvs refuses ideal elements. They now sit beside the core in the analog
+top level and in the decks that hold the core, with the values that set the
+sizes, until the extracted core replaces the schematic in the models
+configuration.
+
+``signoff run signoff/thembs_core.toml`` passes drc, lvs and pex
+(build/signoff/layout_full). Lvs matches 43 devices on each side, after
+parallel devices are merged and the 868 shorted dummies dropped. The extracted
+netlist keeps rfmode=1 on all 846 active units. The planted fault
+replica_slice_small (rep_trim4 drawn 0.12 µm narrower and shorter) is caught by
+lvs. The table gives the extracted capacitance per net, from Magic on the drawn
+core. Totals include the coupling to every other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - to vss (fF)
+     - total (fF)
+   * - rf
+     - 21.8
+     - 41.3
+     - 68.6
+   * - replica
+     - 2.0
+     - 8.6
+     - 14.3
+   * - ref0
+     - 2.0
+     - 6.1
+     - 11.4
+   * - ref1
+     - 2.0
+     - 6.2
+     - 10.4
+   * - gate_base
+     - 25.2
+     - 152.7
+     - 210.3
+   * - gate_trim0 to gate_trim4
+     - 0.4 to 6.4
+     - 18.0, 16.3, 22.4, 32.0, 48.7
+     - 30.9, 46.0, 66.7, 94.2, 133.5
+   * - rep_base
+     - 3.15
+     - 19.2
+     - 26.1
+   * - rep_trim0 to rep_trim4
+     - 0.05 to 0.8
+     - 1.6, 1.6, 2.4, 3.6, 5.9
+     - 4.3, 6.9, 9.0, 11.9, 16.5
+
+Of the replica's 14.3 fF, 3.2 fF couple to its own gates, as the array's spines
+couple 26.9 fF to theirs. The 11.1 fF left lies 0.2 fF above the mean of the
+references, about 0.5 Ω by design review C1. The references couple 3.1 fF to
+each other. Neighbouring gate groups couple 9.7 to 45.7 fF in the array and 2.1 to
+5.5 fF in the replica, so the smaller groups of the replica are not one eighth
+of the array's in wiring.
+
+To vss alone the wiring is 1.9 (rf) to 45 (gate_trim0) times the estimates
+that set the sizes, so the drawn core sits off centre. The core_reactance bench (rf through the core to vss at
+915 MHz, gates held through 1 MΩ) gives these figures at tt
+(build/signoff/layout_full for the extracted core,
+build/signoff/layout_sim_tt_schematic for the core's schematic alone, with no
+wiring at all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - core's schematic, no wiring
+     - extracted core
+     - row
+   * - X0 at code 16 (Ω)
+     - -325.9
+     - -271.7
+     - -309 to -291
+   * - X1 at code 16 (Ω)
+     - -209.2
+     - -194.2
+     - -206 to -194
+   * - mean, code 16 less code 0 (Ω)
+     - 37.4
+     - 22.5
+     - at least 25
+   * - mean, code 31 less code 16 (Ω)
+     - 27.3
+     - 15.6
+     - at least 25
+   * - r0, r1 at code 16 (Ω)
+     - 2.36, 1.10
+     - 1.11, 0.65
+     - 0.3 to 3 each
+
+On the extracted core the half-swing at code 16 is 38.7 Ω, at the floor of the
+design box, and the trim range is 22.5 Ω down and 15.6 Ω up. Slow and fast read
+within 4.5 Ω of tt (X0 -275.7 and -267.4 Ω). The losses meet their rows at every
+corner. The slices and units are still sized for 0.05 fF of gate wire per unit,
+and must be sized again against the extracted wiring.
+
+The models configuration does not take the extracted core yet, for two reasons.
+Its sizes must first be made again against this wiring, or every bench would
+judge a branch that the trim cannot centre. And the extracted netlist has every
+unit and dummy as its own device, 1,714 PSP instances where the schematic has
+26 with m, which would multiply the CPU of every transient bench that holds
+the core.
+
 Design failures
 ---------------
 
@@ -809,3 +1150,14 @@ Input bridge with two thresholds
    threshold at vdd/2 the same deck ends at 86.1 µs (the Icarus test gives
    86.25 µs and releases reset a quarter cycle earlier) and every window reads
    1034 or 1035 counts. The bench now prints the logic's window counts.
+
+Wiring of the drawn core
+   The core was sized with 0.05 fF of gate wire per unit and 21.8 fF on rf. The
+   drawn core carries 153 fF on gate_base and 41 fF on rf to vss, and 10 to
+   46 fF between neighbouring gate groups, so the extracted core reads
+   X0 = -271.7 Ω and X1 = -194.2 Ω at code 16 and trims 22.5 Ω down and 15.6 Ω
+   up (tt, core_reactance). Gate lines on Metal2 instead of Metal1 cut
+   gate_base from 233 to 153 fF, and the smallest groups at the bottom of each
+   tile cut the coupling of gate_trim0 to gate_trim1 from 83 to 10 fF. The rest
+   needs the slices and units sized again against the extracted wiring, and
+   stands in signoff/pending.

@@ -103,8 +103,10 @@ case, its severity, the fix and the test or run that now covers it.
        C_ref0 and C_ref1 carry the same top-plate wire estimate as the
        replica, so the wiring cancels in the ratio. What remains after layout
        joins the offset budget.
-     - The schematic core carries the equal estimates. The drawn core is not
-       built yet.
+     - The schematic carries the equal estimates. On the drawn core
+       (``make core``, extracted by signoff) the replica's top plate has
+       11.1 fF besides its coupling to its own gates, 0.2 fF above the mean of
+       the two references, about 0.5 Ω (design notes, Core layout).
    * - C2
      - The replica's small trim groups are not 1/8 copies, because gate wiring
        and the driver's own output capacitance do not scale.
@@ -114,8 +116,11 @@ case, its severity, the fix and the test or run that now covers it.
        minimum widths, so the references carry the replica's excess as read at
        tt. Still open over corners: the fix is to load each array gate with
        eight times the replica driver's fixed capacitance.
-     - The replica-to-reference periods in the design notes. calibrated prints
-       d_ohm. Listed as open in signoff/pending.
+     - replica_match prints eight replicas less the array at code 16, small
+       signal: +15.3 to +16.1 fF over tt, slow and fast, so the excess is
+       nearly the same at every corner and the fast miss comes mostly from the
+       timed replica's state-0 gate (design notes). The array's gates do not
+       carry the excess yet. Listed as open in signoff/pending.
    * - C3
      - The oscillator's triangle couples through the slices onto the replica
        gates (about 0.2 V peak to peak with a trickle-held gate), so the

@@ -39,14 +39,16 @@ def stdcell_netlist():
             / "spice" / "sg13g2_stdcell.spice")
 
 
-def common_includes(env):
-    return "\n".join([
+def common_includes(env, klu=True):
+    lines = [
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcell_netlist()}",
         f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
-        ".option klu",
-    ])
+    ]
+    if klu:
+        lines.append(".option klu")
+    return "\n".join(lines)
 
 
 def antenna_lines():
@@ -113,7 +115,9 @@ def ac_deck(env, runs, title="* THEMBS .ac in each state"):
     """Whole analog top level at 915 MHz, one .ac for each (label, state, code) of runs.
 
     The logic's levels are held through the kit cells inside thembs_analog, with boost low,
-    so every driver is in trickle."""
+    so every driver is in trickle. The deck leaves KLU out: at ss, 1.32 V and -40 C its
+    operating point failed with KLU at a replica MOSCAP's noise node and converged with the
+    default solver, which gave the same impedances to six digits at ff, 1.08 V and 85 C."""
     vdd = float(env["SIGNOFF_VDD"])
     control = [OPERATING_TRANSIENT]
     for label, state, value in runs:
@@ -125,7 +129,7 @@ def ac_deck(env, runs, title="* THEMBS .ac in each state"):
         [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
          for node in ["state", "boost", "osc_en", "sel0", "sel1", "cal_fault"] + TRIM_NODES])
     return f"""{title}
-{common_includes(env)}
+{common_includes(env, klu=False)}
 
 vdd vdd 0 {{vdd}}
 ireference 0 iref dc 1u

@@ -348,4 +348,4 @@ def test_timing_deck_keeps_the_header_tolerance():
     options = re.findall(r"^\.option.*$", deck, re.MULTILINE | re.IGNORECASE)
     assert options == [".option trtol=1"]
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
-    assert ".option klu" in ac and "reltol" not in ac
+    assert ".option klu" not in ac and "reltol" not in ac

@@ -23,7 +23,10 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 ## Results
 
-No block is drawn yet, so every figure is from the schematic, or from the
+The core is drawn, and passes drc and lvs in `signoff run
+signoff/thembs_core.toml`, whose rows judge the extracted core alone. The
+models configuration still simulates the core's schematic with the top level's
+wiring estimates, so every other figure is from the schematic, or from the
 model or the RTL where the table says so. The figures come from `signoff sim`
 runs of each bench on this revision, except where the run column names
 another.
@@ -37,6 +40,10 @@ another.
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on 57f1fd6 |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
+| core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
+| core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
+| core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
+| eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on 57f1fd6 |
 | oscillator start-up | ≤ 2000 ns | 25.2 to 38.3 ns over tt, slow, fast | osc |
 | model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0020 over tt, slow, fast | model (model and schematic) |
@@ -55,8 +62,10 @@ hand at each corner on aee3abe it calibrated in 86.13 µs and followed the FM0
 pattern with no wrong half-bit, and it ended at the trim bench's code of that
 revision (12 at tt, 4 at fast, 15 at slow where the trim bench could reach 15
 or 16).
-Fast misses the magnitude difference because the replica's drivers do not
-scale to one eighth there. The design notes give these runs, the trim bench's
+Fast misses the magnitude difference because the timed replica's state-0 gate
+rides the oscillator's triangle above vss and reads more capacitance there
+than the array has (design review C3). The replica drivers' excess over one
+eighth is nearly the same at every corner. The design notes give these runs, the trim bench's
 and the attempts at a faster run.
 
 Every row not met yet, and every part of the specification not built yet, is
@@ -81,7 +90,9 @@ It stops at the bench's 10-minute time-out, because a whole run takes about
 16 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
 `make model` the model bench (1 minute), `make osc`, `make settle` and
 `make power` the deck benches, `make flow` the OpenROAD flow of the logic
-(4 minutes), and `make logic-bench` and `make logic-reset` the logic's own
+(4 minutes), `make layout` the core's GDS, `make core` its drc, lvs, pex
+and reactance rows (2 minutes), `make replica_match` the replica against the
+array, and `make logic-bench` and `make logic-reset` the logic's own
 benches in Icarus.
 
 Run the tests (the benches' measurement code, the reflection script, the model
@@ -89,8 +100,9 @@ fit, the FM0 measurement and the calibration logic in Icarus):
 
     make test
 
-`bash .ci/run` installs what it needs, runs the tests and then
-`signoff run signoff/thembs.toml` on the whole configuration.
+`bash .ci/run` installs what it needs, runs the tests, draws the core and
+then runs `signoff run` on signoff/thembs_core.toml and on the whole
+configuration, signoff/thembs.toml.
 
 ## Layout of the repository
 
@@ -101,7 +113,7 @@ fit, the FM0 measurement and the calibration logic in Icarus):
 | model/ | thembs_branch, the Verilog-A model of the port impedance |
 | flow/ | the OpenROAD configuration and SDC of thembs_cal |
 | benches/ | ngspice decks, and the co-simulation wrapper of the logic |
-| scripts/ | the calibrated, trim and model benches with their shared deck pieces, the logic bench, reset test and flow bench, the logic's search rule in Python, the reflection script and the FM0 measurement |
+| scripts/ | the core's layout and its plot, the calibrated, trim and model benches with their shared deck pieces, the logic bench, reset test and flow bench, the logic's search rule in Python, the reflection script and the FM0 measurement |
 | tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the two configurations (the whole IP, and the drawn core alone), the locked limits and the pending list |
+| doc/ | design review, design notes and the core's layout plot |
