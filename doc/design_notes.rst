@@ -361,6 +361,12 @@ draws only. The counts between the final code and its neighbour
 range from 5.2 to 13.8. At cmim_high the search ends at code 24 (d = +23.1 Ω)
 and at cmim_low at code 0 (d = -32.5 Ω).
 
+The sign-off run on fc76a4f (clean-clone CI, 59.6 minutes in all with eight
+jobs at a time) gave codes 10 to 14 and 0.014 to 0.107 over seven samples, two
+above 0.05, at 1,170 to 1,440 s of CPU each. Sample 3 did not finish within the
+bench's 30 minutes and gave no value. At cmim_high the search ended at code 22
+(d = +23.1 Ω) and at cmim_low at code 0 (d = -32.5 Ω).
+
 At tt the search ends at code 12, one to two codes below the array's centre at
 13.4. The replica's count sum does not step evenly with the code (3.75 to 12.5
 counts per LSB between neighbouring codes), because its trickle-held gates

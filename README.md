@@ -35,18 +35,18 @@ another.
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.107 (codes 10 to 14), 3 of 8 missed | trim, sign-off run on 4d63865, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.014 to 0.107 (codes 10 to 14) over 7 samples, 2 missed; sample 3 stopped at the bench's 30-minute time-out | trim, sign-off run on fc76a4f, schematic |
 | trim bench, magnitude difference | printed | 0.030 (tt, code 12), 0.005 (slow, code 16), 0.142 (fast, code 4) | trim at each corner |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on 57f1fd6 |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on fc76a4f |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
 | core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on 57f1fd6 |
-| oscillator start-up | ≤ 2000 ns | 25.2 to 38.3 ns over tt, slow, fast | osc |
-| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0020 over tt, slow, fast | model (model and schematic) |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on fc76a4f |
+| oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
+| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on fc76a4f (model and schematic) |
 | logic bench around the model | 0 failures | 0 | logic_bench, RTL |
 | reset test | 0 failures | 0 | logic_reset, RTL |
 | slack at slow / fast, 5 % derate | ≥ 0 ns | 0.250 / 0.102 ns | flow, routed thembs_cal |
