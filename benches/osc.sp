@@ -3,7 +3,6 @@
 .include spice/thembs_osc.sp
 .include spice/thembs_driver.sp
 .include spice/thembs_core.sp
-.include spice/thembs_core_wiring.sp
 
 * The oscillator has its own supply source so that its idle current can be read alone.
 vsupply vdd 0 {vdd}
@@ -60,8 +59,20 @@ xdrive_rep_trim4 low rep_trim4 boost boost_b iref pbias nlow vdd 0 thembs_driver
 * array parked at vss and rf on the rectifier resistor; neither is timed here
 xcore rf replica ref0 ref1 0 0 0 0 0 0
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core
-xcore_wiring rf replica ref0 ref1 0 0 0 0 0 0
-+ rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core_wiring
+* core wiring, estimate, replica side
+* The core's schematic holds devices only, for lvs. These are the estimates that its
+* sizes were made with. The drawn core carries far more (design notes, Core layout),
+* and these lines go when the extracted core replaces the schematic.
+cwire_rep_base rep_base 0 3.15f $ one eighth of the array's
+cwire_rep_trim0 rep_trim0 0 0.05f
+cwire_rep_trim1 rep_trim1 0 0.1f
+cwire_rep_trim2 rep_trim2 0 0.2f
+cwire_rep_trim3 rep_trim3 0 0.4f
+cwire_rep_trim4 rep_trim4 0 0.8f
+cwire_replica replica 0 2f $ equal on the replica and both references
+cwire_ref0 ref0 0 2f
+cwire_ref1 ref1 0 2f
+cwire_rf rf 0 21.8f
 rrectifier rf 0 50
 
 * ngspice sets trtol to 1 in the calibrated bench, whose logic is an XSPICE device, and the

@@ -1,6 +1,5 @@
 * THEMBS replica_match: the array against eight replicas, small signal at 915 MHz
 .include spice/thembs_core.sp
-.include spice/thembs_core_wiring.sp
 .include spice/thembs_driver.sp
 .include spice/thembs_bias.sp
 
@@ -38,8 +37,26 @@ vrf0 rf0 0 dc 0 ac 1
 vreplica0 replica0 0 dc 0 ac 1
 rref0_0 ref0_0 0 1g
 rref1_0 ref1_0 0 1g
-xcore0_wiring rf0 replica0 ref0_0 ref1_0 gate0_base gate0_trim0 gate0_trim1 gate0_trim2 gate0_trim3 gate0_trim4
-+ rep0_base rep0_trim0 rep0_trim1 rep0_trim2 rep0_trim3 rep0_trim4 0 thembs_core_wiring
+* core wiring, estimate
+* The core's schematic holds devices only, for lvs. These are the estimates that its
+* sizes were made with. The drawn core carries far more (design notes, Core layout),
+* and these lines go when the extracted core replaces the schematic.
+cwire_gate0_base gate0_base 0 25.2f $ 0.05 fF per unit
+cwire_gate0_trim0 gate0_trim0 0 0.4f
+cwire_gate0_trim1 gate0_trim1 0 0.8f
+cwire_gate0_trim2 gate0_trim2 0 1.6f
+cwire_gate0_trim3 gate0_trim3 0 3.2f
+cwire_gate0_trim4 gate0_trim4 0 6.4f
+cwire_rf0 rf0 0 21.8f $ sets the mean at code 16
+cwire_rep0_base rep0_base 0 3.15f $ one eighth of the array's
+cwire_rep0_trim0 rep0_trim0 0 0.05f
+cwire_rep0_trim1 rep0_trim1 0 0.1f
+cwire_rep0_trim2 rep0_trim2 0 0.2f
+cwire_rep0_trim3 rep0_trim3 0 0.4f
+cwire_rep0_trim4 rep0_trim4 0 0.8f
+cwire_replica0 replica0 0 2f $ equal on the replica and both references
+cwire_ref0_0 ref0_0 0 2f
+cwire_ref1_0 ref1_0 0 2f
 
 * state 1
 xdrive1_base low gate1_base low high iref pbias nlow vdd 0 thembs_driver size={504/504}
@@ -60,8 +77,23 @@ vrf1 rf1 0 dc 0 ac 1
 vreplica1 replica1 0 dc 0 ac 1
 rref0_1 ref0_1 0 1g
 rref1_1 ref1_1 0 1g
-xcore1_wiring rf1 replica1 ref0_1 ref1_1 gate1_base gate1_trim0 gate1_trim1 gate1_trim2 gate1_trim3 gate1_trim4
-+ rep1_base rep1_trim0 rep1_trim1 rep1_trim2 rep1_trim3 rep1_trim4 0 thembs_core_wiring
+* core wiring, estimate
+cwire_gate1_base gate1_base 0 25.2f $ 0.05 fF per unit
+cwire_gate1_trim0 gate1_trim0 0 0.4f
+cwire_gate1_trim1 gate1_trim1 0 0.8f
+cwire_gate1_trim2 gate1_trim2 0 1.6f
+cwire_gate1_trim3 gate1_trim3 0 3.2f
+cwire_gate1_trim4 gate1_trim4 0 6.4f
+cwire_rf1 rf1 0 21.8f $ sets the mean at code 16
+cwire_rep1_base rep1_base 0 3.15f $ one eighth of the array's
+cwire_rep1_trim0 rep1_trim0 0 0.05f
+cwire_rep1_trim1 rep1_trim1 0 0.1f
+cwire_rep1_trim2 rep1_trim2 0 0.2f
+cwire_rep1_trim3 rep1_trim3 0 0.4f
+cwire_rep1_trim4 rep1_trim4 0 0.8f
+cwire_replica1 replica1 0 2f $ equal on the replica and both references
+cwire_ref0_1 ref0_1 0 2f
+cwire_ref1_1 ref1_1 0 2f
 
 .control
 ac lin 1 915meg 915meg

@@ -1,6 +1,5 @@
 * THEMBS settle: base driver, core and antenna under a 640 kb/s FM0 stream
 .include spice/thembs_core.sp
-.include spice/thembs_core_wiring.sp
 .include spice/thembs_driver.sp
 .include spice/thembs_edge_timer.sp
 .include spice/thembs_bias.sp
@@ -50,8 +49,26 @@ xdrive_rep_trim4 low rep_trim4 low high iref pbias nlow vdd 0 thembs_driver size
 xcore rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core
 
-xcore_wiring rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
-+ rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core_wiring
+* core wiring, estimate
+* The core's schematic holds devices only, for lvs. These are the estimates that its
+* sizes were made with. The drawn core carries far more (design notes, Core layout),
+* and these lines go when the extracted core replaces the schematic.
+cwire_gate_base gate_base 0 25.2f $ 0.05 fF per unit
+cwire_gate_trim0 gate_trim0 0 0.4f
+cwire_gate_trim1 gate_trim1 0 0.8f
+cwire_gate_trim2 gate_trim2 0 1.6f
+cwire_gate_trim3 gate_trim3 0 3.2f
+cwire_gate_trim4 gate_trim4 0 6.4f
+cwire_rf rf 0 21.8f $ sets the mean at code 16
+cwire_rep_base rep_base 0 3.15f $ one eighth of the array's
+cwire_rep_trim0 rep_trim0 0 0.05f
+cwire_rep_trim1 rep_trim1 0 0.1f
+cwire_rep_trim2 rep_trim2 0 0.2f
+cwire_rep_trim3 rep_trim3 0 0.4f
+cwire_rep_trim4 rep_trim4 0 0.8f
+cwire_replica replica 0 2f $ equal on the replica and both references
+cwire_ref0 ref0 0 2f
+cwire_ref1 ref1 0 2f
 
 * oscillator side off, its open load gates leave only leakage
 rreplica replica 0 1g

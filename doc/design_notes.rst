@@ -881,10 +881,10 @@ nearly alike.
 Splitting the slices adds perimeter, so the schematic lists the pieces as drawn.
 This keeps every group's capacitance within 0.1 % of the single slice, with
 0.6 to 4.4 % less area. The wire estimates (cwire) left the core's schematic,
-because lvs refuses ideal elements. They now form their own subcircuit,
-thembs_core_wiring, with the values that set the sizes, instanced beside the
-core in the analog top level and in every deck that holds the core, until the
-extracted core replaces the schematic in the models configuration.
+because lvs refuses ideal elements. They now sit beside the core in the analog
+top level and in the decks that hold the core, with the values that set the
+sizes, until the extracted core replaces the schematic in the models
+configuration.
 
 ``signoff run signoff/thembs_core.toml`` passes drc, lvs and pex
 (build/signoff/layout_full). Lvs matches 43 devices on each side, after

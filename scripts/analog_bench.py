@@ -44,7 +44,6 @@ def common_includes(env, klu=True):
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcell_netlist()}",
-        f".include {ROOT / 'spice' / 'thembs_core_wiring.sp'}",
         f".include {ROOT / 'spice' / 'thembs_analog.sp'}",
     ]
     if klu:

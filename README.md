@@ -108,7 +108,7 @@ configuration, signoff/thembs.toml.
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block: core, driver, edge timer, bias, oscillator, and the analog top level, with the core's wiring estimate beside them |
+| spice/ | one subcircuit a block: core, driver, edge timer, bias, oscillator, and the analog top level |
 | rtl/ | thembs_cal, the calibration logic |
 | model/ | thembs_branch, the Verilog-A model of the port impedance |
 | flow/ | the OpenROAD configuration and SDC of thembs_cal |
