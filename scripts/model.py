@@ -119,6 +119,27 @@ def separations(deck_text, output, codes):
     return {code: figures[f"code{code}_separation"] for code in codes}
 
 
+def centre_code(offsets):
+    """Code at which the mean offset d crosses zero, on straight lines between the codes
+    sampled. A centre beyond them is taken on the line through the two nearest codes."""
+    codes = sorted(offsets)
+    if len(codes) < 2:
+        raise bench.BenchError("fewer than two codes to find the centre from")
+    if not all(math.isfinite(offsets[code]) for code in codes):
+        raise bench.BenchError("an offset is not finite")
+    pairs = [(lower, upper) for lower, upper in zip(codes, codes[1:])
+             if offsets[lower] == 0 or offsets[lower] * offsets[upper] < 0]
+    if pairs:
+        lower, upper = pairs[0]
+    elif abs(offsets[codes[0]]) < abs(offsets[codes[-1]]):
+        lower, upper = codes[0], codes[1]
+    else:
+        lower, upper = codes[-2], codes[-1]
+    if offsets[upper] == offsets[lower]:
+        raise bench.BenchError(f"the offset is flat between codes {lower} and {upper}")
+    return lower - offsets[lower] * (upper - lower) / (offsets[upper] - offsets[lower])
+
+
 def worst_error(model, transistors):
     """Code of the largest |separation(model) - separation(transistors)|, and that error."""
     if not model or sorted(model) != sorted(transistors):
@@ -149,6 +170,9 @@ def main():
 
     model = separations(model_text, model_output, CHECK_CODES)
     transistors = separations(transistor_text, transistor_output, CHECK_CODES)
+    pairs = [(f"code{each}_", label(each, 0), label(each, 1)) for each in codes]
+    swept = reflection.evaluate(transistor_text, transistor_output, pairs)
+    centre = centre_code({each: swept[f"code{each}_d_ohm"] for each in codes})
     code, error = worst_error(model, transistors)
     compiled = branch_impedances(model_text, model_output, CHECK_CODES)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -163,6 +187,7 @@ def main():
         "c1_slope_ff": parameters["c1_slope"] * 1e15,
         "r0_ohm": parameters["r0"],
         "r1_ohm": parameters["r1"],
+        "centre_code": centre,
         "fit_residual_ohm": worst_residual(parameters, fitted),
         "check_residual_ohm": worst_residual(parameters, checked),
         "compiled_residual_ohm": worst_residual(parameters, compiled),

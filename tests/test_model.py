@@ -123,3 +123,29 @@ def test_worst_error_needs_the_same_codes():
         model.worst_error({4: 0.8}, {12: 0.8})
     with pytest.raises(analog_bench.BenchError):
         model.worst_error({}, {})
+
+
+def test_centre_code_of_a_straight_offset():
+    offsets = {code: 1.7 * (code - 13.4) for code in (31, 0, 16, 8, 24, 4, 12, 20, 28)}
+    assert model.centre_code(offsets) == pytest.approx(13.4, abs=1e-9)
+
+
+def test_centre_code_takes_the_first_crossing_between_its_neighbours():
+    offsets = {0: -30.0, 8: -10.0, 16: 6.0, 24: 20.0}
+    assert model.centre_code(offsets) == pytest.approx(13.0, abs=1e-9)
+    falling = {code: -value for code, value in offsets.items()}
+    assert model.centre_code(falling) == pytest.approx(13.0, abs=1e-9)
+
+
+def test_centre_code_beyond_the_codes_is_extended_from_the_nearest_pair():
+    assert model.centre_code({4: 2.0, 8: 6.0, 31: 40.0}) == pytest.approx(2.0, abs=1e-9)
+    assert model.centre_code({0: -40.0, 24: -6.0, 28: -2.0}) == pytest.approx(30.0, abs=1e-9)
+
+
+def test_centre_code_needs_two_finite_codes():
+    with pytest.raises(analog_bench.BenchError):
+        model.centre_code({16: 1.0})
+    with pytest.raises(analog_bench.BenchError):
+        model.centre_code({8: -1.0, 16: math.nan})
+    with pytest.raises(analog_bench.BenchError):
+        model.centre_code({8: 1.0, 16: 1.0})
