@@ -262,11 +262,20 @@ took its window samples at cycle 1 and at the next window's cycle 0, so each
 window counted the boost cycle and missed its own last cycle, and a replica
 window read low by about 131 counts. The samples are now read at cycle 2 and
 at the next window's (or the decision's) cycle 1, so a window counts cycles 1
-to 12 exactly. The state-1 count joins the sum in the decision cycle itself,
-so a step still takes 2 × (1 + G) + 2 cycles and the calibration ends 86.25 µs
-after reset release in the Icarus test. The test's oscillator that stops while
-boost is high reads the same 12 window counts and code as one that keeps
+to G exactly. The state-1 count joins the sum in the decision cycle itself,
+so a step still takes 2 × (1 + G) + 2 cycles. The test's oscillator that stops
+while boost is high reads the same 12 window counts and code as one that keeps
 running; the first cut's logic fails both cases (code 5 instead of 17).
+
+The window is G = 8 clk cycles. The whole sequence takes 27 + 12 G cycles, so
+the calibration ends 62.25 µs after reset release in the Icarus test (86.25 µs
+with the earlier G = 12). The plausible counts scale with G, 25 to 350 edges per
+clk cycle (COUNT_MIN = 200 and COUNT_MAX = 2,800 at G = 8), which accepts
+periods of 2.86 to 40 ns against the expected 4.5 ns of the fastest load at fast
+and 25 ns of the largest at slow. A change of G is one parameter in the RTL
+and one constant in scripts/trim_search.py, whose tests check that the two
+agree. The benches, the period tables and the calibrated bench's pattern start
+follow from them.
 
 Trim bench
 ----------
@@ -805,7 +814,7 @@ The logic bench (scripts/logic_bench.py) closes the loop of thembs_cal in
 Icarus around a behavioural branch with the model's equations, whose periods
 are set from the osc bench's figures in the Oscillator section. It ends at the
 code where the replica's count sum equals the references' (14 at tt, 16 at
-slow, 10 at fast in its own parameters), rounds k + 0.9 up, gives code 16 with
+slow, 9 at fast in its own parameters at G = 8), rounds k + 0.9 up, gives code 16 with
 cal_fault for a dead or runaway oscillator, keeps every count when the
 oscillator slows threefold while boost is high, recovers from reset in a
 window, a decision or after a fault, and follows 128 FM0 half-bits after the
@@ -821,9 +830,10 @@ thembs_cal with both Liberty corners, slow at 1.08 V and 125 C and fast at
 reads the RTL through read_slang, and a step after it replaces the RTL's
 latch and AND with the kit's clock-gating cell sg13g2_lgcp_1, which the kit
 marks dont_use, so the flow keeps it but never resizes it. The SDC takes clk
-at 500 ns and osc_clk at 6.5 ns, below the fastest period of 8.35 ns that the
-osc bench reads (C_ref0 at fast). The Gray counts cross into clk with no hold
-check and a maximum delay of one oscillator period.
+at 500 ns and osc_clk at 3.5 ns, below the fastest period of about 4.5 ns that
+the oscillator is to reach (its fastest load at fast), and abc aims at the same
+3.5 ns. The Gray counts cross into clk with no hold check and a maximum delay
+of one oscillator period.
 
 .. list-table::
    :header-rows: 1
@@ -832,22 +842,26 @@ check and a maximum delay of one oscillator period.
      - slack slow (ns)
      - slack fast (ns)
      - routing violations
-   * - ``signoff sim signoff/thembs.toml flow``
-     - 0.250 (hold)
-     - 0.102 (hold)
+   * - ``make flow``
+     - 0.256 (hold)
+     - 0.108 (hold)
      - 0
 
 Both corners are bound by hold, at fast on a synchroniser's first stage. The
-worst setup slack is 3.41 ns at slow on the 14-bit oscillator counter. The
-block holds 205 flip-flops in 1,692 cells and ends at 42 % utilisation. The
-flow took 212 s of wall time and 336 s of CPU on two cores. The router's
-count is the only DRC figure, since no KLayout DRC or LVS was run on it.
+worst setup slack is 0.43 ns at slow on the 14-bit oscillator counter
+(3.15 ns from rise_binary[0] to rise_binary[13]), against 3.41 ns when
+osc_clk was taken at 6.5 ns. The block holds 205 flip-flops in 1,688 cells and
+ends at 42 % utilisation. The flow took 195 s of wall time and 306 s of CPU
+on two cores (``make flow``). The router's count is the only DRC figure, since
+no KLayout DRC or LVS was run on it.
 
 The reset test (scripts/logic_reset.py) asserts rst_n 200 times at seeded
 points, on and between clk edges, against normal, slow, dead, runaway and
 dying oscillators. It found no unknown output and no wrong reset value, while
-the planted case that leaves cal_fault out of the reset branch gives 4,652
-failures.
+the planted case that leaves cal_fault out of the reset branch gives 4,567
+failures. Its slow and runaway oscillators are drawn from the logic's own
+plausible bounds, 1.1 to 5 times the longest period and 0.15 to 0.9 times the
+shortest.
 
 Core layout
 -----------
@@ -1155,7 +1169,9 @@ Input bridge with two thresholds
    83.6 µs after release at 0.1 ns steps and 76.1 µs at 0.5 ns. With one
    threshold at vdd/2 the same deck ends at 86.1 µs (the Icarus test gives
    86.25 µs and releases reset a quarter cycle earlier) and every window reads
-   1034 or 1035 counts. The bench now prints the logic's window counts.
+   1034 or 1035 counts, all at G = 12. The bench now prints the logic's window
+   counts. At G = 8 the same deck ends 62.13 µs after release and every window
+   reads 689 or 690 counts.
 
 Wiring of the drawn core
    The core was sized with 0.05 fF of gate wire per unit and 21.8 fF on rf. The

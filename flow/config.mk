@@ -12,7 +12,7 @@ export SDC_FILE = $(THEMBS_FLOW)/thembs_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_CANONICALIZE_TCL = $(THEMBS_FLOW)/clock_gate.tcl
 # abc aims at the oscillator's period, the tighter clock
-export ABC_CLOCK_PERIOD_IN_PS = 6500
+export ABC_CLOCK_PERIOD_IN_PS = 3500
 
 # both corners repaired in one session
 export CORNERS = slow fast

@@ -4,8 +4,8 @@
 set clk_period 500.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# replica oscillator, about 150 MHz at the fast corner
-set osc_period 6.5
+# replica oscillator, below its fastest period of about 4.5 ns at the fast corner
+set osc_period 3.5
 create_clock -name osc_clk -period $osc_period [get_ports osc_clk]
 
 # The counters cross into clk by Gray code through two-flop synchronisers, so a crossing

@@ -7,10 +7,8 @@
 // handshake, and an implausible count loads the reset code with cal_fault raised.
 // After the hand-over the array follows fm0 and the logic's own clock is stopped.
 module thembs_cal #(
-    parameter int WINDOW_CYCLES = 12,
+    parameter int WINDOW_CYCLES = 8,
     parameter int START_CYCLES = 4,
-    parameter int COUNT_MIN = 300,
-    parameter int COUNT_MAX = 3600,
     parameter int COUNTER_BITS = 14
 ) (
     input  logic       clk,
@@ -31,6 +29,11 @@ module thembs_cal #(
   localparam logic [1:0] SELECT_REF0 = 2'd1;
   localparam logic [1:0] SELECT_REF1 = 2'd2;
   localparam int SUM_BITS = COUNTER_BITS + 2;
+
+  // Plausible counts scale with the window, 25 to 350 edges a clk cycle, which
+  // are oscillator periods of 40 ns down to 2.86 ns.
+  localparam int COUNT_MIN = 25 * WINDOW_CYCLES;
+  localparam int COUNT_MAX = 350 * WINDOW_CYCLES;
 
   typedef enum logic [2:0] {
     START,

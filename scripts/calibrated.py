@@ -17,12 +17,29 @@ from analog_bench import (BenchError, TRIM_NODES, SOURCE_RESISTANCE, antenna_lin
                           common_includes, environment, pwl, run_ngspice, rusage_value,
                           spiceinit, supply_lines, value_of)
 import analog_bench  # noqa: E402
+import trim_search  # noqa: E402
 
-CLOCK_PERIOD = 500e-9
+CLOCK_PERIOD = trim_search.CLOCK_PERIOD
 RESET_RELEASE = 1e-6
-PATTERN_START = 89e-6
-# With iref open the logic gives up in its first reference window, near 11 us.
-PATTERN_START_IREF_OPEN = 13e-6
+START_CYCLES = 4
+
+
+def calibration_cycles(cycles=trim_search.CYCLES):
+    """clk cycles of the logic's sequence: start, two reference windows, five steps of two
+    windows and a decision, then the hand-over. Each window is a boost cycle and G counted."""
+    window = 1 + cycles
+    return START_CYCLES + 2 * window + 5 * (2 * window + 2) + 1
+
+
+def fault_cycles(cycles=trim_search.CYCLES):
+    """clk cycles to the hand-over after an implausible first window."""
+    return START_CYCLES + 1 + cycles + 2 + 1
+
+
+# the pattern begins five clk cycles after the hand-over
+PATTERN_START = RESET_RELEASE + (calibration_cycles() + 5) * CLOCK_PERIOD
+# With iref open the logic gives up at the end of its first reference window.
+PATTERN_START_IREF_OPEN = RESET_RELEASE + (fault_cycles() + 5) * CLOCK_PERIOD
 HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]

@@ -23,8 +23,8 @@ FIRST_WINDOW = 100e-9
 # window's count by 0.3 at most against the logic's 500 ns (schematic, tt).
 BOOST = 200e-9
 # The replica's period settles for microseconds after boost, the references' within 100 ns.
-# Against a whole 6 us window after a 500 ns boost the estimate read 0.8 counts high in
-# state 0 and 0.4 in state 1 (schematic, tt, code 16).
+# Against a whole 6 us window (G = 12) after a 500 ns boost the estimate read 0.8 counts
+# high in state 0 and 0.4 in state 1 (schematic, tt, code 16).
 MEASURE = 1e-6
 MEASURE_REFERENCE = 0.5e-6
 STEP = 0.1e-9

@@ -6,10 +6,13 @@ import math
 import sys
 from dataclasses import dataclass
 
-CYCLES = 12
+CYCLES = 8
 CLOCK_PERIOD = 500e-9
-COUNT_MIN = 300
-COUNT_MAX = 3600
+# plausible edges a clk cycle, as in the logic
+EDGES_PER_CYCLE_MIN = 25
+EDGES_PER_CYCLE_MAX = 350
+COUNT_MIN = EDGES_PER_CYCLE_MIN * CYCLES
+COUNT_MAX = EDGES_PER_CYCLE_MAX * CYCLES
 RESET_CODE = 16
 BITS = 5
 REFERENCES = ("ref0", "ref1")

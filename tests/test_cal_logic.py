@@ -10,17 +10,20 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIODS = ROOT / "tests" / "cases" / "periods"
 sys.path.insert(0, str(ROOT / "scripts"))
+import calibrated  # noqa: E402
 import trim_search  # noqa: E402
 
 CASES = ["centre_16_9_rounds_up", "state_follows_fm0", "centre_3_9_rounds_up",
          "centre_27_9_rounds_up", "centre_8_1_rounds_down", "centre_0_2_bottom",
-         "centre_30_8_top", "dead_oscillator", "runaway_oscillator",
+         "centre_30_8_top", "dead_oscillator", "runaway_oscillator", "starved_oscillator",
          "oscillator_dies_mid_search", "oscillator_stops_in_boost", "replica_stops_in_boost"]
 TABLES = [line.strip() for line in (PERIODS / "cases.list").read_text().splitlines()
           if line.strip() and not line.startswith("#")]
 TABLE_LINE = re.compile(r"^TABLE (\S+) DONE code (\d+) fault ([01]) after (\d+) ns counts((?: \d+)*)$",
                         re.MULTILINE)
 LIMIT_NS = 100_000
+# reset release at a falling clk edge, then two rising edges through the synchroniser
+SYNCHRONISER_NS = 750
 
 
 def build(folder):
@@ -110,3 +113,15 @@ def test_icarus_rejects_broken_tables(image, tmp_path):
 def test_icarus_fails_without_a_case_list(image, tmp_path):
     log = simulate(image, "+tables_only", f"+periods={tmp_path / 'missing'}")
     assert re.search(r"^0 passed, 1 failed$", log, re.MULTILINE), log
+
+
+def test_sequence_takes_the_calibrated_bench_cycles(outcome):
+    # the calibrated bench starts its pattern from this count of clk cycles
+    results, tables, log = outcome
+    assert tables, log
+    for table in tables.values():
+        assert table["ns"] == SYNCHRONISER_NS + 500 * calibrated.calibration_cycles(), log
+    dead = re.search(r"^CASE dead_oscillator PASS code 16 fault 1 after (\d+) ns$", log,
+                     re.MULTILINE)
+    assert dead, log
+    assert int(dead[1]) == SYNCHRONISER_NS + 500 * calibrated.fault_cycles()

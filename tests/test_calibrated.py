@@ -1,6 +1,8 @@
 import pathlib
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "calibrated"
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -10,8 +12,10 @@ import calibrated  # noqa: E402
 def test_window_counts_are_read_through_progress_text():
     windows = calibrated.window_counts((CASES / "windows_log.txt").read_text())
     assert [window for window, _, _ in windows] == list(range(12))
-    assert windows[0] == (0, 1034, 16)
-    assert all(1030 < count < 1040 for _, count, _ in windows)
+    # an ideal 11.6 ns oscillator over 8 clk cycles gives 689.7 edges
+    assert windows[0] == (0, 689, 16)
+    assert all(count in (689, 690) for _, count, _ in windows)
+    assert windows[-1] == (11, 690, 27)
 
 
 def test_no_window_counts_in_a_log_without_them():
@@ -39,3 +43,13 @@ def test_iref_open_deck_leaves_iref_open_and_ties_the_fault_to_the_bias(monkeypa
     deck = calibrated.transient_deck(env, "logic.vvp")
     assert any(line.startswith("ireference") for line in deck.splitlines())
     assert calibrated.pattern_start() == calibrated.PATTERN_START
+
+
+def test_sequence_follows_the_window():
+    # 171 clk cycles with G = 12, as the plan's table gives, and 12 fewer per cycle of G
+    assert calibrated.calibration_cycles(12) == 171
+    assert calibrated.calibration_cycles(8) == 123
+    assert calibrated.fault_cycles(12) == 20
+    assert calibrated.PATTERN_START == pytest.approx(
+        calibrated.RESET_RELEASE + (calibrated.calibration_cycles() + 5) * 500e-9)
+    assert calibrated.PATTERN_START_IREF_OPEN < calibrated.PATTERN_START

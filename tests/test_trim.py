@@ -38,17 +38,22 @@ def test_steady_windows_give_their_own_periods():
 def test_steady_count_matches_the_logic_window():
     times, values = clock("clock_steady.txt")
     periods = trim.periods_of(STEADY_PLAN, times, values, THRESHOLD)
-    # 6 us of both edges at 12.5 ns
-    assert trim_search.edge_count(periods["ref0"]) == pytest.approx(960.0, rel=1e-6)
+    # both edges at 12.5 ns, 80 in each 500 ns clk cycle of the window
+    assert trim_search.edge_count(periods["ref0"]) == pytest.approx(80.0 * trim_search.CYCLES,
+                                                                    rel=1e-6)
 
 
 def test_drift_takes_the_rest_of_the_window_at_the_last_period():
-    # 90 cycles in the first microsecond (50 of 10 ns, 40 of 12.5 ns), then 5 us at
-    # 12.5 ns: 490 cycles in 6 us. The plain mean would read 11.1 ns, the last period 12.5 ns.
+    # 90 cycles in the first microsecond (50 of 10 ns, 40 of 12.5 ns), then the rest of
+    # the window at 12.5 ns. The plain mean would read 11.1 ns, the last period 12.5 ns.
     times, values = clock("clock_drift.txt")
     edges = trim.rising_edges(times, values, THRESHOLD)
     period = trim.window_period(edges, 100e-9, 1100e-9)
-    assert period == pytest.approx(6000e-9 / 490, rel=1e-3)
+    cycles = 90 + (trim.WINDOW - 1e-6) / 12.5e-9
+    assert period == pytest.approx(trim.WINDOW / cycles, rel=1e-3)
+    # a 6 us window (G = 12) reads 490 cycles
+    assert trim.window_period(edges, 100e-9, 1100e-9, window=6e-6) == pytest.approx(
+        6000e-9 / 490, rel=1e-3)
 
 
 def test_rising_edges_interpolate_at_the_threshold():
@@ -208,7 +213,7 @@ def test_timing_deck_sets_each_window():
     assert f"tran {trim.STEP:.3e}" in deck and re.search(r"^tran \S+ \S+ 0 \S+$", deck, re.M)
 
 
-# A fake ngspice for the whole bench. Windows read edges x per 6 us: references 1000.5 and
+# A fake ngspice for the whole bench. Windows read edges x per window: references 1000.5 and
 # 600.5, the replica at code c 1000.5 + 6 (16 - c) and 600.5 + 3 (16 - c), so the search's
 # nominal code is 15, codes 15 and 16 are reachable, and 9 counts lie between codes.
 def edges_of(load):
@@ -298,8 +303,9 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     assert figures["code"] == 15
     assert figures["codes_reachable"] == 2
     assert figures["counts_per_lsb"] == pytest.approx(9.0, abs=1e-3)
-    assert figures["period_ref0_ns"] == pytest.approx(12000 / 1000.5, rel=1e-5)
-    assert figures["period_ref1_ns"] == pytest.approx(12000 / 600.5, rel=1e-5)
+    window_ns = 2 * trim.WINDOW * 1e9
+    assert figures["period_ref0_ns"] == pytest.approx(window_ns / 1000.5, rel=1e-5)
+    assert figures["period_ref1_ns"] == pytest.approx(window_ns / 600.5, rel=1e-5)
     # code 16 sits 2 ohm further from the centre than code 15 and is the worst
     expected = reflection.figures(complex(50, -302), complex(50, -202),
                                   complex(50, 2 * 3.141592653589793 * 915e6 * 43.5e-9), 50)

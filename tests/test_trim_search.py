@@ -10,14 +10,15 @@ PERIODS = ROOT / "tests" / "cases" / "periods"
 sys.path.insert(0, str(ROOT / "scripts"))
 import trim_search  # noqa: E402
 
-WINDOW_NS = 2 * 12 * 500.0
+WINDOW_NS = 2 * trim_search.CYCLES * trim_search.CLOCK_PERIOD * 1e9
 
 # The references sit at centre + 0.5 LSB, so the search rounds the centre to the
 # nearest code. The sum N0 + N1 does not tell the states apart, so exchanging
 # them leaves every sum and the code as they were (17). With unequal centres
 # the code follows the crossing of the sum, where state 0 weighs about twice
-# as much as state 1 (6.5 against 3.1 counts per LSB): centres 9.0 and 19.0 give
-# 12, centres 19.2 and 9.2 give 16, neither state's own centre nor their mean.
+# as much as state 1 (4.4 against 2.1 counts per LSB in an 8-cycle window):
+# centres 9.0 and 19.0 give 12, centres 19.2 and 9.2 give 16, neither state's
+# own centre nor their mean.
 KNOWN = {
     "centre_3_9": 4,
     "centre_16_9": 17,
@@ -28,6 +29,8 @@ KNOWN = {
     "unequal_state1_low": 16,
     "bottom_0_2": 0,
     "top_30_8": 31,
+    "fast_16_9": 17,
+    "slow_16_9": 17,
 }
 
 
@@ -66,6 +69,14 @@ def test_table_known_answers(case):
     assert result.code in result.reachable
 
 
+@pytest.mark.parametrize("case", sorted(KNOWN))
+def test_tables_give_no_whole_count(case):
+    # an edge on a window's end sample would make the logic's count a race
+    for load, period in table(case).items():
+        edges = trim_search.edge_count(period)
+        assert abs(edges - round(edges)) >= 1e-3, (load, period, edges)
+
+
 def test_swapped_states_give_the_same_sums_and_code():
     plain = table("centre_16_9")
     swapped = table("swapped_16_9")
@@ -86,17 +97,22 @@ def test_unequal_orders_are_not_one_state_alone():
 
 
 def test_edge_count_counts_both_edges():
-    assert trim_search.edge_count(10e-9) == pytest.approx(1200.0)
+    assert trim_search.edge_count(10e-9, cycles=12) == pytest.approx(1200.0)
+    # 100 edges of a 10 ns period in each 500 ns clk cycle of the window
+    assert trim_search.edge_count(10e-9) == pytest.approx(100.0 * trim_search.CYCLES)
     assert trim_search.edge_count(20e-9, cycles=6) == pytest.approx(300.0)
-    assert trim_search.edge_count(10e-9, clock_period=250e-9) == pytest.approx(600.0)
+    assert trim_search.edge_count(10e-9, cycles=12, clock_period=250e-9) == pytest.approx(600.0)
 
 
 def test_limits_match_the_logic():
     source = (ROOT / "rtl" / "thembs_cal.sv").read_text()
     parameters = dict(re.findall(r"parameter int (\w+) = (\d+)", source))
-    assert int(parameters["COUNT_MIN"]) == trim_search.COUNT_MIN
-    assert int(parameters["COUNT_MAX"]) == trim_search.COUNT_MAX
+    scaled = dict(re.findall(r"localparam int (COUNT_M\w+) = (\d+) \* WINDOW_CYCLES;", source))
     assert int(parameters["WINDOW_CYCLES"]) == trim_search.CYCLES
+    assert int(scaled["COUNT_MIN"]) == trim_search.EDGES_PER_CYCLE_MIN
+    assert int(scaled["COUNT_MAX"]) == trim_search.EDGES_PER_CYCLE_MAX
+    assert trim_search.COUNT_MIN == trim_search.EDGES_PER_CYCLE_MIN * trim_search.CYCLES
+    assert trim_search.COUNT_MAX == trim_search.EDGES_PER_CYCLE_MAX * trim_search.CYCLES
     assert re.search(r"RESET_CODE = 5'd(\d+)", source).group(1) == str(trim_search.RESET_CODE)
 
 
@@ -163,7 +179,7 @@ def test_dead_reference_ends_the_search():
 def test_runaway_replica_ends_the_search():
     def edges(load):
         if load == (16, 0):
-            return 3700.5
+            return trim_search.COUNT_MAX + 100.5
         return 1000.5 if load in ("ref0", "ref1") or load[1] == 0 else 700.5
     period_of = Counted(from_edges(edges))
     result = trim_search.search(period_of)
@@ -171,15 +187,29 @@ def test_runaway_replica_ends_the_search():
     assert period_of.calls == ["ref0", "ref1", (16, 0)]
 
 
-@pytest.mark.parametrize("edges, nominal_fault", [(299.5, True), (300.5, False),
-                                                   (3599.5, False), (3600.5, False)])
+LOWEST = trim_search.COUNT_MIN
+HIGHEST = trim_search.COUNT_MAX
+
+
+@pytest.mark.parametrize("edges, nominal_fault", [(LOWEST - 0.5, True), (LOWEST + 0.5, False),
+                                                   (HIGHEST - 0.5, False),
+                                                   (HIGHEST + 0.5, False)])
 def test_count_limits_are_inclusive(edges, nominal_fault):
-    # 299.5 reads 299 or 300, 3600.5 reads 3600 or 3601
+    # COUNT_MIN - 0.5 reads one below the floor or the floor itself, COUNT_MAX + 0.5
+    # the ceiling itself or one above it
     def table_edges(load):
         return edges if load == "ref0" else 1000.5
     result = trim_search.search(from_edges(table_edges))
     assert result.fault == nominal_fault
-    assert result.fault_reachable == (edges in (299.5, 3600.5))
+    assert result.fault_reachable == (edges in (LOWEST - 0.5, HIGHEST + 0.5))
+
+
+def test_limits_bracket_the_oscillator():
+    # 4.5 ns is the fastest load at fast, 25 ns the largest at slow
+    assert trim_search.plausible(math.floor(trim_search.edge_count(25e-9)))
+    assert trim_search.plausible(math.floor(trim_search.edge_count(4.5e-9)) + 1)
+    assert not trim_search.plausible(math.floor(trim_search.edge_count(45e-9)) + 1)
+    assert not trim_search.plausible(math.floor(trim_search.edge_count(2.5e-9)))
 
 
 def test_missing_load_raises():

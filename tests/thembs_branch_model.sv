@@ -6,31 +6,33 @@
 // and every load the oscillator times adds the same wiring. Its period is
 // proportional to that capacitance plus a delay that does not scale with the load.
 //
-// The defaults are the typical corner. Each corner's values are fitted to the
-// oscillator bench's periods and counts per LSB in the design notes (Oscillator),
-// with C_ref0 = 71.17 fF and C_ref1 = 108.20 fF (Reflection against the code)
-// and the 5 fF load wiring estimate (Oscillator). The reference pair gives
-// ns_per_ff and delay_ns, and the replica's periods at code 16 give C0(16) and
-// C1(16). The slope is set so that the count sum of both states falls by the
-// counts per LSB from code 16 to code 17. It comes out 1.4 to 1.6 times the
-// eight units of c1 - c0 that the unit's C-V gives at 915 MHz (Unit
-// characterisation), so these values describe the replica as the oscillator
-// sees it, not the branch at rf.
+// Each corner's values are fitted to the oscillator bench's periods and counts
+// per LSB in the design notes (Oscillator), with C_ref0 = 71.17 fF and C_ref1 =
+// 108.20 fF (Reflection against the code) and the 5 fF load wiring estimate
+// (Oscillator). The reference pair gives ns_per_ff and delay_ns, and the
+// replica's periods at code 16 give C0(16) and C1(16). The slope is set so that
+// the count sum of both states falls by the counts per LSB from code 16 to code
+// 17. It comes out 1.4 to 1.6 times the eight units of c1 - c0 that the unit's
+// C-V gives at 915 MHz (Unit characterisation), so these values describe the
+// replica as the oscillator sees it, not the branch at rf. The table below is
+// the only place that holds them.
 module thembs_branch_model #(
-    // branch capacitance in F, per state, linear in the code
-    parameter real c0_zero = 480.88e-15,
-    parameter real c0_slope = 6.670e-15,
-    parameter real c1_zero = 761.62e-15,
-    parameter real c1_slope = 6.670e-15,
-    // oscillator and references, bench only
+    parameter int corner = 0,  // 0 tt, 1 slow, 2 fast
+    // branch capacitance in F, per state, linear in the code, and the oscillator
+    //                                slow              fast              tt
+    parameter real c0_zero   = corner == 1 ? 459.29e-15 : corner == 2 ? 510.65e-15 : 480.88e-15,
+    parameter real c0_slope  = corner == 1 ?  7.175e-15 : corner == 2 ?  6.768e-15 :  6.670e-15,
+    parameter real c1_zero   = corner == 1 ? 734.21e-15 : corner == 2 ? 783.92e-15 : 761.62e-15,
+    parameter real c1_slope  = corner == 1 ?  7.175e-15 : corner == 2 ?  6.768e-15 :  6.670e-15,
+    parameter real ns_per_ff = corner == 1 ?    0.13503 : corner == 2 ?    0.06616 :    0.08777,
+    parameter real delay_ns  = corner == 1 ?      5.015 : corner == 2 ?      3.310 :      4.175,
+    // references and load wiring, bench only
     parameter real wiring = 5.0e-15,
     parameter real c_ref0 = 71.17e-15,
-    parameter real c_ref1 = 108.20e-15,
-    parameter real ns_per_ff = 0.08777,
-    parameter real delay_ns = 4.175
+    parameter real c_ref1 = 108.20e-15
 ) ();
 
-  localparam real WINDOW_NS = 2 * 12 * 500.0;
+  initial if (corner < 0 || corner > 2) $fatal(1, "no corner %0d", corner);
 
   function automatic real branch(input real code, input int state);
     return state != 0 ? c1_zero + c1_slope * code : c0_zero + c0_slope * code;
@@ -47,11 +49,6 @@ module thembs_branch_model #(
 
   function automatic real reference_period_ns(input int state);
     return period_of(state != 0 ? c_ref1 : c_ref0);
-  endfunction
-
-  // both-edge count over a window of G = 12 clk cycles
-  function automatic real count(input real period_ns);
-    return WINDOW_NS / period_ns;
   endfunction
 
 endmodule

@@ -43,27 +43,12 @@ module thembs_cal_logic_tb;
   // 2 MHz bench clock
   always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
-  // Fitted to the oscillator bench at each corner, see the model. The typical
-  // corner is the model's default.
-  thembs_branch_model model_tt ();
-  thembs_branch_model #(
-      .c0_zero(459.29e-15),
-      .c0_slope(7.175e-15),
-      .c1_zero(734.21e-15),
-      .c1_slope(7.175e-15),
-      .ns_per_ff(0.13503),
-      .delay_ns(5.015)
-  ) model_slow ();
-  thembs_branch_model #(
-      .c0_zero(510.65e-15),
-      .c0_slope(6.768e-15),
-      .c1_zero(783.92e-15),
-      .c1_slope(6.768e-15),
-      .ns_per_ff(0.06616),
-      .delay_ns(3.310)
-  ) model_fast ();
-
+  // fitted to the oscillator bench at each corner, see the model
   localparam int TT = 0, SLOW = 1, FAST = 2;
+  thembs_branch_model #(.corner(TT)) model_tt ();
+  thembs_branch_model #(.corner(SLOW)) model_slow ();
+  thembs_branch_model #(.corner(FAST)) model_fast ();
+
   string corners[0:2] = '{"tt", "slow", "fast"};
 
   int corner = TT;
@@ -95,8 +80,9 @@ module thembs_cal_logic_tb;
     endcase
   endfunction
 
+  // both-edge count over the logic's own window of G clk cycles
   function automatic real edges(input real period_ns);
-    return model_tt.count(period_ns);
+    return 2.0 * dut.WINDOW_CYCLES * CLOCK_PERIOD / period_ns;
   endfunction
 
   function automatic int reading(input real period_ns);

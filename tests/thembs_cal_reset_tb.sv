@@ -60,21 +60,35 @@ module thembs_cal_reset_tb;
     #HALF_BIT if ($random(fm0_seed) & 1) fm0 = ~fm0;
   end
 
-  // Oscillator drawn for each reset. A window counts both edges for 6 us, so
-  // periods of 3.3 to 40 ns read plausible counts.
+  // Oscillator drawn for each reset. A normal one runs at 4.5 to 25 ns, and a
+  // slow or runaway one outside the periods whose counts the logic takes as
+  // plausible over its window of G clk cycles.
   localparam int NORMAL = 0, SLOW = 1, RUNAWAY = 2, DEAD = 3, DIES = 4;
   int kind = DEAD;
   real half_period = 5.0;
   int edges_left = 0;  // negative runs without end
+
+  function automatic real longest_period();
+    return 2.0 * dut.WINDOW_CYCLES * CLOCK_PERIOD / dut.COUNT_MIN;
+  endfunction
+
+  function automatic real shortest_period();
+    return 2.0 * dut.WINDOW_CYCLES * CLOCK_PERIOD / dut.COUNT_MAX;
+  endfunction
+
+  // half periods stay on the whole-ps grid, so every edge keeps its quarter ps offset
+  function automatic real whole_ps(input real ns);
+    return $floor(ns * 1000.0 + 0.5) * 0.001;
+  endfunction
 
   task automatic draw_oscillator();
     int pick;
     pick = draw(0, 7);
     kind = pick < 4 ? NORMAL : pick - 3;
     case (kind)
-      SLOW: half_period = draw(22500, 100000) * 0.001;
-      RUNAWAY: half_period = draw(250, 1500) * 0.001;
-      default: half_period = draw(3000, 10000) * 0.001;
+      SLOW: half_period = whole_ps(longest_period() * draw(1125, 5000) * 0.0005);
+      RUNAWAY: half_period = whole_ps(shortest_period() * draw(150, 900) * 0.0005);
+      default: half_period = draw(2250, 12500) * 0.001;
     endcase
     // one that dies stops within the first 20000 edges, mostly mid-search
     edges_left = kind == DEAD ? 0 : kind == DIES ? draw(1, 20000) : -1;

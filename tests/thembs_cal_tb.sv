@@ -36,7 +36,7 @@ module thembs_cal_tb;
   real lsb = 0.55;
   real centre = 16.0;
   real ns_per_ff = 0.15;
-  int mode = 0;  // 0 model, 1 dead, 2 runaway, 3 dies after the first steps, 4 table
+  int mode = 0;  // 0 model, 1 dead, 2 runaway, 3 dies after the first steps, 4 table, 5 starved
   int freeze = 0;  // 0 runs through boost, 1 stops in boost, 2 stops in boost on the replica
   int passed = 0;
   int failed = 0;
@@ -58,6 +58,8 @@ module thembs_cal_tb;
 
   function automatic real half_period_ns();
     if (mode == 2) return 0.5;
+    // an oscillator starved of its current, as with iref open, at 80 ns
+    if (mode == 5) return 40.0;
     if (mode == 4) begin
       case (osc_sel)
         2'd1: return table_ref0 / 2.0;
@@ -306,6 +308,7 @@ module thembs_cal_tb;
       run_case("centre_30_8_top", 0, 30.8, 31, 1'b0);
       run_case("dead_oscillator", 1, 16.0, 16, 1'b1);
       run_case("runaway_oscillator", 2, 16.0, 16, 1'b1);
+      run_case("starved_oscillator", 5, 16.0, 16, 1'b1);
       run_case("oscillator_dies_mid_search", 3, 5.9, 16, 1'b1);
       check_stop_in_boost("oscillator_stops_in_boost", 1);
       check_stop_in_boost("replica_stops_in_boost", 2);

@@ -3,11 +3,15 @@
 test of thembs_cal both read, with the index of cases and the broken tables."""
 
 import pathlib
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2] / "scripts"))
+import trim_search  # noqa: E402
+
 NS_PER_FF = 0.15
-CYCLES = 12
-CLOCK_NS = 500.0
+CYCLES = trim_search.CYCLES
+CLOCK_NS = trim_search.CLOCK_PERIOD * 1e9
 
 # period proportional to load, replica base + code x LSB, references at centre + 0.5 LSB
 # name: (base0_fF, base1_fF, lsb_fF, centre0, centre1, description)
@@ -24,11 +28,16 @@ CASES = {
                            "state 0 centred at code 19.2 and state 1 at code 9.2"),
     "bottom_0_2": (60.0, 90.0, 0.35, 0.2, 0.2, "replica centred at code 0.2 in both states"),
     "top_30_8": (60.0, 90.0, 0.35, 30.8, 30.8, "replica centred at code 30.8 in both states"),
+    "fast_16_9": (30.0, 45.0, 0.2, 16.9, 16.9,
+                  "periods from 4.5 ns, the fastest load at the fast corner, centred at code 16.9"),
+    "slow_16_9": (95.0, 135.0, 1.0, 16.9, 16.9,
+                  "periods up to 24.9 ns, the largest load at the slow corner, centred at code 16.9"),
 }
 
 HEADER = """# Synthetic oscillator periods in ns, written by tests/cases/periods/generate.py.
 # Do not edit by hand. Period is {ns_per_ff} ns per fF of load. The replica is base + code x LSB
-# and each reference is base + (centre + 0.5) x LSB of its state, rounded to 1 ps.
+# and each reference is base + (centre + 0.5) x LSB of its state, rounded to 1 ps, and moved
+# by 1 ps where a window of {windows} clk cycles would read a whole number of edges.
 # Case {name}, {description}.
 # State 0 base {base0} fF, state 1 base {base1} fF, LSB {lsb} fF.
 """
@@ -50,8 +59,22 @@ BROKEN = {
 }
 
 
+# windows that the tables must suit, so that a change of G needs no new tables
+WINDOWS = sorted({CYCLES, *range(8, 13)})
+
+
+def whole_count(period, cycles):
+    edges = 2 * cycles * CLOCK_NS / period
+    return abs(edges - round(edges)) < 1e-3
+
+
 def period_ns(base, lsb, code):
-    return round(NS_PER_FF * (base + code * lsb), 3)
+    """A whole number of edges would let an edge fall on a window's end sample, so such a
+    period is moved up by 1 ps until no window in WINDOWS reads one."""
+    period = round(NS_PER_FF * (base + code * lsb), 3)
+    while any(whole_count(period, cycles) for cycles in WINDOWS):
+        period = round(period + 0.001, 3)
+    return period
 
 
 def table(base0, base1, lsb, centre0, centre1):
@@ -61,9 +84,7 @@ def table(base0, base1, lsb, centre0, centre1):
         periods[(code, 0)] = period_ns(base0, lsb, code)
         periods[(code, 1)] = period_ns(base1, lsb, code)
     for load, period in periods.items():
-        edges = 2 * CYCLES * CLOCK_NS / period
-        # a whole number of edges would let an edge fall on a window's end sample
-        if abs(edges - round(edges)) < 1e-3:
+        if whole_count(period, CYCLES):
             raise SystemExit(f"{load} at {period} ns gives a whole count, move a parameter")
     return periods
 
@@ -80,7 +101,8 @@ def main():
     names = []
     for name, (base0, base1, lsb, centre0, centre1, description) in CASES.items():
         header = HEADER.format(ns_per_ff=NS_PER_FF, name=name, description=description,
-                               base0=base0, base1=base1, lsb=lsb)
+                               base0=base0, base1=base1, lsb=lsb,
+                               windows=f"{WINDOWS[0]} to {WINDOWS[-1]}")
         body = lines(table(base0, base1, lsb, centre0, centre1))
         (HERE / f"{name}.txt").write_text(header + "\n".join(body) + "\n")
         names.append(name)

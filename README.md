@@ -39,7 +39,7 @@ another.
 | trim bench, magnitude difference | printed | 0.030 (tt, code 12), 0.005 (slow, code 16), 0.142 (fast, code 4) | trim at each corner |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on fc76a4f |
-| calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
+| calibration time | ≤ 100 µs | 62.25 µs | logic test, RTL |
 | core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
@@ -49,7 +49,7 @@ another.
 | model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on fc76a4f (model and schematic) |
 | logic bench around the model | 0 failures | 0 | logic_bench, RTL |
 | reset test | 0 failures | 0 | logic_reset, RTL |
-| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.250 / 0.102 ns | flow, routed thembs_cal |
+| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.256 / 0.108 ns | flow, routed thembs_cal |
 | routing violations | 0 | 0 | flow |
 | whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand on aee3abe, before the fallback reference and the Schmitt trigger's change |
 | whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand on aee3abe |
