@@ -338,6 +338,20 @@ def counts_per_lsb(period_of, code):
     return abs(total(code) - total(neighbour))
 
 
+def visited_counts_per_lsb(period_of, codes):
+    """Least counts per LSB over the spans between the codes that the search timed, each
+    span's change of both states' edge counts divided by its number of codes."""
+    codes = sorted(set(codes))
+    if len(codes) < 2:
+        raise bench.BenchError("fewer than two codes timed")
+
+    def total(value):
+        return sum(trim_search.edge_count(period_of((value, state))) for state in (0, 1))
+
+    return min(abs(total(upper) - total(lower)) / (upper - lower)
+               for lower, upper in zip(codes, codes[1:]))
+
+
 def main():
     env = bench.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -351,6 +365,8 @@ def main():
         raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
     codes = sorted(result.reachable)
     lsb = counts_per_lsb(period_of, result.code)
+    visited_lsb = visited_counts_per_lsb(
+        period_of, [load[0] for load in result.visited if not isinstance(load, str)])
 
     runs = [(f"code{code}_state{state}", state, code) for code in codes for state in (0, 1)]
     ac_text = bench.ac_deck(env, runs, title="* THEMBS trim bench, .ac at every reachable code")
@@ -374,6 +390,7 @@ def main():
         "period_ref0_ns": period_of("ref0") * 1e9,
         "period_ref1_ns": period_of("ref1") * 1e9,
         "counts_per_lsb": lsb,
+        "counts_per_lsb_visited": visited_lsb,
         "simulated_us": sum(cost["simulated_us"] for cost in period_of.costs),
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }

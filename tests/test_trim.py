@@ -303,6 +303,7 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     assert figures["code"] == 15
     assert figures["codes_reachable"] == 2
     assert figures["counts_per_lsb"] == pytest.approx(9.0, abs=1e-3)
+    assert figures["counts_per_lsb_visited"] == pytest.approx(9.0, abs=1e-3)
     window_ns = 2 * trim.WINDOW * 1e9
     assert figures["period_ref0_ns"] == pytest.approx(window_ns / 1000.5, rel=1e-5)
     assert figures["period_ref1_ns"] == pytest.approx(window_ns / 600.5, rel=1e-5)
@@ -355,3 +356,18 @@ def test_timing_deck_keeps_the_header_tolerance():
     assert options == [".option trtol=1"]
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" not in ac and "reltol" not in ac
+
+
+def test_visited_counts_per_lsb_is_the_least_span():
+    totals = {8: 1200.0, 12: 1160.0, 14: 1150.0, 15: 1141.0, 16: 1130.0}
+    window = 2 * trim_search.CYCLES * trim_search.CLOCK_PERIOD
+
+    def period_of(load):
+        code, _ = load
+        return window / (totals[code] / 2)
+
+    # spans of 4, 2, 1 and 1 codes read 10, 5, 9 and 11 counts per LSB
+    assert trim.visited_counts_per_lsb(period_of, [16, 8, 12, 14, 15]) == pytest.approx(5.0)
+    assert trim.visited_counts_per_lsb(period_of, [15, 14, 16, 12, 8, 16]) == pytest.approx(5.0)
+    with pytest.raises(analog_bench.BenchError):
+        trim.visited_counts_per_lsb(period_of, [16, 16])
