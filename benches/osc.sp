@@ -80,7 +80,7 @@ rrectifier rf 0 50
 .option trtol=1
 
 .control
-save v(osc_en) v(osc_clk) v(rep_base) i(voscillator)
+save v(osc_en) v(osc_clk) v(rep_base) v(replica) v(xosc.sense) v(xosc.compare) i(voscillator)
 * The step cap keeps comparator flips out of single long steps (see the design notes).
 tran 1n 7300n 0 0.1n
 let half = 0.5*maximum(v(osc_clk))
@@ -139,12 +139,39 @@ let counts_per_lsb = 12000*(1/period_rep0_ns - 1/period_lsb0_ns + 1/period_rep1_
 let longest = max(max(period_rep0_ns, period_rep1_ns), max(period_ref0_ns, period_ref1_ns))
 let freq_mhz = 1000/longest
 
+* load-independent share of the C_ref0 period
+* A straight line through the two references' periods against their capacitance, the
+* core's cap_cmim at its typical value plus the 2 fF core wiring estimate each. The
+* oscillator's own capacitance and the comparator's delay both land in the intercept.
+let cref0_ff = 71.24 + 2
+let cref1_ff = 108.11 + 2
+let slope_ns_per_ff = (period_ref1_ns - period_ref0_ns)/(cref1_ff - cref0_ff)
+let fixed_ns = period_ref0_ns - slope_ns_per_ff*cref0_ff
+let fixed_share_pct = 100*fixed_ns/period_ref0_ns
+
+* replica load swing while timed in state 0, overshoot included
+meas tran swing_v pp v(replica) from=2700n to=3300n
+let swing_mv = swing_v*1000
+
+* comparator thresholds on the C_ref1 ramp, the slowest of the bench
+* Sense is read where compare has moved a tenth of the supply, the onset of the Schmitt
+* trigger's flip. Later in the flip its output kicks sense back through the sense gate.
+let high_level = 0.9*maximum(v(osc_clk))
+let low_level = 0.1*maximum(v(osc_clk))
+meas tran threshold_high_v find v(xosc.sense) when v(xosc.compare)=$&high_level fall=5 td=1700n
+meas tran threshold_low_v find v(xosc.sense) when v(xosc.compare)=$&low_level rise=5 td=1700n
+let threshold_high_mv = threshold_high_v*1000
+let threshold_low_mv = threshold_low_v*1000
+let hysteresis_mv = threshold_high_mv - threshold_low_mv
+
 * replica gate ripple while timed, state 0 and state 1
 meas tran ripple0 pp v(rep_base) from=2700n to=3300n
 meas tran ripple1 pp v(rep_base) from=3700n to=4300n
-let rep_gate_ripple_mv = max(ripple0, ripple1)*1000
+let rep_gate_ripple_mv = ripple0*1000
+let rep_gate_ripple1_mv = ripple1*1000
 meas tran rep_gate_low_v avg v(rep_base) from=3200n to=3300n
 meas tran rep_gate_high_v avg v(rep_base) from=4200n to=4300n
+let rep_gate_low_mv = rep_gate_low_v*1000
 
 echo "start_ns = $&start_ns"
 echo "period_rep0_ns = $&period_rep0_ns"
@@ -156,7 +183,16 @@ echo "period_lsb0_ns = $&period_lsb0_ns"
 echo "period_lsb1_ns = $&period_lsb1_ns"
 echo "counts_per_lsb = $&counts_per_lsb"
 echo "freq_mhz = $&freq_mhz"
+echo "fixed_share_pct = $&fixed_share_pct"
+echo "fixed_ns = $&fixed_ns"
+echo "slope_ns_per_ff = $&slope_ns_per_ff"
+echo "swing_mv = $&swing_mv"
+echo "threshold_high_mv = $&threshold_high_mv"
+echo "threshold_low_mv = $&threshold_low_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "rep_gate_low_mv = $&rep_gate_low_mv"
 echo "rep_gate_ripple_mv = $&rep_gate_ripple_mv"
+echo "rep_gate_ripple1_mv = $&rep_gate_ripple1_mv"
 echo "idle_na = $&idle_na"
 .endc
 .end

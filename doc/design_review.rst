@@ -162,7 +162,8 @@ case, its severity, the fix and the test or run that now covers it.
      - medium
      - The timing current is steered into dump diodes rather than switched,
        and the oscillator's devices and wiring estimate are smaller.
-     - osc prints the periods of every load and the counts per LSB.
+     - osc prints the periods of every load, the counts per LSB, the
+       C_ref0 period's load-independent share and the replica load's swing.
    * - R4
      - One kit device with a large m takes a single dW draw, so the mismatch
        run overstates the replica-to-array mismatch.

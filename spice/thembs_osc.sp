@@ -91,7 +91,11 @@ xninput nmid sense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1
 xnfeedback vdd compare nmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half of xninput
 
 * direction and clock out
-xdischarging discharging compare vdd vss sg13g2_inv_1
+* The Schmitt trigger drives one small inverter and nothing else. With two kit inverters on
+* compare its output took about 1 ns to cross at tt, and its drain swing kicked sense back
+* through the sense gate against the decision for longer.
+xpdischarging discharging compare vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives the switches directly
+xndischarging discharging compare vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ half of xpdischarging
 xcharging charging discharging vdd vss sg13g2_inv_1
-xclock osc_clk compare vdd vss sg13g2_inv_1
+xclock osc_clk charging vdd vss sg13g2_inv_1
 .ends thembs_osc
