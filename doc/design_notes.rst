@@ -126,10 +126,73 @@ a dump diode near the middle of the triangle, so their drains barely move at a
 reversal and no charge is dumped into the load. The split load gates, the sense
 gates and the Schmitt trigger are half the first cut's size, and the load
 wiring estimate is 5 fF for an oscillator placed beside the core. The current
-is 7 µA (seven copies of iref).
+is 7 µA (seven copies of iref). The Schmitt trigger drives a single inverter of
+0.6 µm and 0.3 µm, which drives the current switches. Two kit inverters hung on
+compare before, and they loaded it with about 4 fF, so its output took about
+1 ns to cross at tt while its drain swing kicked sense back through the sense
+gate against the flip.
 
-The oscillator bench's deck (``signoff sim signoff/thembs.toml osc`` at each
-corner, trtol = 1, schematic, with the PMOS feedback at the kit's minimum) gives
+The osc bench also prints the period's load-independent share. A straight line
+through the C_ref0 and C_ref1 periods against their capacitance (71.24 and
+108.11 fF of cap_cmim plus the 2 fF core wiring estimate each) has an intercept
+that holds the oscillator's own capacitance and the comparator's delay, and
+``fixed_share_pct`` is that intercept over the C_ref0 period. ``swing_mv`` is
+the replica's peak-to-peak while it is timed in state 0, overshoot included.
+The comparator's thresholds are read on the C_ref1 ramp, as the level of sense
+where compare has moved a tenth of the supply, so they include the Schmitt
+trigger's own delay on that ramp. On a ramp of 1 µs from vss to vdd the same
+trigger alone switches at 771 and 489 mV at tt (282 mV), 746 and 379 mV at slow
+(367 mV) and 820 and 575 mV at fast (245 mV). ``rep_gate_low_mv`` is the
+state-0 replica gate's mean over the last 100 ns of its window and
+``rep_gate_ripple_mv`` its peak-to-peak over the 25 timed cycles (state 1 in
+``rep_gate_ripple1_mv``). The present circuit reads (``signoff sim
+signoff/thembs.toml osc --corner NAME``, schematic, one thread, on a machine
+shared with other runs). Counts per LSB are as defined below. Against
+c68f996 the C_ref0 period is 15 % shorter at tt and fast and 8 % at slow, the
+state-0 gate ripple is 14, 8 and 13 % lower at tt, slow and fast, and the
+fixed share fell by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start (ns)
+     - C_ref0 / C_ref1 (ns)
+     - fixed share (%)
+     - counts per LSB
+     - swing (mV)
+     - thresholds (mV)
+     - gate mean / ripple, state 0 (mV)
+     - CPU (s)
+   * - tt
+     - 28.3
+     - 9.26 / 12.14
+     - 38.2
+     - 12.8
+     - 442
+     - 802 / 441
+     - 91 / 380
+     - 676
+   * - slow
+     - 37.0
+     - 14.08 / 18.85
+     - 32.7
+     - 10.0
+     - 628
+     - 823 / 284
+     - 172 / 530
+     - 652
+   * - fast
+     - 23.7
+     - 7.09 / 9.31
+     - 37.6
+     - 18.8
+     - 340
+     - 832 / 553
+     - 61 / 289
+     - 796
+
+On c68f996, with kit inverters on compare, the same deck gave
 these periods, each averaged over 25 cycles from 400 ns into its window. The
 replica is at code 16 and its drivers are in trickle. Counts per LSB are the
 change of the both-edge count over a 12-cycle window, summed over both states,
@@ -181,6 +244,26 @@ level drifts after each boost.
 From the two references at tt (before the feedback change) the period is
 0.076 to 0.092 ns per fF plus about 3.6 to 4 ns that does not scale with the
 load, mostly the comparator's delay on a slow ramp.
+
+The fixed share is still far above the 20 % that the plan asks for. A trimmed
+copy of the deck (bias, oscillator and the two references, 15 cycles each)
+splits it. Each reference's period over its swing gives the oscillator's own
+capacitance and an effective delay per reversal: about 18 to 21 fF and 0.3 to
+0.5 ns on c68f996's circuit, and about 18 fF and 0.43 ns at tt with the
+present output at twelve copies of iref. Taking the 5 fF load wiring estimate off moved the first by
+4.8 fF, which checks the method. Halving the Schmitt trigger's input devices,
+narrowing the load gates and current switches to 0.3 µm or the sense gates to
+0.15 µm each took off only about 1.6 fF, because the capacitance is spread over
+the sense node, the charge and discharge nodes and the gates. Even with all of
+them the share stays above 30 %. What is left needs a comparator that flips in
+about 0.1 ns on a ramp of 50 to 100 mV/ns at slow, which none of the
+comparators tried does (see Design failures).
+
+The 1 µA NMOS diode of the sink mirror (W/L = 2) sits at 0.31 V in weak
+inversion, and the sink's drain-induced barrier lowering gives it about 13.5 µA
+against the source's 6.7 µA at tt on the trimmed deck. A mirror of 0.3 µm by
+1 µm makes them equal but did not lower the fixed share, so the mirror is
+unchanged.
 
 At code 16 the replica's count sum is 22 counts below the references' at tt
 (1.9 LSB more capacitance, as intended, see below), 4 counts above at slow and
@@ -1057,6 +1140,45 @@ Edge timer in every driver
    stopped. The trim and replica drivers take the edge current from the
    sequencer's boost, which is high during the settling cycle of every window,
    while the logic starts and at the hand-over.
+
+More timing current
+   With twelve copies of iref instead of seven the C_ref0 period fell to
+   9.07 ns at slow and 6.12 ns at tt, and the references' slope promised more
+   counts per LSB, but the replica's timed LSB step fell faster than the
+   period. From code 16 to 17 it read 0.37 and 0.47 fF in state 0 and state 1
+   at tt, against 0.70 and 0.89 fF at seven copies, so the osc bench read 7.9
+   and 9.6 counts per LSB at slow and tt (10.0 and 12.8 at seven copies), and
+   the load swing grew to 0.71 V at slow. The current stays at seven copies
+   until the replica's holds no longer set its timed LSB (design review R10
+   and R11).
+
+Inverter pair comparator
+   Two skewed inverters (thresholds about 0.62 and 0.54 V at tt), each followed
+   by a gain inverter, set a NAND latch. The load swing fell to 0.13 V at tt,
+   but an inverter biased at its threshold is a gain of about 6 behind a high
+   output resistance, so each stage lagged the slow ramp by its own RC. The
+   fixed share was 47 % at tt, and at slow the C_ref0 period was 25 ns with a
+   0.28 V swing.
+
+Preamplifier ahead of the Schmitt trigger
+   An inverter between sense and the Schmitt trigger cut the swing to 0.14 V at
+   tt, but its output lagged the load by about 1 ns and the fixed share rose to
+   73 %. A latch with weak keepers in place of the Schmitt trigger read 47 %.
+
+Charge kick against the comparator's delay
+   A cap_cmim from a node that switches at each reversal onto the load side of
+   the current gates steps the load back by a fixed charge, which cancels a
+   fixed delay. On the trimmed deck at seven copies about 10 fF brought the
+   share at tt from 38 to 25 %, but the kick grows with the supply while the delay is longest at slow
+   (30 % there), and at fast a kick of the order of the hysteresis made the
+   period erratic (-1 % and 25 % for two neighbouring sizes). It was not kept.
+
+Narrower hysteresis
+   Feedback devices 0.5 µm long cut the Schmitt trigger's hysteresis at tt and
+   fast far more than at slow (166, 311 and 92 mV at tt, slow and fast against
+   282, 367 and 245 mV, on a ramp of 1 µs from vss to vdd), so the slow period
+   grows against the fast one, and a C_ref0 period near 8.5 ns at slow would
+   put fast below 4.5 ns.
 
 Comparators for the oscillator
    A long-channel Schmitt trigger never switched regeneratively. Differential
