@@ -192,6 +192,11 @@ fixed share fell by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there):
      - 61 / 289
      - 796
 
+At the crossings (``signoff sim crossings/thembs_crossings.toml osc``,
+schematic) the oscillator starts and runs at ss, 1.32 V, -40 C (start 32.0 ns,
+C_ref0 10.79 ns, fixed share 34.7 %, 8.68 counts per LSB, swing 557 mV) and at
+ff, 1.08 V, 85 C (24.5 ns, 7.86 ns, 40.0 %, 14.8, 348 mV).
+
 On c68f996, with kit inverters on compare, the same deck gave
 these periods, each averaged over 25 cycles from 400 ns into its window. The
 replica is at code 16 and its drivers are in trickle. Counts per LSB are the
