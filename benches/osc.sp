@@ -44,17 +44,17 @@ rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
-xbias iref osc_en iosc pbias nlow vdd vdd 0 thembs_bias
+xbias iref osc_en iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 xosc replica ref0 ref1 osc_en sel0 sel1 iosc osc_clk vdd_osc 0 thembs_osc
 xclock_load clock_out osc_clk vdd 0 sg13g2_buf_1
 
 * replica drivers, one eighth of each array group's
-xdrive_rep_base state_b rep_base boost boost_b iref pbias nlow vdd 0 thembs_driver size={63/504}
-xdrive_rep_trim0 code0_b rep_trim0 boost boost_b iref pbias nlow vdd 0 thembs_driver size={1/504}
-xdrive_rep_trim1 high rep_trim1 boost boost_b iref pbias nlow vdd 0 thembs_driver size={2/504}
-xdrive_rep_trim2 high rep_trim2 boost boost_b iref pbias nlow vdd 0 thembs_driver size={4/504}
-xdrive_rep_trim3 high rep_trim3 boost boost_b iref pbias nlow vdd 0 thembs_driver size={8/504}
-xdrive_rep_trim4 low rep_trim4 boost boost_b iref pbias nlow vdd 0 thembs_driver size={16/504}
+xdrive_rep_base state_b rep_base boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={63/504} l_phold=1u m_phold=2
+xdrive_rep_trim0 code0_b rep_trim0 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={1/504} l_phold=16u
+xdrive_rep_trim1 high rep_trim1 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={2/504} l_phold=8u
+xdrive_rep_trim2 high rep_trim2 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={4/504} l_phold=4u
+xdrive_rep_trim3 high rep_trim3 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={8/504} l_phold=2u
+xdrive_rep_trim4 low rep_trim4 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={16/504} l_phold=1u
 
 * array parked at vss and rf on the rectifier resistor; neither is timed here
 xcore rf replica ref0 ref1 0 0 0 0 0 0

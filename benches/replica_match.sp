@@ -15,22 +15,22 @@ rhigh vdd high_pin 1k
 rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
-xbias iref low iosc pbias nlow vdd vdd 0 thembs_bias
+xbias iref low iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
 
 * state 0
-xdrive0_base high gate0_base low high iref pbias nlow vdd 0 thembs_driver size={504/504}
-xdrive0_trim0 high gate0_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
-xdrive0_trim1 high gate0_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
-xdrive0_trim2 high gate0_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/504}
-xdrive0_trim3 high gate0_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/504}
-xdrive0_trim4 low gate0_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/504}
-xdrive0_rep_base high rep0_base low high iref pbias nlow vdd 0 thembs_driver size={504/4032}
-xdrive0_rep_trim0 high rep0_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/4032}
-xdrive0_rep_trim1 high rep0_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/4032}
-xdrive0_rep_trim2 high rep0_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/4032}
-xdrive0_rep_trim3 high rep0_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/4032}
-xdrive0_rep_trim4 low rep0_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/4032}
+xdrive0_base high gate0_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504}
+xdrive0_trim0 high gate0_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
+xdrive0_trim1 high gate0_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
+xdrive0_trim2 high gate0_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}
+xdrive0_trim3 high gate0_trim3 low high iref pbias nlow pbias vdd 0 thembs_driver size={64/504}
+xdrive0_trim4 low gate0_trim4 low high iref pbias nlow pbias vdd 0 thembs_driver size={128/504}
+xdrive0_rep_base high rep0_base low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={504/4032} l_phold=1u m_phold=2
+xdrive0_rep_trim0 high rep0_trim0 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={8/4032} l_phold=16u
+xdrive0_rep_trim1 high rep0_trim1 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={16/4032} l_phold=8u
+xdrive0_rep_trim2 high rep0_trim2 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={32/4032} l_phold=4u
+xdrive0_rep_trim3 high rep0_trim3 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={64/4032} l_phold=2u
+xdrive0_rep_trim4 low rep0_trim4 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={128/4032} l_phold=1u
 xcore0 rf0 replica0 ref0_0 ref1_0 gate0_base gate0_trim0 gate0_trim1 gate0_trim2 gate0_trim3 gate0_trim4
 + rep0_base rep0_trim0 rep0_trim1 rep0_trim2 rep0_trim3 rep0_trim4 0 thembs_core
 vrf0 rf0 0 dc 0 ac 1
@@ -59,18 +59,18 @@ cwire_ref0_0 ref0_0 0 2f
 cwire_ref1_0 ref1_0 0 2f
 
 * state 1
-xdrive1_base low gate1_base low high iref pbias nlow vdd 0 thembs_driver size={504/504}
-xdrive1_trim0 high gate1_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
-xdrive1_trim1 high gate1_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
-xdrive1_trim2 high gate1_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/504}
-xdrive1_trim3 high gate1_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/504}
-xdrive1_trim4 low gate1_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/504}
-xdrive1_rep_base low rep1_base low high iref pbias nlow vdd 0 thembs_driver size={504/4032}
-xdrive1_rep_trim0 high rep1_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/4032}
-xdrive1_rep_trim1 high rep1_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/4032}
-xdrive1_rep_trim2 high rep1_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/4032}
-xdrive1_rep_trim3 high rep1_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/4032}
-xdrive1_rep_trim4 low rep1_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/4032}
+xdrive1_base low gate1_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504}
+xdrive1_trim0 high gate1_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
+xdrive1_trim1 high gate1_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
+xdrive1_trim2 high gate1_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}
+xdrive1_trim3 high gate1_trim3 low high iref pbias nlow pbias vdd 0 thembs_driver size={64/504}
+xdrive1_trim4 low gate1_trim4 low high iref pbias nlow pbias vdd 0 thembs_driver size={128/504}
+xdrive1_rep_base low rep1_base low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={504/4032} l_phold=1u m_phold=2
+xdrive1_rep_trim0 high rep1_trim0 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={8/4032} l_phold=16u
+xdrive1_rep_trim1 high rep1_trim1 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={16/4032} l_phold=8u
+xdrive1_rep_trim2 high rep1_trim2 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={32/4032} l_phold=4u
+xdrive1_rep_trim3 high rep1_trim3 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={64/4032} l_phold=2u
+xdrive1_rep_trim4 low rep1_trim4 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={128/4032} l_phold=1u
 xcore1 rf1 replica1 ref0_1 ref1_1 gate1_base gate1_trim0 gate1_trim1 gate1_trim2 gate1_trim3 gate1_trim4
 + rep1_base rep1_trim0 rep1_trim1 rep1_trim2 rep1_trim3 rep1_trim4 0 thembs_core
 vrf1 rf1 0 dc 0 ac 1

@@ -26,25 +26,25 @@ xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 
 * bias, oscillator current off
-xbias iref low iosc pbias nlow vdd vdd 0 thembs_bias
+xbias iref low iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
 
 * array drivers
 xtimer_base data late iref pbias vdd 0 thembs_edge_timer
-xdrive_base data_b gate_base late late iref pbias nlow vdd 0 thembs_driver size=1
-xdrive_trim0 high gate_trim0 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
-xdrive_trim1 high gate_trim1 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
-xdrive_trim2 high gate_trim2 low high iref pbias nlow vdd 0 thembs_driver size={32/504}
-xdrive_trim3 high gate_trim3 low high iref pbias nlow vdd 0 thembs_driver size={64/504}
-xdrive_trim4 low gate_trim4 low high iref pbias nlow vdd 0 thembs_driver size={128/504}
+xdrive_base data_b gate_base late late iref pbias nlow pbias vdd 0 thembs_driver size=1
+xdrive_trim0 high gate_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
+xdrive_trim1 high gate_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
+xdrive_trim2 high gate_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}
+xdrive_trim3 high gate_trim3 low high iref pbias nlow pbias vdd 0 thembs_driver size={64/504}
+xdrive_trim4 low gate_trim4 low high iref pbias nlow pbias vdd 0 thembs_driver size={128/504}
 
 * replica drivers in trickle
-xdrive_rep_base high rep_base low high iref pbias nlow vdd 0 thembs_driver size={63/504}
-xdrive_rep_trim0 high rep_trim0 low high iref pbias nlow vdd 0 thembs_driver size={1/504}
-xdrive_rep_trim1 high rep_trim1 low high iref pbias nlow vdd 0 thembs_driver size={2/504}
-xdrive_rep_trim2 high rep_trim2 low high iref pbias nlow vdd 0 thembs_driver size={4/504}
-xdrive_rep_trim3 high rep_trim3 low high iref pbias nlow vdd 0 thembs_driver size={8/504}
-xdrive_rep_trim4 low rep_trim4 low high iref pbias nlow vdd 0 thembs_driver size={16/504}
+xdrive_rep_base high rep_base low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={63/504} l_phold=1u m_phold=2
+xdrive_rep_trim0 high rep_trim0 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={1/504} l_phold=16u
+xdrive_rep_trim1 high rep_trim1 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={2/504} l_phold=8u
+xdrive_rep_trim2 high rep_trim2 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={4/504} l_phold=4u
+xdrive_rep_trim3 high rep_trim3 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={8/504} l_phold=2u
+xdrive_rep_trim4 low rep_trim4 low high iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={16/504} l_phold=1u
 
 xcore rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 0 thembs_core

@@ -29,9 +29,9 @@ rlow low_pin 0 1k
 xlow_buffer low low_pin vdd 0 sg13g2_buf_1
 rhigh vdd high_pin 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
-xbias iref low iosc pbias nlow vdd vdd 0 thembs_bias
+xbias iref low iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
-xdrive level_b group_gate low high iref pbias nlow vdd 0 thembs_driver size=1
+xdrive level_b group_gate low high iref pbias nlow pbias vdd 0 thembs_driver size=1
 xmos_group 0 group_gate 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m=504 rfmode=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u
 cwire_group group_gate 0 {504*gate_wire}

@@ -22,27 +22,27 @@ xinput_trim2 inb_trim2 trim2 vdd vss sg13g2_inv_2
 xinput_trim3 inb_trim3 trim3 vdd vss sg13g2_inv_2
 xinput_trim4 inb_trim4 trim4 vdd vss sg13g2_inv_2
 
-xbias iref enable iosc pbias nlow fault_b vdd vss thembs_bias
+xbias iref enable iosc pbias nlow nlow_replica phold_replica fault_b vdd vss thembs_bias
 
 * array drivers, sizes in base-group units (504 MOSCAP units)
 * Only the base toggles while modulating, so only its driver times its own edge window.
 * The trim and replica drivers take the edge current while the sequencer's boost is high,
 * which covers the settling cycle after every change of code or state.
 xtimer_base state_buffered late iref pbias vdd vss thembs_edge_timer
-xdrive_base inb_base gate_base late late iref pbias nlow vdd vss thembs_driver size=1
-xdrive_trim0 inb_trim0 gate_trim0 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.015873
-xdrive_trim1 inb_trim1 gate_trim1 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.031746
-xdrive_trim2 inb_trim2 gate_trim2 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.063492
-xdrive_trim3 inb_trim3 gate_trim3 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.126984
-xdrive_trim4 inb_trim4 gate_trim4 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.253968
+xdrive_base inb_base gate_base late late iref pbias nlow pbias vdd vss thembs_driver size=1
+xdrive_trim0 inb_trim0 gate_trim0 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.015873
+xdrive_trim1 inb_trim1 gate_trim1 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.031746
+xdrive_trim2 inb_trim2 gate_trim2 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.063492
+xdrive_trim3 inb_trim3 gate_trim3 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.126984
+xdrive_trim4 inb_trim4 gate_trim4 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.253968
 
 * replica drivers, one eighth; the replica base toggles only while it is timed
-xdrive_rep_base inb_replica rep_base settle settle_b iref pbias nlow vdd vss thembs_driver size=0.125
-xdrive_rep_trim0 inb_trim0 rep_trim0 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.001984
-xdrive_rep_trim1 inb_trim1 rep_trim1 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.003968
-xdrive_rep_trim2 inb_trim2 rep_trim2 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.007937
-xdrive_rep_trim3 inb_trim3 rep_trim3 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.015873
-xdrive_rep_trim4 inb_trim4 rep_trim4 settle settle_b iref pbias nlow vdd vss thembs_driver size=0.031746
+xdrive_rep_base inb_replica rep_base settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.125 l_phold=1u m_phold=2
+xdrive_rep_trim0 inb_trim0 rep_trim0 settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.001984 l_phold=16u
+xdrive_rep_trim1 inb_trim1 rep_trim1 settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.003968 l_phold=8u
+xdrive_rep_trim2 inb_trim2 rep_trim2 settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.007937 l_phold=4u
+xdrive_rep_trim3 inb_trim3 rep_trim3 settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.015873 l_phold=2u
+xdrive_rep_trim4 inb_trim4 rep_trim4 settle settle_b iref pbias nlow_replica phold_replica vdd vss thembs_driver size=0.031746 l_phold=1u
 
 xcore rf replica ref0 ref1 gate_base gate_trim0 gate_trim1 gate_trim2 gate_trim3 gate_trim4
 + rep_base rep_trim0 rep_trim1 rep_trim2 rep_trim3 rep_trim4 vss thembs_core

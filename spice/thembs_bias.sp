@@ -1,5 +1,5 @@
 * THEMBS bias: mirrors of the bench reference current
-.subckt thembs_bias iref osc_en iosc pbias nlow fault_b vdd vss
+.subckt thembs_bias iref osc_en iosc pbias nlow nlow_replica phold_replica fault_b vdd vss
 
 * reference diode, 1 uA in; its gate is nbias for the drivers
 xdiode iref iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ moderate inversion, edge mirrors flat over corners
@@ -12,6 +12,15 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p
 xnhold_bias nlow pbias vdd vdd sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 20 nA from pbias
 xnhold_diode nlow nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the drivers' hold devices
 xnhold_filter vss nlow vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 60 fF against the drivers' coupling
+
+* replica hold biases, weak inversion
+* The high-side diode is eight devices so that one device of 16 um on phold_replica carries
+* about 0.6 nA, the hold of a one-unit replica group.
+xphold_source phold_replica nlow vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of nlow, 27 nA
+xphold_diode phold_replica phold_replica vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1 m=8 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 3.4 nA a device
+xnlow_replica_source nlow_replica phold_replica vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.7 nA
+xnlow_replica_diode nlow_replica nlow_replica vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches the replica's hold devices
+xnlow_replica_filter vss nlow_replica vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 60 fF against the drivers' coupling
 
 * oscillator current, 1 uA sunk while enabled
 xnosc switched iref vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ copy of the diode

@@ -1,5 +1,5 @@
 * THEMBS current-starved gate driver
-.subckt thembs_driver inb out nwindow pwindow iref pbias nlow vdd vss size=1
+.subckt thembs_driver inb out nwindow pwindow iref pbias nlow phold vdd vss size=1 l_phold=0.6u m_phold=1
 
 * edge path widths, scaled with the group down to the kit minimum
 .param w_nout={max(0.15u, size*2u)}
@@ -18,15 +18,21 @@
 .param ng_nedge={max(1, floor(w_nedge/5u+0.5))}
 .param ng_pedge={max(1, floor(w_pedge/5u+0.5))}
 
-* rail holds, not scaled with the group
+* rail holds
 * The loss a driver adds at rf, referred through its slice, does not depend on the group's
-* size, so every driver needs the same resistance at the rail. A gate at vss draws no
+* size, so every array driver needs the same resistance at the rail. A gate at vss draws no
 * leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
 * short channel keeps the loss at 915 MHz near 1/R. The high side supplies the gate leakage
-* and keeps the 0.25 uA trickle. The low-side hold bias nlow comes from thembs_bias.
+* and keeps the 0.25 uA trickle. The array's drivers take nlow and pbias for the two holds.
+* The replica is timed at 50 to 120 MHz, where holds of that strength partly short a small
+* group's MOSCAP (design review R10), so its drivers take the weak replica biases instead.
+* Their low side is about 0.6 nA whatever the group, and their high side scales with the
+* group through its length (l_phold of 16 um for one unit down to 1 um for sixteen) at about
+* 0.5 nA per unit, four times the gate leakage at fast and 85 C. Length, not m, keeps the
+* hold's drain capacitance the same on every group.
 xntrickle out nlow ntrickle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 Mohm at vss, short channel
 xntrickle_switch ntrickle inb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-xptrickle out pbias ptrickle vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of the pbias diode, 0.25 uA
+xptrickle out phold ptrickle vdd sg13_lv_pmos w=0.15u l={l_phold} ng=1 m={m_phold} as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.25 uA on pbias
 xptrickle_switch ptrickle inb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 
 * edge path output switches
