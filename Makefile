@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match model trim calibrated iref-open flow layout layout-plot core crossings signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim calibrated iref-open flow layout layout-plot core crossings signoff ci clean
 
 all: test
 
@@ -21,7 +21,7 @@ logic-reset:
 logic-bench:
 	python3 scripts/logic_bench.py
 
-unit_cv settle osc power replica_match model:
+unit_cv settle osc power replica_match replica_timed model:
 	$(SIM) $@ --corner $(CORNER)
 
 trim calibrated:

@@ -466,6 +466,137 @@ at tt. Loading each array gate with a cap_cmim and one MOSCAP unit would do it
 both states), but it moves the array's centre and is left for the resizing
 against the extracted wiring.
 
+Replica holds
+-------------
+
+The replica's drivers no longer take the array's rail holds. The oscillator
+times the replica at 70 to 120 MHz, where a 20 nA low-side hold (about
+1.3 MΩ) or a 0.25 µA high-side hold (about 0.1 MΩ) is comparable with a
+small group's MOSCAP (2.5 MΩ in state 0 for one unit at 80 MHz), so the
+timed replica read more than one eighth of the array (design review R10).
+thembs_bias now makes two weak replica biases. phold_replica is a diode of
+eight 0.15/3 µm PMOS devices fed by a copy of nlow, and nlow_replica is a
+0.15/0.13 µm NMOS diode fed by one 0.15/16 µm PMOS on phold_replica. Every
+replica driver takes its low-side hold from nlow_replica at the array's
+geometry, and its high-side hold from phold_replica with a length that grows
+as the group shrinks (16 µm for one unit down to 1 µm for sixteen, and two
+1 µm devices for the base). We scale by length and not by m, so the hold's
+drain capacitance is the same on every group. The NMOS cannot be scaled the
+same way. Its weak-inversion current barely falls with length (5.7, 4.7, 3.5
+and 2.4 nA at 2, 4, 8 and 16 µm at tt), so the low side is one fixed weak
+device on every group.
+
+A throwaway operating-point deck of the bias with each hold device at 0.1 V
+from its rail gives these currents (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - low side, every group (nA)
+     - high side, one unit at 16 µm (nA)
+     - high side, sixteen units at 1 µm (nA)
+     - high side, base (nA)
+     - added bias current (nA)
+   * - tt
+     - 0.59
+     - 0.69
+     - 7.5
+     - 15.0
+     - 27.6
+   * - slow
+     - 0.29
+     - 0.41
+     - 3.8
+     - 7.6
+     - 15.8
+   * - fast
+     - 1.15
+     - 1.01
+     - 12.3
+     - 24.7
+     - 42.8
+
+The high side gives 0.24 to 0.69 nA per unit at tt and at least 0.39 nA per
+unit at fast, where the gate leakage is 0.09 nA per unit at 1.32 V and 85 C.
+Each replica hold is well under one eighth of its array group's (2.5 nA low,
+31 nA high at tt).
+
+The timed replica bench (``signoff sim signoff/thembs.toml replica_timed``)
+times the replica at codes 4, 8, 16 and 24 in both states with the trim
+bench's own timing decks, reads its capacitance off the straight line
+through the two references' periods against their small-signal capacitance,
+and subtracts one eighth of the array's capacitance at 915 MHz from an .ac of
+the whole analog top level with every driver in trickle. It also prints the
+replica's own small-signal capacitance, taken in the same .ac with the
+oscillator removed. The spread is the largest less the smallest over the four
+codes in one state. The target is one replica LSB, 0.54 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit, corner
+     - timed less one eighth, state 0 (fF)
+     - timed less one eighth, state 1 (fF)
+     - spread, state 0 / 1 (fF)
+     - cpu (s)
+   * - array's holds, tt
+     - 2.14, 1.90, 1.74, 1.16
+     - 0.97, 0.63, 0.21, -0.45
+     - 0.99 / 1.42
+     - 919
+   * - replica holds, tt
+     - 2.19, 2.34, 2.15, 2.00
+     - 2.16, 1.67, 1.50, 1.19
+     - 0.35 / 0.97
+     - 912
+   * - replica holds, slow
+     - 1.82, 1.76, 1.70, 1.45
+     - 1.61, 1.41, 1.23, 0.96
+     - 0.37 / 0.65
+     - 986
+   * - replica holds, fast
+     - 3.60, 3.53, 3.12, 3.14
+     - 2.52, 2.31, 1.95, 1.32
+     - 0.48 / 1.20
+     - 990
+
+The four figures in each cell are codes 4, 8, 16 and 24. The state-0 spread is
+now within one LSB at all three corners, and the state-1 spread is not. Part
+of what is left is small signal. The replica's own capacitance at 915 MHz
+less one eighth of the array falls by 0.35 to 0.37 fF from code 4 to code 24
+in both states at every corner (2.21 to 1.85 fF in state 0 at tt), because the replica
+drivers' fixed capacitance does not scale with the group (design review C2).
+The rest is timed. The timed replica less its own small-signal capacitance
+falls by 0.61 fF from code 4 to 24 in state 1 at tt (0.29 at slow, 0.83 at
+fast), against 1.25 fF with the array's holds. In state 0 it stays within
+0.33 fF over the codes, and it sits 1.3 to 1.6 fF above small signal at fast
+against -0.4 to +0.3 fF at tt and slow, which is the lifted state-0 gate of
+design review R11. The state-0 offset therefore moves by about 1.5 fF between
+tt and fast, which the references sized at tt do not take up.
+
+The osc bench at tt (``signoff sim signoff/thembs.toml osc --corner tt``,
+schematic) reads the state-0 base gate's mean at 62.6 mV above vss with a
+435 mV ripple, and the state-1 gate's mean at 1.131 V, 69 mV under vdd, with
+324 mV of ripple. The first cut read 117 mV with 442 mV of ripple on
+7613524's circuit. The 20 mV target is not met.
+
+A weak low-side hold cannot pull a lifted gate back quickly. Above vss it
+saturates at its own current, so a gate that starts 0.2 V high takes
+C × 0.2 V / K to come down, which is 90 µs for the base at 0.6 nA and still
+2.7 µs for the base at the array's 20 nA. Where a gate starts depends on the
+phase of the triangle when boost ends, because boost holds the gate at the
+rail while the oscillator runs. A short deck shows it (schematic, tt). It
+drives the top plates of the base and of one trim0 unit with an ideal 100 MHz
+triangle of 0.55 V, which starts from its lowest point 100 ns after boost
+ends. With the replica holds the base's mean sits at 212 mV, 3.3 to 3.8 µs
+after boost, and at 136 mV with the array's holds. With the low-side hold
+removed, so that only the off devices and the drain junctions conduct, it sits
+at 220 mV, about the gate's half swing, so the junctions alone clamp the
+negative peak near vss. Without the filter capacitor on nlow_replica the bias
+node rides the triangle by 113 mV, and trim0's mean falls from 102 to 53 mV
+while the base's stays at 211 mV.
+
 Crossings
 ---------
 
@@ -1167,3 +1298,33 @@ Wiring of the drawn core
    tile cut the coupling of gate_trim0 to gate_trim1 from 83 to 10 fF. The rest
    needs the slices and units sized again against the extracted wiring, and
    stands in signoff/pending.
+
+Long NMOS replica hold
+   Scaling the replica's low-side hold by length, as on the high side, did
+   not work. At a fixed gate bias the sg13_lv NMOS carried 5.6, 5.7, 4.7, 3.5
+   and 2.4 nA at 1, 2, 4, 8 and 16 µm at tt, and at slow the 4 µm device
+   carried the most. A 0.15/1 µm diode at 7 nA sat at 35 mV at fast. The low
+   side keeps the array's 0.15/0.13 µm device on a weaker bias, the same on
+   every group.
+
+Single-device replica hold diode
+   A single 0.15/3 µm PMOS diode at 27 nA put 4.8 nA into a 0.15/16 µm copy
+   at tt, seven times the one-unit hold we wanted. The diode is now eight such
+   devices, which gives 0.69 nA.
+
+Small signal of the oscillator's loads
+   The first .ac of the replica and the references with the oscillator in
+   place read ref0 at 105.5 fF and ref1 at 134.4 fF instead of 73.2 and
+   110.1 fF, and the replica the same in both states. The oscillator parks
+   every load that it does not time on a common node through a switch, and
+   with osc_en low the replica's base does not follow state. The timed
+   replica bench now takes these readings with the oscillator removed and
+   osc_en high.
+
+Weak low-side hold after boost
+   With the low side at 0.6 nA a gate that ends boost high of its mean comes
+   down at 0.6 nA, 90 µs for the base over 0.2 V. The osc bench read the
+   state-0 base at 62.6 mV with it, against 117 mV with the array's holds,
+   but a deck whose triangle started from its lowest point read 212 mV
+   against 136 mV (see Replica holds). The start depends on the triangle's
+   phase when boost ends, so the holds alone do not settle R11.

@@ -44,6 +44,8 @@ another.
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
+| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | printed, one replica LSB (0.54 fF) planned | 0.35 / 0.97 fF (tt), 0.37 / 0.65 fF (slow), 0.48 / 1.20 fF (fast), state 1 missed | replica_timed, schematic |
+| state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV at tt, missed | osc, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on fc76a4f |
 | oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
 | model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on fc76a4f (model and schematic) |
@@ -92,7 +94,8 @@ It stops at the bench's 10-minute time-out, because a whole run takes about
 `make power` the deck benches, `make flow` the OpenROAD flow of the logic
 (4 minutes), `make layout` the core's GDS, `make core` its drc, lvs, pex
 and reactance rows (2 minutes), `make replica_match` the replica against the
-array, and `make logic-bench` and `make logic-reset` the logic's own
+array, `make replica_timed` the timed replica against one eighth of the array
+(about 16 minutes), and `make logic-bench` and `make logic-reset` the logic's own
 benches in Icarus.
 
 Run the tests (the benches' measurement code, the reflection script, the model
