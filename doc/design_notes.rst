@@ -560,16 +560,31 @@ codes in one state. The target is one replica LSB, 0.54 fF.
      - 2.52, 2.31, 1.95, 1.32
      - 0.48 / 1.20
      - 990
+   * - replica low side on nlow (20 nA), tt
+     - 2.66, 2.55, 2.32, 2.14
+     - 1.73, 1.51, 1.28, 0.95
+     - 0.53 / 0.78
+     - 986
+   * - replica high side on pbias (0.25 µA), tt
+     - 1.97, 1.58, 1.54, 0.97
+     - 1.10, 0.77, 0.40, -0.32
+     - 1.00 / 1.41
+     - 997
 
-The four figures in each cell are codes 4, 8, 16 and 24. The state-0 spread is
-now within one LSB at all three corners, and the state-1 spread is not. Part
-of what is left is small signal. The replica's own capacitance at 915 MHz
-less one eighth of the array falls by 0.35 to 0.37 fF from code 4 to code 24
-in both states at every corner (2.21 to 1.85 fF in state 0 at tt), because the replica
-drivers' fixed capacitance does not scale with the group (design review C2).
-The rest is timed. The timed replica less its own small-signal capacitance
-falls by 0.61 fF from code 4 to 24 in state 1 at tt (0.29 at slow, 0.83 at
-fast), against 1.25 fF with the array's holds. In state 0 it stays within
+The four figures in each cell are codes 4, 8, 16 and 24. The first row is the
+circuit before this change (c68f996). The last two were run from scratch copies with one
+side of the replica holds put back on the array's bias. The state-0 spread is
+now within one LSB at all three corners, and the state-1 spread is not. The
+high side is what read too much. Back on pbias it gives the spreads of the
+array's holds, while the low side on nlow moves them by about 0.2 fF.
+
+Part of what is left is small signal. The replica's own capacitance at
+915 MHz less one eighth of the array falls by 0.35 to 0.37 fF from code 4 to
+code 24 in both states at every corner (2.21 to 1.85 fF in state 0 at tt),
+because the replica drivers' fixed capacitance does not scale with the group
+(design review C2). The rest is timed. The timed replica less its own
+small-signal capacitance falls by 0.61 fF from code 4 to 24 in state 1 at tt
+(0.29 at slow, 0.83 at fast), against 1.25 fF with the array's holds. In state 0 it stays within
 0.33 fF over the codes, and it sits 1.3 to 1.6 fF above small signal at fast
 against -0.4 to +0.3 fF at tt and slow, which is the lifted state-0 gate of
 design review R11. The state-0 offset therefore moves by about 1.5 fF between
@@ -1322,8 +1337,8 @@ Small signal of the oscillator's loads
    osc_en high.
 
 Weak low-side hold after boost
-   With the low side at 0.6 nA a gate that ends boost high of its mean comes
-   down at 0.6 nA, 90 µs for the base over 0.2 V. The osc bench read the
+   With the low side at 0.6 nA a gate that leaves boost above its mean comes
+   down at that current only, 90 µs for the base over 0.2 V. The osc bench read the
    state-0 base at 62.6 mV with it, against 117 mV with the array's holds,
    but a deck whose triangle started from its lowest point read 212 mV
    against 136 mV (see Replica holds). The start depends on the triangle's
