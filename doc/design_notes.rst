@@ -590,11 +590,45 @@ against -0.4 to +0.3 fF at tt and slow, which is the lifted state-0 gate of
 design review R11. The state-0 offset therefore moves by about 1.5 fF between
 tt and fast, which the references sized at tt do not take up.
 
-The osc bench at tt (``signoff sim signoff/thembs.toml osc --corner tt``,
-schematic) reads the state-0 base gate's mean at 62.6 mV above vss with a
-435 mV ripple, and the state-1 gate's mean at 1.131 V, 69 mV under vdd, with
-324 mV of ripple. The first cut read 117 mV with 442 mV of ripple on
-7613524's circuit. The 20 mV target is not met.
+The osc bench (``signoff sim signoff/thembs.toml osc`` at each corner,
+schematic) reads the replica's base gate while it is timed. The first cut read
+a state-0 mean of 117, 188 and 74 mV at tt, slow and fast with 442, 579 and
+333 mV of ripple on 7613524's circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - state-0 mean above vss (mV)
+     - state-0 ripple (mV)
+     - state-1 mean under vdd (mV)
+     - state-1 ripple (mV)
+     - counts per LSB
+   * - tt
+     - 62.6
+     - 435
+     - 69
+     - 324
+     - 12.7
+   * - slow
+     - 115.8
+     - 595
+     - 103
+     - 462
+     - 5.4
+   * - fast
+     - 12.4
+     - 351
+     - 42
+     - 257
+     - 12.0
+
+The 20 mV target is met at fast only. The counts per LSB come from 25 cycles
+of code 16 and code 17 in each state, and with the weak holds the step that
+they imply moves from 0.36 to 1.07 fF between windows and corners, against
+0.56 to 0.59 fF for one eighth of the array. Slow now reads under the floor of
+8.5 counts per LSB, and the count window has to be judged again on the trim
+bench's own codes.
 
 A weak low-side hold cannot pull a lifted gate back quickly. Above vss it
 saturates at its own current, so a gate that starts 0.2 V high takes
