@@ -45,7 +45,7 @@ another.
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
 | timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | printed, one replica LSB (0.54 fF) planned | 0.35 / 0.97 fF (tt), 0.37 / 0.65 fF (slow), 0.48 / 1.20 fF (fast), state 1 missed | replica_timed, schematic |
-| state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV at tt, missed | osc, schematic |
+| state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV (tt), 115.8 / 595 mV (slow), 12.4 / 351 mV (fast), missed at tt and slow | osc, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on fc76a4f |
 | oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
 | model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on fc76a4f (model and schematic) |
