@@ -630,6 +630,13 @@ they imply moves from 0.36 to 1.07 fF between windows and corners, against
 8.5 counts per LSB, and the count window has to be judged again on the trim
 bench's own codes.
 
+The trim bench on the replica holds (``signoff sim signoff/thembs.toml trim
+--samples 0``, schematic) ends at code 11 at tt with a magnitude difference of
+0.055 (d = -4.2 Ω, 7.9 counts per LSB, 1,298 s of CPU) and at code 6 at fast
+with 0.094 (d = -7.2 Ω, absorbed fraction 0.738 in state 0, 1,492 s), against
+code 12 and 0.030 at tt and code 4 and 0.142 at fast before. C_ref0 and C_ref1
+are still sized to the old replica and have to be sized again.
+
 A weak low-side hold cannot pull a lifted gate back quickly. Above vss it
 saturates at its own current, so a gate that starts 0.2 V high takes
 C × 0.2 V / K to come down, which is 90 µs for the base at 0.6 nA and still
