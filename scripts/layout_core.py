@@ -27,7 +27,7 @@ GROUPS = [
     ("trim4", 16, 4, 4, 6.02, 6.055, 2),
     ("base", 63, 9, 7, 12.03, 12.03, 0),
 ]
-REFERENCES = [("ref0", 4.82, 20.0), ("ref1", 5.95, 12.0)]  # halves: side, distance from the middle
+REFERENCES = [("ref0", 4.875, 20.0), ("ref1", 5.965, 12.0)]  # halves: side, distance from the middle
 
 # columns: ends, four array tiles, replica region, four array tiles
 LEFT_END, MIDDLE = 3, 19

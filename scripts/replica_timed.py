@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import analog_bench as bench  # noqa: E402
+import model  # noqa: E402
+import reflection  # noqa: E402
 import trim  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -190,6 +192,23 @@ def compare(periods, figures, codes=CODES):
     return report
 
 
+def centred_references(report, offsets, codes=CODES):
+    """Timed replica capacitance of each state half an LSB above the array's own centre, the
+    references that make the logic round, in fF, by straight lines between the codes timed.
+
+    offsets maps each code to the array's mean offset d in ohm."""
+    target = model.centre_code(offsets) + 0.5
+    codes = sorted(codes)
+    lower = max([code for code in codes[:-1] if code <= target] or [codes[0]])
+    upper = codes[codes.index(lower) + 1]
+    result = {"centre_code": target - 0.5}
+    for state in STATES:
+        low = report[f"timed_{label(lower, state)}_ff"]
+        high = report[f"timed_{label(upper, state)}_ff"]
+        result[f"ref{state}_centred_ff"] = low + (high - low) * (target - lower) / (upper - lower)
+    return result
+
+
 def main():
     env = bench.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -202,8 +221,14 @@ def main():
                [*trim_search.REFERENCES, *((code, state) for code in CODES for state in STATES)]}
 
     ac_text = ac_deck(env, probe_top(analog_text))
-    figures = small_signal(bench.run_ngspice(folder, "ac", ac_text))
+    output = bench.run_ngspice(folder, "ac", ac_text)
+    figures = small_signal(output)
     report = compare(periods, figures)
+    pairs = [(f"code{code}_", f"array_{label(code, 0)}", f"array_{label(code, 1)}")
+             for code in CODES]
+    swept = reflection.evaluate(ac_text, output, pairs)
+    report.update(centred_references(report, {code: swept[f"code{code}_d_ohm"] for code in CODES}))
+    report["counts_per_lsb"] = trim.visited_counts_per_lsb(period_of, CODES)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report.update({
@@ -222,7 +247,7 @@ def main():
 def entry():
     try:
         return main()
-    except (bench.BenchError, trim_search.PeriodError) as error:
+    except (bench.BenchError, reflection.ReflectionError, trim_search.PeriodError) as error:
         print(f"replica_timed: {error}", file=sys.stderr)
         return 1
 

@@ -113,9 +113,9 @@ xslice_rep_trim4 replica rep_trim4 cap_cmim w=6.02u l=6.055u $ 16 units
 * the pair is sized to the replica's periods there. The replica's drivers do not scale
 * their output capacitance to one eighth, so this holds at tt and moves with the corner.
 * Each is two halves on either side of the replica, in common centroid with it.
-xcref0_0 ref0 vss cap_cmim w=4.82u l=4.82u $ 71.24 fF with its twin
-xcref0_1 ref0 vss cap_cmim w=4.82u l=4.82u
-xcref1_0 ref1 vss cap_cmim w=5.95u l=5.95u $ 108.11 fF with its twin
-xcref1_1 ref1 vss cap_cmim w=5.95u l=5.95u
+xcref0_0 ref0 vss cap_cmim w=4.875u l=4.875u $ 72.86 fF with its twin
+xcref0_1 ref0 vss cap_cmim w=4.875u l=4.875u
+xcref1_0 ref1 vss cap_cmim w=5.965u l=5.965u $ 108.65 fF with its twin
+xcref1_1 ref1 vss cap_cmim w=5.965u l=5.965u
 
 .ends thembs_core

@@ -23,14 +23,16 @@ xnoff ngate enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 * triangle, so its drain barely moves at a reversal. A switched-off source swings to the rail
 * and dumps that charge into the load at the next reversal, and the step fed straight back
 * into the comparator, which cost ngspice ten or more Newton iterations per point.
-xpsource source iosc vdd vdd sg13_lv_pmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 copies, 10 counts per LSB at slow
+* Counts per LSB go as (T - a)/T^2 for a period T with a load-independent part a, which
+* peaks at T = 2a. With a near 3 ns at slow, 12 copies of iref put C_ref0 near 9 ns there.
+xpsource source iosc vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12 copies, period near twice the fixed part at slow
 xpswitch charge discharging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
 xpdump pdump charging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xpswitch
-xpdump_diode pdump pdump vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 0.6 V at 7 uA
-xnsink sink ngate vss vss sg13_lv_nmos w=7u l=0.5u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ 7 copies, equal to the source
+xpdump_diode pdump pdump vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ near the middle of the triangle
+xnsink sink ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12 copies, equal to the source
 xnswitch discharge discharging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
 xndump ndump charging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xnswitch
-xndump_diode ndump ndump vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ about 0.6 V at 7 uA
+xndump_diode ndump ndump vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ near the middle of the triangle
 
 * keepers while disabled, so no node floats between off devices
 xcharge_keep charge osc_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
