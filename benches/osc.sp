@@ -134,8 +134,8 @@ let period_sel11_ns = (sel11_last - sel11_first)*4e7
 let period_lsb0_ns = (lsb0_last - lsb0_first)*4e7
 let period_lsb1_ns = (lsb1_last - lsb1_first)*4e7
 
-* both-edge counts of the logic's 11-cycle window at 2 MHz, code 16 against code 17
-let counts_per_lsb = 11000*(1/period_rep0_ns - 1/period_lsb0_ns + 1/period_rep1_ns - 1/period_lsb1_ns)
+* both-edge counts of the logic's 12-cycle window at 2 MHz, code 16 against code 17
+let counts_per_lsb = 12000*(1/period_rep0_ns - 1/period_lsb0_ns + 1/period_rep1_ns - 1/period_lsb1_ns)
 let longest = max(max(period_rep0_ns, period_rep1_ns), max(period_ref0_ns, period_ref1_ns))
 let freq_mhz = 1000/longest
 

@@ -355,10 +355,10 @@ so a step still takes 2 × (1 + G) + 2 cycles. The test's oscillator that stops
 while boost is high reads the same 12 window counts and code as one that keeps
 running; the first cut's logic fails both cases (code 5 instead of 17).
 
-The window is G = 8 clk cycles. The whole sequence takes 27 + 12 G cycles, so
-the calibration ends 62.25 µs after reset release in the Icarus test (86.25 µs
+The window is G = 11 clk cycles. The whole sequence takes 27 + 12 G cycles, so
+the calibration ends 80.25 µs after reset release in the Icarus test (86.25 µs
 with the earlier G = 12). The plausible counts scale with G, 25 to 350 edges per
-clk cycle (COUNT_MIN = 200 and COUNT_MAX = 2,800 at G = 8), which accepts
+clk cycle (COUNT_MIN = 275 and COUNT_MAX = 3,850 at G = 11), which accepts
 periods of 2.86 to 40 ns against the expected 4.5 ns of the fastest load at fast
 and 25 ns of the largest at slow. A change of G is one parameter in the RTL
 and one constant in scripts/trim_search.py, whose tests check that the two

@@ -7,7 +7,7 @@
 // handshake, and an implausible count loads the reset code with cal_fault raised.
 // After the hand-over the array follows fm0 and the logic's own clock is stopped.
 module thembs_cal #(
-    parameter int WINDOW_CYCLES = 11,
+    parameter int WINDOW_CYCLES = 12,
     parameter int START_CYCLES = 4,
     parameter int COUNTER_BITS = 14
 ) (

@@ -6,7 +6,7 @@ import math
 import sys
 from dataclasses import dataclass
 
-CYCLES = 11
+CYCLES = 12
 CLOCK_PERIOD = 500e-9
 # plausible edges a clk cycle, as in the logic
 EDGES_PER_CYCLE_MIN = 25

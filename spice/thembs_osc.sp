@@ -24,12 +24,14 @@ xnoff ngate enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 * and dumps that charge into the load at the next reversal, and the step fed straight back
 * into the comparator, which cost ngspice ten or more Newton iterations per point.
 * Counts per LSB go as (T - a)/T^2 for a period T with a load-independent part a, which
-* peaks at T = 2a. With a near 3 ns at slow, 12 copies of iref put C_ref0 near 9 ns there.
-xpsource source iosc vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12 copies, period near twice the fixed part at slow
+* peaks at T = 2a. With a near 3.6 ns at slow, 10 copies of iref put C_ref0 near 10.5 ns
+* there. Twelve copies gain 14 % more counts but cost 57 % more time points in every
+* bench that runs the oscillator, which the trim bench's runs in CI cannot afford.
+xpsource source iosc vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 copies, counts per LSB above 8.5 at slow
 xpswitch charge discharging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
 xpdump pdump charging source vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xpswitch
 xpdump_diode pdump pdump vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ near the middle of the triangle
-xnsink sink ngate vss vss sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12 copies, equal to the source
+xnsink sink ngate vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10 copies, equal to the source
 xnswitch discharge discharging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small drain on the load
 xndump ndump charging sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xnswitch
 xndump_diode ndump ndump vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ near the middle of the triangle

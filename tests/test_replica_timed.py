@@ -118,3 +118,26 @@ def test_probe_top_brings_the_loads_out_and_drops_the_oscillator():
 def test_probe_top_without_an_oscillator_or_with_a_load_port_fails(name):
     with pytest.raises(analog_bench.BenchError):
         replica_timed.probe_top(output(name))
+
+
+def test_centred_references_half_an_lsb_above_the_centre():
+    codes = (4, 8, 16, 24)
+    report = {}
+    for code in codes:
+        report[f"timed_code{code}_state0_ff"] = 70.0 + 0.5 * code
+        report[f"timed_code{code}_state1_ff"] = 105.0 + 0.6 * code
+    # d crosses zero at code 13.5, so the references sit at code 14
+    offsets = {code: 1.7 * (code - 13.5) for code in codes}
+    centred = replica_timed.centred_references(report, offsets, codes)
+    assert centred["centre_code"] == pytest.approx(13.5)
+    assert centred["ref0_centred_ff"] == pytest.approx(77.0)
+    assert centred["ref1_centred_ff"] == pytest.approx(113.4)
+    # a centre below the codes timed is taken on the first span's line
+    low = replica_timed.centred_references(report, {code: 1.7 * (code - 1.5) for code in codes},
+                                           codes)
+    assert low["ref0_centred_ff"] == pytest.approx(71.0)
+
+
+def test_centred_references_without_an_offset_crossing_data_fails():
+    with pytest.raises(analog_bench.BenchError):
+        replica_timed.centred_references({}, {16: 1.0}, (16,))
