@@ -342,6 +342,20 @@ centred at code 13.4 at tt. C_ref0 and C_ref1 were resized to the replica's
 periods at code 13.9 (the centre plus half an LSB), 1.31 fF smaller each
 (71.17 fF and 108.20 fF), so that the search ends at code 13 or 14.
 
+With the replica's own holds the timed replica moved, so the pair was sized
+again at tt. The model bench's sweep of the same .ac deck puts the array's
+centre at code 13.36 at tt (``centre_code``, ``signoff sim ... model``,
+schematic). The timed replica bench on the replica holds (tt, seven copies of
+iref, schematic) reads 71.68 and 76.10 fF in state 0 and 107.36 and 111.81 fF
+in state 1 at codes 8 and 16, on the straight line through the two
+references. Half an LSB above the centre, at code 13.86, that is 74.92 and
+110.62 fF, so C_ref0 grew from 71.24 to 72.86 fF of cap_cmim and C_ref1 from
+108.11 to 108.65 fF (plus the 2 fF wire estimate each), as squares of 4.875
+and 5.965 µm in the core's schematic and its layout script. The timed replica
+bench now prints the same interpolation at every corner (``centre_code``,
+``ref0_centred_ff`` and ``ref1_centred_ff``), so the pair can be checked against
+the replica as timed.
+
 Count window
 ------------
 
@@ -355,15 +369,30 @@ so a step still takes 2 × (1 + G) + 2 cycles. The test's oscillator that stops
 while boost is high reads the same 12 window counts and code as one that keeps
 running; the first cut's logic fails both cases (code 5 instead of 17).
 
-The window is G = 11 clk cycles. The whole sequence takes 27 + 12 G cycles, so
-the calibration ends 80.25 µs after reset release in the Icarus test (86.25 µs
-with the earlier G = 12). The plausible counts scale with G, 25 to 350 edges per
-clk cycle (COUNT_MIN = 275 and COUNT_MAX = 3,850 at G = 11), which accepts
-periods of 2.86 to 40 ns against the expected 4.5 ns of the fastest load at fast
-and 25 ns of the largest at slow. A change of G is one parameter in the RTL
+The window stays at G = 12 clk cycles. The whole sequence takes 27 + 12 G
+cycles, so the calibration ends 86.25 µs after reset release in the Icarus
+test (``make logic``). The plausible counts scale with G, 25 to 350 edges per
+clk cycle (COUNT_MIN = 300 and COUNT_MAX = 4,200 at G = 12), which accepts
+periods of 2.86 to 40 ns against the 5.3 ns of the fastest load at fast and
+about 15 ns of the largest at slow. A change of G is one parameter in the RTL
 and one constant in scripts/trim_search.py, whose tests check that the two
 agree. The benches, the period tables and the calibrated bench's pattern start
 follow from them.
+
+The plan was a window of eight cycles, which would end calibration at 62.25 µs
+and cut the calibrated run by about a third. It needs a fixed share of the
+period near 20 %, which the oscillator does not reach (see Oscillator). Once
+the replica's holds were scaled (see Replica holds), the replica's timed LSB
+step fell from about 0.85 to 0.55 fF per state, and with it the counts per
+LSB. Counts per LSB go as G (T - a)/T² for a period T with a load-independent
+part a. From the references' periods at slow (trimmed osc deck, schematic,
+0.55 fF per state and LSB), seven copies of iref give 4.4 counts per LSB at
+G = 8 and 6.7 at G = 12, ten copies 5.9 and 8.8, twelve copies 6.7 and 10.1,
+and fourteen copies 7.4 and 11.0. The two larger currents would allow G = 11
+or G = 10, but each flip of the comparator costs ngspice time points, and the
+trim bench's reference deck took 105,305 points for 3.9 µs at twelve copies
+against 67,058 at seven. Ten copies and G = 12 keep the floor at slow for the
+least cost in the trim bench, which CI runs ten times.
 
 Trim bench
 ----------
@@ -1350,13 +1379,17 @@ Edge timer in every driver
 More timing current
    With twelve copies of iref instead of seven the C_ref0 period fell to
    9.07 ns at slow and 6.12 ns at tt, and the references' slope promised more
-   counts per LSB, but the replica's timed LSB step fell faster than the
-   period. From code 16 to 17 it read 0.37 and 0.47 fF in state 0 and state 1
-   at tt, against 0.70 and 0.89 fF at seven copies, so the osc bench read 7.9
-   and 9.6 counts per LSB at slow and tt (10.0 and 12.8 at seven copies), and
-   the load swing grew to 0.71 V at slow. The current stays at seven copies
-   until the replica's holds no longer set its timed LSB (design review R10
-   and R11).
+   counts per LSB, but with the array's holds on the replica its timed LSB
+   step fell faster than the period. From code 16 to 17 it read 0.37 and
+   0.47 fF in state 0 and state 1 at tt, against 0.70 and 0.89 fF at seven
+   copies, so the osc bench read 7.9 and 9.6 counts per LSB at slow and tt
+   (10.0 and 12.8 at seven copies), and the load swing grew to 0.71 V at slow.
+   Once the replica's holds no longer set its timed LSB (design review R10),
+   the current rose to ten copies (see Count window). Twelve copies were
+   tried on the whole bench too, and the trim bench's reference deck then
+   took 105,305 time points and 640 s of CPU at tt on a loaded machine, 57 %
+   more points than at seven copies, which ten runs of the trim bench in CI
+   cannot afford.
 
 Inverter pair comparator
    Two skewed inverters (thresholds about 0.62 and 0.54 V at tt), each followed
@@ -1378,6 +1411,16 @@ Charge kick against the comparator's delay
    share at tt from 38 to 25 %, but the kick grows with the supply while the delay is longest at slow
    (30 % there), and at fast a kick of the order of the hysteresis made the
    period erratic (-1 % and 25 % for two neighbouring sizes). It was not kept.
+
+Schmitt trigger on each load
+   A Schmitt trigger of the present size on each of the three loads, with no
+   sense gates and their outputs picked by kit NAND gates, takes the sense
+   gates' lag out: at slow the shared sense node lagged a falling load by up
+   to 0.1 V, because both halves of a sense gate are nearly off at mid-rail
+   there. On the trimmed deck (seven copies, schematic) the fixed share read
+   38.9, 34.2 and 39.1 % at tt, slow and fast, no better, because each load
+   then carries a trigger's input capacitance and the NAND gates add a stage.
+   Twice the trigger's width read 43.7, 37.7 and 44.4 %.
 
 Narrower hysteresis
    Feedback devices 0.5 µm long cut the Schmitt trigger's hysteresis at tt and

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and with Python against the kit's model
 files, without circuit simulation, and the plan was fixed for every finding. A
-second reading of the plan added cases C1 to C3, and a review of the first cut
-added R1 to R9. The table keeps each failing
+second reading of the plan added cases C1 to C3, a review of the first cut
+added R1 to R9, and a review of the later landings added R10 to R16, of which
+R10, R11 and R16 are worked here. The table keeps each failing
 case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
@@ -214,3 +215,48 @@ case, its severity, the fix and the test or run that now covers it.
        makes one low-side hold bias for all twelve drivers.
      - osc prints the replica's and the references' periods at tt, slow and
        fast (design notes).
+   * - R10
+     - The replica's drivers carried the array's rail holds. At the
+       oscillator's 50 to 120 MHz a 20 nA or 0.25 µA hold is comparable with
+       a small replica group's reactance, so the timed step from code 16 to 17
+       read 0.83 to 0.89 fF per state against 0.56 to 0.59 fF for one eighth
+       of the array, and the search ended at code 4 at fast.
+     - high
+     - The replica's drivers take two weak biases of their own. The low side
+       is one 0.15/0.13 µm hold of about 0.6 nA on every group, and the high
+       side grows with the group through its length, 0.24 to 0.69 nA per unit
+       at tt and at least four times the gate leakage at fast and 85 C. The
+       references were sized again at tt against the replica as timed. Partly
+       met: the state-0 spread is within one replica LSB at every corner, the
+       state-1 spread is not.
+     - replica_timed prints the timed replica less one eighth of the array at
+       codes 4, 8, 16 and 24 in both states and the spread of each state at
+       tt, slow and fast, judged by the project's rows replica_spread_0 and
+       replica_spread_1 (listed in signoff/pending).
+   * - R11
+     - The low-side hold rectifies the triangle that the slices couple onto
+       the state-0 replica gates, so their mean sits 74 to 188 mV above vss and
+       at fast reaches weak inversion.
+     - high
+     - Not fixed. Any NMOS on the gate node conducts exponentially below vss
+       and at most its saturated current above, so the mean settles near
+       Vt ln(sinh(a)/a) for a ripple of half-amplitude a Vt, whatever the
+       hold's strength. Only a smaller triangle brings it down, and the
+       oscillator's swing is set by the comparator (R16).
+     - osc prints the state-0 gate's mean and ripple at every corner, judged
+       by the project's row replica_gate_mean (listed in signoff/pending).
+   * - R16
+     - The calibrated run costs 6,300 to 9,700 s of CPU, and the period's
+       load-independent share of about 40 % makes the count floor need many
+       oscillator periods.
+     - high
+     - The oscillator's Schmitt trigger now drives one small inverter, and
+       five other comparators were tried (design notes). The share stays at
+       33 to 38 %. The timing current rose from seven to ten copies of iref to
+       keep 8.5 counts per LSB at slow with the replica's true LSB, and the
+       window stays at 12 cycles. The cost of the calibrated run is not
+       worked here.
+     - osc prints fixed_share_pct, judged by the project's row
+       oscillator_fixed_share, and replica_timed prints the counts per LSB
+       over the logic's window, judged by oscillator_counts_per_lsb (both
+       listed in signoff/pending). calibrated prints cpu_s.

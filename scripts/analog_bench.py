@@ -14,6 +14,15 @@ TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 DUT = "xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0"
 
 
+# The oscillator's transients take the trapezoidal rule with trtol and xtrtol at 7 under the
+# 0.1 ns step cap. On the trim bench's code 12 deck (tt, mismatch sample 1) gear at trtol 1
+# took 68,712 points and 365 s, trap 40,800 points and 213 s, and trap read both periods
+# 0.5 % longer, nearer the converged period of design review R14. xtrtol is the trtol that
+# ngspice uses once an XSPICE device is in the deck. The calibrated bench and the trim
+# bench's timing decks must keep the same setting, so that their codes agree.
+TIMING_OPTIONS = ".option method=trap trtol=7 xtrtol=7"
+
+
 class BenchError(Exception):
     pass
 

@@ -81,6 +81,7 @@ def transient_deck(env, image):
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
     return f"""* THEMBS calibrated run, transient
 {common_includes(env)}
+{analog_bench.TIMING_OPTIONS}
 
 {supply_lines(reference=not iref_open())}
 

@@ -145,9 +145,7 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
     windows = ", ".join(describe(load) for load in loads)
     return f"""* THEMBS trim bench, oscillator periods of {windows}
 {timing_includes(env)}
-* ngspice sets trtol to 1 in the calibrated bench, whose logic is an XSPICE device, and the
-* period moves with it (0.7 % on the replica in state 0 at tt), so these decks take it too.
-.option trtol=1
+{bench.TIMING_OPTIONS}
 {top_text}
 
 {bench.supply_lines()}

@@ -6,6 +6,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "calibrated"
 sys.path.insert(0, str(ROOT / "scripts"))
+import analog_bench  # noqa: E402
 import calibrated  # noqa: E402
 
 
@@ -28,6 +29,9 @@ def test_input_bridge_has_one_threshold():
     deck = calibrated.transient_deck(env, "logic.vvp")
     bridge = next(line for line in deck.splitlines() if "adc_bridge" in line)
     assert "in_low=0.6000 in_high=0.6000" in bridge
+    # the trim bench's timing decks take the same line, so that the codes agree
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+    assert analog_bench.TIMING_OPTIONS in options
 
 
 def test_iref_open_deck_leaves_iref_open_and_ties_the_fault_to_the_bias(monkeypatch):

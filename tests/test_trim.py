@@ -353,7 +353,9 @@ def test_timing_deck_keeps_the_header_tolerance():
     deck = trim.timing_deck(env, "", "thembs_timing", 16, [(16, 0), (16, 1)], "clock.txt")
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     options = re.findall(r"^\.option.*$", deck, re.MULTILINE | re.IGNORECASE)
-    assert options == [".option trtol=1"]
+    # the calibrated bench takes the same line, so that the codes agree
+    assert options == [analog_bench.TIMING_OPTIONS]
+    assert "method=trap" in options[0] and "reltol" not in options[0]
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" not in ac and "reltol" not in ac
 
