@@ -126,7 +126,8 @@ a dump diode near the middle of the triangle, so their drains barely move at a
 reversal and no charge is dumped into the load. The split load gates, the sense
 gates and the Schmitt trigger are half the first cut's size, and the load
 wiring estimate is 5 fF for an oscillator placed beside the core. The current
-is 7 µA (seven copies of iref). The Schmitt trigger drives a single inverter of
+is 10 µA (ten copies of iref), raised from seven copies once the replica's
+holds were scaled (see Count window). The Schmitt trigger drives a single inverter of
 0.6 µm and 0.3 µm, which drives the current switches. Two kit inverters hung on
 compare before, and they loaded it with about 4 fF, so its output took about
 1 ns to cross at tt while its drain swing kicked sense back through the sense
@@ -147,7 +148,8 @@ state-0 replica gate's mean over the last 100 ns of its window and
 ``rep_gate_ripple_mv`` its peak-to-peak over the 25 timed cycles (state 1 in
 ``rep_gate_ripple1_mv``). The present circuit reads (``signoff sim
 signoff/thembs.toml osc --corner NAME``, schematic, one thread, on a machine
-shared with other runs). Counts per LSB are as defined below. Against
+shared with other runs, at seven copies of iref and with the array's holds on
+the replica). Counts per LSB are as defined below. Against
 c68f996 the C_ref0 period is 15 % shorter at tt and fast and 8 % at slow, the
 state-0 gate ripple is 14, 8 and 13 % lower at tt, slow and fast, and the
 fixed share fell by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there):
@@ -408,6 +410,76 @@ earlier oscillator revision). The search (scripts/trim_search.py) then gives
 the nominal code and every code that one count per window can reach, and the
 calibrated bench's .ac deck is run at each of them. A run costs about 39 s of
 CPU per simulated µs and 5 to 9 decks, 9 to 15 minutes in all.
+
+At ten copies of iref the oscillator flips more often, and the timing decks
+took 27,500 time points per simulated µs under gear at trtol 1, so in a
+sign-off run on a loaded machine (7537685, eight samples at once) seven of the
+eight mismatch samples ran past the bench's 30 minutes, at 365 to 553 s of CPU
+a deck. The timing decks and the calibrated bench now take the trapezoidal
+rule at trtol and xtrtol 7 (``TIMING_OPTIONS`` in scripts/analog_bench.py).
+On sample 1's code 12 deck that took 40,800 points and 213 s against 68,712
+points and 365 s, and read the periods 0.5 % longer (6.600 and 8.483 ns
+against 6.567 and 8.447 ns), in line with design review R14, where gear at
+the 0.1 ns cap reads short. Both the references and the replica move alike,
+so the sums that the search compares shift together. The convergence check
+that R14 asks for, at half the step cap, has not been run.
+
+On this revision (replica holds, references sized again, ten copies of iref,
+G = 12, trap in the timing decks) the trim bench gives these figures
+(``signoff sim signoff/thembs.toml trim --corner NAME --samples 0`` on
+99e0ad2, schematic, while a sign-off run used the other cores). The centre is
+the code at which the array's own mean offset crosses zero, from the model
+bench's sweep of the calibrated bench's .ac deck at codes 0 to 31 in steps of
+four (``centre_code``, sign-off run on 7537685, which has the same circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - array's centre
+     - code found (reachable)
+     - magnitude difference, worst
+     - d (Ω)
+     - separation
+     - absorbed 0 / 1
+     - counts per LSB, visited spans
+     - CPU (s)
+   * - tt
+     - 13.36
+     - 13 (13, 14)
+     - 0.018
+     - +1.06
+     - 0.777
+     - 0.800 / 0.798
+     - 7.6
+     - 1,163
+   * - slow
+     - 16.33
+     - 17 (17)
+     - 0.018
+     - +1.08
+     - 0.768
+     - 0.821 / 0.805
+     - 6.4
+     - 1,118
+   * - fast
+     - 9.95
+     - 8 (8)
+     - 0.044
+     - -3.44
+     - 0.800
+     - 0.770 / 0.811
+     - 12.3
+     - 958
+
+Before the replica holds the search ended at code 12 at tt and code 4 at fast
+(magnitude difference 0.142). The search now lands within an LSB of the
+array's centre at tt and slow. At fast it ends two codes low, which is the
+state-0 replica reading about 1.5 fF more when timed than at tt (design review
+R11, see Replica holds), and the magnitude difference meets 0.05 there with
+little margin. The counts per LSB over the spans between the codes the search
+timed fall short of 8.5 at tt and slow, although the search's reachable codes
+stay at one or two.
 The three corner rows are from the revision with the Schmitt trigger's PMOS
 feedback at the kit's minimum, and the other rows from earlier ones.
 

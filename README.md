@@ -36,39 +36,42 @@ another.
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.014 to 0.107 (codes 10 to 14) over 7 samples, 2 missed; sample 3 stopped at the bench's 30-minute time-out | trim, sign-off run on fc76a4f, schematic |
-| trim bench, magnitude difference | printed | 0.030 (tt, code 12), 0.005 (slow, code 16), 0.142 (fast, code 4) | trim at each corner |
+| trim bench, magnitude difference | printed | 0.018 (tt, code 13), 0.018 (slow, code 17), 0.044 (fast, code 8); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 99e0ad2, and model for the centre, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.034 to 0.79 % over tt, slow, fast | settle, sign-off run on fc76a4f |
-| calibration time | ≤ 100 µs | 62.25 µs | logic test, RTL |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 7537685 |
+| calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
 | core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
 | timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | printed, one replica LSB (0.54 fF) planned | 0.35 / 0.97 fF (tt), 0.37 / 0.65 fF (slow), 0.48 / 1.20 fF (fast), state 1 missed | replica_timed, schematic |
 | state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV (tt), 115.8 / 595 mV (slow), 12.4 / 351 mV (fast), missed at tt and slow | osc, schematic |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.17 µW | power, sign-off run on fc76a4f |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 7537685 |
 | oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
-| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on fc76a4f (model and schematic) |
+| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on 7537685 (model and schematic) |
 | logic bench around the model | 0 failures | 0 | logic_bench, RTL |
 | reset test | 0 failures | 0 | logic_reset, RTL |
-| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.256 / 0.108 ns | flow, routed thembs_cal |
+| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal, sign-off run on 7537685 |
 | routing violations | 0 | 0 | flow |
 | whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand on aee3abe, before the fallback reference and the Schmitt trigger's change |
 | whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand on aee3abe |
 
-The whole-circuit calibrated run keeps 0.1 ns steps, because the kit's PSP
-model has no iteration limiting and free steps stop at a comparator flip unless
-trtol is 1, where they take no fewer points. A run costs 7,200 to 9,700 s of
-CPU, so its 10-minute time-out in the configuration stops it in CI. Run by
-hand at each corner on aee3abe it calibrated in 86.13 µs and followed the FM0
-pattern with no wrong half-bit, and it ended at the trim bench's code of that
-revision (12 at tt, 4 at fast, 15 at slow where the trim bench could reach 15
-or 16).
-Fast misses the magnitude difference because the timed replica's state-0 gate
-rides the oscillator's triangle above vss and reads more capacitance there
-than the array has (design review C3). The replica drivers' excess over one
-eighth is nearly the same at every corner. The design notes give these runs, the trim bench's
-and the attempts at a faster run.
+The whole-circuit calibrated run keeps 0.1 ns steps, now under the
+trapezoidal rule at trtol 7, which its timing decks share with the trim bench.
+A run cost 7,200 to 9,700 s of CPU on earlier revisions, so its 10-minute
+time-out in the configuration stops it in CI, and this revision has not been
+run as a whole circuit. Run by hand at each corner on aee3abe it calibrated in
+86.13 µs and followed the FM0 pattern with no wrong half-bit.
+
+On this revision the replica's drivers hold their gates with weak biases of
+their own, so the replica is timed as one eighth of the array (design review
+R10), and the reference pair was sized again at tt against it. The trim
+search now ends within an LSB of the array's own centre at tt and slow and two
+codes low at fast, where the state-0 replica still reads more when timed,
+because its gate rides the oscillator's triangle above vss (R11). The
+oscillator's fixed share of the period is still 33 to 40 %, so the count window
+stays at 12 cycles and the counts per LSB miss their floor at slow. The design
+notes give these runs and the attempts.
 
 Every row not met yet, and every part of the specification not built yet, is
 listed with its reason in `signoff/pending`, which CI prints.
