@@ -38,7 +38,7 @@ another.
 | magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.014 to 0.107 (codes 10 to 14) over 7 samples, 2 missed; sample 3 stopped at the bench's 30-minute time-out | trim, sign-off run on fc76a4f, schematic |
 | trim bench, magnitude difference | printed | 0.018 (tt, code 13), 0.018 (slow, code 17), 0.044 (fast, code 8); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 99e0ad2, and model for the centre, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 7537685 |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 99e0ad2 |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
 | core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
@@ -46,12 +46,12 @@ another.
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
 | timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | printed, one replica LSB (0.54 fF) planned | 0.35 / 0.97 fF (tt), 0.37 / 0.65 fF (slow), 0.48 / 1.20 fF (fast), state 1 missed | replica_timed, schematic |
 | state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV (tt), 115.8 / 595 mV (slow), 12.4 / 351 mV (fast), missed at tt and slow | osc, schematic |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 7537685 |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 99e0ad2 |
 | oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
-| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on 7537685 (model and schematic) |
+| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on 99e0ad2 (model and schematic) |
 | logic bench around the model | 0 failures | 0 | logic_bench, RTL |
 | reset test | 0 failures | 0 | logic_reset, RTL |
-| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal, sign-off run on 7537685 |
+| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal, sign-off run on 99e0ad2 |
 | routing violations | 0 | 0 | flow |
 | whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand on aee3abe, before the fallback reference and the Schmitt trigger's change |
 | whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand on aee3abe |
