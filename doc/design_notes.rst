@@ -134,8 +134,8 @@ compare before, and they loaded it with about 4 fF, so its output took about
 gate against the flip.
 
 The osc bench also prints the period's load-independent share. A straight line
-through the C_ref0 and C_ref1 periods against their capacitance (71.24 and
-108.11 fF of cap_cmim plus the 2 fF core wiring estimate each) has an intercept
+through the C_ref0 and C_ref1 periods against their capacitance (72.86 and
+108.65 fF of cap_cmim plus the 2 fF core wiring estimate each) has an intercept
 that holds the oscillator's own capacitance and the comparator's delay, and
 ``fixed_share_pct`` is that intercept over the C_ref0 period. ``swing_mv`` is
 the replica's peak-to-peak while it is timed in state 0, overshoot included.
@@ -146,13 +146,11 @@ trigger alone switches at 771 and 489 mV at tt (282 mV), 746 and 379 mV at slow
 (367 mV) and 820 and 575 mV at fast (245 mV). ``rep_gate_low_mv`` is the
 state-0 replica gate's mean over the last 100 ns of its window and
 ``rep_gate_ripple_mv`` its peak-to-peak over the 25 timed cycles (state 1 in
-``rep_gate_ripple1_mv``). The present circuit reads (``signoff sim
-signoff/thembs.toml osc --corner NAME``, schematic, one thread, on a machine
-shared with other runs, at seven copies of iref and with the array's holds on
-the replica). Counts per LSB are as defined below. Against
-c68f996 the C_ref0 period is 15 % shorter at tt and fast and 8 % at slow, the
-state-0 gate ripple is 14, 8 and 13 % lower at tt, slow and fast, and the
-fixed share fell by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there):
+``rep_gate_ripple1_mv``). The sign-off run on 99e0ad2 (clean-clone CI,
+schematic, one thread, eight jobs at a time, ten copies of iref and the
+replica's own holds) reads as below. Counts per LSB are as defined below, from
+one step of 25 cycles at code 16, and they are noisy (see Count window for the
+figures that the window is judged on).
 
 .. list-table::
    :header-rows: 1
@@ -165,34 +163,39 @@ fixed share fell by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there):
      - swing (mV)
      - thresholds (mV)
      - gate mean / ripple, state 0 (mV)
-     - CPU (s)
    * - tt
-     - 28.3
-     - 9.26 / 12.14
-     - 38.2
-     - 12.8
-     - 442
-     - 802 / 441
-     - 91 / 380
-     - 676
+     - 33.9
+     - 7.09 / 9.14
+     - 39.6
+     - 20.3
+     - 500
+     - 809 / 427
+     - 38 / 438
    * - slow
-     - 37.0
-     - 14.08 / 18.85
-     - 32.7
-     - 10.0
-     - 628
-     - 823 / 284
-     - 172 / 530
-     - 652
+     - 46.4
+     - 10.60 / 13.98
+     - 33.4
+     - 10.8
+     - 688
+     - 829 / 267
+     - 138 / 592
    * - fast
-     - 23.7
-     - 7.09 / 9.31
-     - 37.6
-     - 18.8
-     - 340
-     - 832 / 553
-     - 61 / 289
-     - 796
+     - 26.9
+     - 5.37 / 6.92
+     - 39.9
+     - 24.2
+     - 380
+     - 835 / 546
+     - 25 / 319
+
+At seven copies of iref with the array's holds on the replica the same bench
+read a fixed share of 38.2, 32.7 and 37.6 %, C_ref0 periods of 9.26, 14.08 and
+7.09 ns and a swing of 442, 628 and 340 mV at tt, slow and fast. The larger
+current shortens the period by about a quarter, but the comparator's delay
+per reversal does not shrink with it, so the share grew by up to 2.3 points.
+Against c68f996 the seven-copy circuit had cut the C_ref0 period by 15 % at tt
+and fast and 8 % at slow, the state-0 gate ripple by 14, 8 and 13 % and the
+fixed share by 2.6, 2.4 and 4.1 points (40.8, 35.1 and 41.7 % there).
 
 At the crossings (``signoff sim crossings/thembs_crossings.toml osc``,
 schematic) the oscillator starts and runs at ss, 1.32 V, -40 C (start 32.0 ns,
@@ -393,8 +396,35 @@ G = 8 and 6.7 at G = 12, ten copies 5.9 and 8.8, twelve copies 6.7 and 10.1,
 and fourteen copies 7.4 and 11.0. The two larger currents would allow G = 11
 or G = 10, but each flip of the comparator costs ngspice time points, and the
 trim bench's reference deck took 105,305 points for 3.9 µs at twelve copies
-against 67,058 at seven. Ten copies and G = 12 keep the floor at slow for the
-least cost in the trim bench, which CI runs ten times.
+against 67,058 at seven. Ten copies and G = 12 were chosen on that estimate.
+
+The estimate from the references alone was too kind. The replica's timed LSB
+is not the references' slope, and the search's codes are not 16 and 17. On
+99e0ad2 (clean-clone CI, schematic) the counts per LSB read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow
+     - fast
+   * - timed replica, least over the spans between codes 4, 8, 16 and 24
+     - 10.96
+     - 7.78
+     - 13.67
+   * - trim bench, spans between the codes its search timed
+     - 7.6
+     - 6.4
+     - 12.3
+
+Slow misses the floor of 8.5 on both benches. Counts per LSB scale with G, so
+the trim bench's 6.4 needs G = 16 and the timed replica's 7.78 needs G = 14.
+The calibration takes 27 + 12 G cycles of 500 ns, 97.5 µs at G = 14 and
+109.5 µs at G = 16, against the specification's 100 µs, so the window alone
+cannot reach the floor at slow inside the calibration time. It needs a
+smaller fixed share of the period (see Oscillator), and the counts per LSB
+stay in signoff/pending with the fixed share. The window stays at G = 12.
 
 Trim bench
 ----------
@@ -423,6 +453,17 @@ against 6.567 and 8.447 ns), in line with design review R14, where gear at
 the 0.1 ns cap reads short. Both the references and the replica move alike,
 so the sums that the search compares shift together. The convergence check
 that R14 asks for, at half the step cap, has not been run.
+
+The trapezoidal rule is not robust on these decks. In the sign-off run on
+99e0ad2 the timing decks of mismatch samples 1 and 8 stopped with 'timestep
+too small' at code 8 and code 10, and the calibrated bench at tt on 2db8dd2
+stopped the same way at 36.3 µs. Each time the node is a MOSCAP's internal
+gate node (#GP) in the kit's RF model, a stiff node on which the trapezoidal
+rule rings from step to step. On sample 1's code 8 deck, run by hand, the
+default setting stopped at 0.13 µs, xmu = 0.45 at 1.30 µs and xmu = 0.49 ran
+through, so damping is no cure either. Gear at trtol 7 ran the same deck
+through in 39,647 points and 258 s of CPU, with periods 1.5 % shorter than
+trap at xmu = 0.49 (6.383 and 8.245 ns against 6.480 and 8.381 ns).
 
 On this revision (replica holds, references sized again, ten copies of iref,
 G = 12, trap in the timing decks) the trim bench gives these figures
@@ -768,11 +809,32 @@ codes in one state. The target is one replica LSB, 0.54 fF.
      - 1.10, 0.77, 0.40, -0.32
      - 1.00 / 1.41
      - 997
+   * - replica holds, ten copies of iref, tt
+     - 2.18, 2.29, 2.25, 1.89
+     - 1.87, 1.68, 1.49, 1.33
+     - 0.40 / 0.53
+     - 833
+   * - replica holds, ten copies of iref, slow
+     - 1.82, 1.86, 1.92, 1.51
+     - 1.69, 1.41, 1.14, 0.73
+     - 0.41 / 0.96
+     - 919
+   * - replica holds, ten copies of iref, fast
+     - 4.03, 3.55, 3.33, 3.27
+     - 2.47, 1.95, 2.14, 1.24
+     - 0.76 / 1.24
+     - 747
 
 The four figures in each cell are codes 4, 8, 16 and 24. The first row is the
-circuit before this change (c68f996). The last two were run from scratch copies with one
-side of the replica holds put back on the array's bias. The state-0 spread is
-now within one LSB at all three corners, and the state-1 spread is not. The
+circuit before this change (c68f996), and the next three are at seven copies of
+iref. The two after them were run from scratch copies with one side of the
+replica holds put back on the array's bias. The last three are the sign-off
+run on 99e0ad2 (clean-clone CI, eight jobs at a time). At seven copies the
+state-0 spread was within one LSB at all three corners, and the state-1
+spread was not. At ten copies the state-0 spread is within one LSB at tt and
+slow (0.40 and 0.41 fF) and misses at fast (0.76 fF), and state 1 meets at tt
+only (0.53, 0.96 and 1.24 fF). Over the corners together the state-0 difference
+runs from 1.51 to 4.03 fF, which the references sized at tt do not take up. The
 high side is what read too much. Back on pbias it gives the spreads of the
 array's holds, while the low side on nlow moves them by about 0.2 fF.
 
@@ -796,32 +858,52 @@ a state-0 mean of 117, 188 and 74 mV at tt, slow and fast with 442, 579 and
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - corner, copies of iref
      - state-0 mean above vss (mV)
      - state-0 ripple (mV)
      - state-1 mean under vdd (mV)
      - state-1 ripple (mV)
      - counts per LSB
-   * - tt
+   * - tt, seven
      - 62.6
      - 435
      - 69
      - 324
      - 12.7
-   * - slow
+   * - slow, seven
      - 115.8
      - 595
      - 103
      - 462
      - 5.4
-   * - fast
+   * - fast, seven
      - 12.4
      - 351
      - 42
      - 257
      - 12.0
+   * - tt, ten
+     - 38.4
+     - 438
+     - 66
+     - 311
+     - 20.3
+   * - slow, ten
+     - 138.2
+     - 592
+     - 119
+     - 443
+     - 10.8
+   * - fast, ten
+     - 25.2
+     - 319
+     - 42
+     - 235
+     - 24.2
 
-The 20 mV target is met at fast only. The counts per LSB come from 25 cycles
+The rows at ten copies are the sign-off run on 99e0ad2 (clean-clone CI). At
+seven copies the 20 mV target was met at fast only, and at ten copies it is
+met at no corner. The counts per LSB come from 25 cycles
 of code 16 and code 17 in each state, and with the weak holds the step that
 they imply moves from 0.36 to 1.07 fF between windows and corners, against
 0.56 to 0.59 fF for one eighth of the array. Slow now reads under the floor of
@@ -1642,3 +1724,40 @@ Weak low-side hold after boost
    but a deck whose triangle started from its lowest point read 212 mV
    against 136 mV (see Replica holds). The start depends on the triangle's
    phase when boost ends, so the holds alone do not settle R11.
+
+Replica spread in state 1
+   The timed replica less one eighth of the array should stay within one
+   replica LSB (0.54 fF) over codes 4 to 24 in each state. Four attempts are
+   recorded in the replica_timed table (see Replica holds). The replica's own
+   weak holds brought the state-1 spread from 1.42 to 0.97 fF at tt. The low
+   side back on nlow read 0.78 fF and the high side back on pbias 1.41 fF.
+   Ten copies of iref read 0.53, 0.96 and 1.24 fF at tt, slow and fast
+   (99e0ad2). About 0.36 fF of the spread is the replica drivers' fixed
+   capacitance, which does not scale with the group (design review C2), and
+   the rest is the timed state-1 replica falling below its own small-signal
+   capacitance as more groups are parked high. Loading the array's gates
+   with eight times the replica drivers' capacitance is left for the sizing
+   against the extracted wiring, and the rows stay in signoff/pending.
+
+State-0 replica gate mean
+   The state-0 gate should sit within 20 mV of vss while it is timed. The
+   replica's own holds read 62.6, 115.8 and 12.4 mV at tt, slow and fast at
+   seven copies of iref, and ten copies read 38.4, 138.2 and 25.2 mV
+   (99e0ad2). With the low-side hold removed the driven deck's base sat at
+   220 mV (see Replica holds). Every NMOS on the gate conducts exponentially
+   below vss and at most its saturated current above, so the mean settles
+   near Vt ln(sinh(a)/a) for a ripple of half-amplitude a Vt whatever the
+   hold's strength. Only a smaller triangle brings it down, which needs the
+   smaller fixed share of the oscillator, and the row stays in
+   signoff/pending.
+
+Counts per LSB at slow
+   Twelve copies of iref with an 11-cycle window (f7ae4d3) cost 57 % more time
+   points in the trim bench's reference deck than seven copies. Ten copies
+   with the 12-cycle window (7537685) were chosen from the references'
+   periods, which promised 8.8 counts per LSB at slow. The sign-off run on
+   99e0ad2 read 7.78 on the timed replica and 6.4 over the trim bench's
+   visited spans at slow. A window long enough for the floor at slow (G = 14
+   to 16) ends the calibration at 97.5 to 109.5 µs against 100 µs, so the
+   window stays at G = 12 and the figure stays in signoff/pending with the
+   fixed share.

@@ -58,10 +58,13 @@ another.
 
 The whole-circuit calibrated run keeps 0.1 ns steps, now under the
 trapezoidal rule at trtol 7, which its timing decks share with the trim bench.
-A run cost 7,200 to 9,700 s of CPU on earlier revisions, so its 10-minute
-time-out in the configuration stops it in CI, and this revision has not been
-run as a whole circuit. Run by hand at each corner on aee3abe it calibrated in
-86.13 µs and followed the FM0 pattern with no wrong half-bit.
+A run costs 8,400 to 8,600 s of CPU on a loaded machine, so its 10-minute
+time-out in the configuration stops it in CI. Run by hand on 2db8dd2
+(schematic) it calibrated in 86.13 µs and followed the FM0 pattern with no
+wrong half-bit at slow (code 17, magnitude difference 0.018) and at fast
+(code 6, 0.094). At tt the trapezoidal rule stopped the transient at 36.3 µs
+with 'timestep too small' at a MOSCAP's internal gate node, as it stopped two
+of the trim bench's mismatch samples.
 
 On this revision the replica's drivers hold their gates with weak biases of
 their own, so the replica is timed as one eighth of the array (design review
