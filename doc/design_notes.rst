@@ -465,6 +465,62 @@ through, so damping is no cure either. Gear at trtol 7 ran the same deck
 through in 39,647 points and 258 s of CPU, with periods 1.5 % shorter than
 trap at xmu = 0.49 (6.383 and 8.245 ns against 6.480 and 8.381 ns).
 
+The timing decks and the calibrated bench now take gear at trtol and xtrtol 7
+under a 0.05 ns step cap (``TIMING_OPTIONS`` and ``TIMING_STEP`` in
+scripts/analog_bench.py). The choice comes from the convergence check of
+design review R14. The reference deck and the code 13 deck of the trim bench
+at tt (nominal, 2db8dd2, schematic) were run by hand at three step caps under
+each method. The table gives the count sums that the search compares, the
+replica's both-state sum at code 13 and at code 16 less the references' sum,
+over the logic's 12-cycle window, with one LSB about 11 counts there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method, step cap
+     - code 13 less references (counts)
+     - code 16 less references (counts)
+     - points, references / code 13
+     - CPU, references / code 13 (s)
+   * - trap, 0.1 ns
+     - +7.7
+     - -26.7
+     - 54,203 / 38,952
+     - 331 / 235
+   * - trap, 0.05 ns
+     - +12.0
+     - -20.8
+     - 83,248 / 54,673
+     - 335 / 238
+   * - trap, 0.025 ns
+     - +13.2
+     - -18.5
+     - 156,546 / 100,332
+     - 718 / 484
+   * - gear, 0.1 ns
+     - -11.3
+     - -46.0
+     - 57,187 / 37,368
+     - 335 / 227
+   * - gear, 0.05 ns
+     - +13.0
+     - -19.0
+     - 88,657 / 56,797
+     - 433 / 300
+   * - gear, 0.025 ns
+     - +15.3
+     - -19.6
+     - 161,236 / 103,098
+     - 752 / 529
+
+At the 0.1 ns cap gear sits 2.2 LSB and trap 0.4 LSB from the sums at the
+finest cap, so neither meets the quarter LSB that R14 asks. From 0.05 to
+0.025 ns gear moves by 2.3 and 0.6 counts (0.21 and 0.06 LSB) and trap by 1.3
+and 2.3 counts. Gear at 0.05 ns also ran sample 1's code 8 deck through
+(57,645 points, 329 s), and it does not ring on the RF gate node, so it is the
+setting. Its decks take about 1.5 times the points of trap at 0.1 ns. The
+CPU figures come from a machine running up to eight such decks at once.
+
 On this revision (replica holds, references sized again, ten copies of iref,
 G = 12, trap in the timing decks) the trim bench gives these figures
 (``signoff sim signoff/thembs.toml trim --corner NAME --samples 0`` on

@@ -14,13 +14,19 @@ TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 DUT = "xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0"
 
 
-# The oscillator's transients take the trapezoidal rule with trtol and xtrtol at 7 under the
-# 0.1 ns step cap. On the trim bench's code 12 deck (tt, mismatch sample 1) gear at trtol 1
-# took 68,712 points and 365 s, trap 40,800 points and 213 s, and trap read both periods
-# 0.5 % longer, nearer the converged period of design review R14. xtrtol is the trtol that
+# The oscillator's transients take gear at trtol and xtrtol 7 under a 0.05 ns step cap. The
+# trapezoidal rule rings on the stiff internal gate node of the kit's RF MOSCAP and stopped
+# two mismatch samples and the calibrated run at tt. At the 0.1 ns cap gear put the sums that
+# the search compares 2.2 LSB away from their converged value and trap 0.4 LSB, and halving
+# 0.05 ns moves them by about 0.1 LSB (design notes, Trim bench). xtrtol is the trtol that
 # ngspice uses once an XSPICE device is in the deck. The calibrated bench and the trim
 # bench's timing decks must keep the same setting, so that their codes agree.
-TIMING_OPTIONS = ".option method=trap trtol=7 xtrtol=7"
+TIMING_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
+TIMING_STEP = 0.05e-9
+
+
+# an ngspice transient that stopped before its end still exits with 0
+FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):

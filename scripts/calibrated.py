@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import fm0  # noqa: E402
 import reflection  # noqa: E402
-from analog_bench import (BenchError, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
+from analog_bench import (BenchError, FAILED_RUN, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
                           common_includes, environment, pwl, run_ngspice, rusage_value,
                           spiceinit, supply_lines, value_of)
 import analog_bench  # noqa: E402
@@ -36,10 +36,15 @@ def fault_cycles(cycles=trim_search.CYCLES):
     return START_CYCLES + 1 + cycles + 2 + 1
 
 
+# The FM0 edges step by 31.25 ns against the clk's edges every half-bit, so this phase keeps
+# each at least 15.6 ns from a clk edge. An fm0 edge at the instant of a clk edge handed
+# d_cosim two inputs at one time ('XSPICE time is behind vtime'), and the slow run stopped
+# there once.
+PATTERN_PHASE = CLOCK_PERIOD / 32
 # the pattern begins five clk cycles after the hand-over
-PATTERN_START = RESET_RELEASE + (calibration_cycles() + 5) * CLOCK_PERIOD
+PATTERN_START = RESET_RELEASE + (calibration_cycles() + 5) * CLOCK_PERIOD + PATTERN_PHASE
 # With iref open the logic gives up at the end of its first reference window.
-PATTERN_START_IREF_OPEN = RESET_RELEASE + (fault_cycles() + 5) * CLOCK_PERIOD
+PATTERN_START_IREF_OPEN = RESET_RELEASE + (fault_cycles() + 5) * CLOCK_PERIOD + PATTERN_PHASE
 HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
@@ -48,11 +53,10 @@ EDGE = 1e-9
 PAD_CAPACITANCE = "0.5p"
 # The kit's PSP models have no iteration limiting, and a small device's charge is below
 # ngspice's chgtol, so a comparator flip taken in one long step can send Newton to NaN, from
-# which ngspice never recovers. Free steps run only under the trtol of 1 that XSPICE sets,
-# at no fewer points than this cap (see the design notes). With iref open nothing
-# oscillates, but 0.5 ns steps stopped where the fallback reference wakes the drivers and
-# they pull the floating gates to their rails.
-MAX_STEP = 0.1e-9
+# which ngspice never recovers, so the run keeps the timing decks' step cap. With iref open
+# nothing oscillates, but 0.5 ns steps stopped where the fallback reference wakes the
+# drivers and they pull the floating gates to their rails.
+MAX_STEP = analog_bench.TIMING_STEP
 MAX_STEP_IREF_OPEN = 0.2e-9
 
 
@@ -169,6 +173,9 @@ def main():
                     str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
 
     output = run_ngspice(folder, "transient", transient_deck(env, image))
+    failure = FAILED_RUN.search(output)
+    if failure:
+        raise BenchError(f"the transient stopped: {failure.group(0)}")
     points = rusage_value(output, "Transient timepoints")
     iterations = rusage_value(output, "Transient iterations")
     release = value_of(output, "release_time")
@@ -185,6 +192,9 @@ def main():
         raise BenchError(f"calibration ended at {done * 1e6:.2f} us, after the pattern began")
 
     times, gate = read_gate(folder / "gate.txt")
+    if times[-1] < stop_time() - MAX_STEP:
+        raise BenchError(f"the transient ended at {times[-1] * 1e6:.3f} us, "
+                         f"before {stop_time() * 1e6:.3f} us")
     levels = fm0.encode(PATTERN_BITS)
     errors = fm0.count_errors(times, gate, levels, pattern_start(), HALF_BIT, vdd / 2)
 

@@ -27,7 +27,7 @@ BOOST = 200e-9
 # high in state 0 and 0.4 in state 1 (schematic, tt, code 16).
 MEASURE = 1e-6
 MEASURE_REFERENCE = 0.5e-6
-STEP = 0.1e-9
+STEP = bench.TIMING_STEP
 EDGE = 1e-9
 # the count floor of the logic gives at least 12 cycles in half a microsecond
 MINIMUM_CYCLES = 10
@@ -37,7 +37,6 @@ TAIL = 0.25e-6
 TAIL_CYCLES = 5
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
-FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 RUSAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Transient timepoints",
           "iterations": "Transient iterations"}
 
@@ -282,7 +281,7 @@ class Periods:
         text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
                            first_state)
         output = bench.run_ngspice(self.folder, name, text)
-        failure = FAILED_RUN.search(output)
+        failure = bench.FAILED_RUN.search(output)
         if failure:
             raise bench.BenchError(f"ngspice stopped on {name}: {failure.group(0)}")
         plan = window_plan(loads)

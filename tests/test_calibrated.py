@@ -32,6 +32,8 @@ def test_input_bridge_has_one_threshold():
     # the trim bench's timing decks take the same line, so that the codes agree
     options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
     assert analog_bench.TIMING_OPTIONS in options
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.endswith(f" 0 {analog_bench.TIMING_STEP:.3e}")
 
 
 def test_iref_open_deck_leaves_iref_open_and_ties_the_fault_to_the_bias(monkeypatch):
@@ -55,5 +57,15 @@ def test_sequence_follows_the_window():
     assert calibrated.calibration_cycles(8) == 123
     assert calibrated.fault_cycles(12) == 20
     assert calibrated.PATTERN_START == pytest.approx(
-        calibrated.RESET_RELEASE + (calibrated.calibration_cycles() + 5) * 500e-9)
+        calibrated.RESET_RELEASE + (calibrated.calibration_cycles() + 5) * 500e-9 + 15.625e-9)
     assert calibrated.PATTERN_START_IREF_OPEN < calibrated.PATTERN_START
+
+
+@pytest.mark.parametrize("start", [calibrated.PATTERN_START, calibrated.PATTERN_START_IREF_OPEN])
+def test_no_fm0_edge_meets_a_clk_edge(start):
+    # the clk source rises a quarter period in and falls half a period later
+    half_period = calibrated.CLOCK_PERIOD / 2
+    for index in range(len(calibrated.fm0.encode(calibrated.PATTERN_BITS)) + 1):
+        edge = start + index * calibrated.HALF_BIT - calibrated.CLOCK_PERIOD / 4
+        phase = edge % half_period
+        assert min(phase, half_period - phase) > 15e-9

@@ -85,8 +85,8 @@ def test_missing_rusage_fails():
 
 
 def test_stopped_transient_is_seen():
-    assert trim.FAILED_RUN.search((CASES / "log_stopped.txt").read_text())
-    assert not trim.FAILED_RUN.search((CASES / "log_finished.txt").read_text())
+    assert analog_bench.FAILED_RUN.search((CASES / "log_stopped.txt").read_text())
+    assert not analog_bench.FAILED_RUN.search((CASES / "log_finished.txt").read_text())
 
 
 def test_value_of_reads_one_figure_and_fails_without_it():
@@ -355,7 +355,9 @@ def test_timing_deck_keeps_the_header_tolerance():
     options = re.findall(r"^\.option.*$", deck, re.MULTILINE | re.IGNORECASE)
     # the calibrated bench takes the same line, so that the codes agree
     assert options == [analog_bench.TIMING_OPTIONS]
-    assert "method=trap" in options[0] and "reltol" not in options[0]
+    assert "method=gear" in options[0] and "reltol" not in options[0]
+    # the trapezoidal rule stopped on the RF MOSCAP's gate node, and 0.1 ns read 0.4 LSB off
+    assert re.search(r"^tran \S+ \S+ 0 5\.000e-11$", deck, re.MULTILINE)
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" not in ac and "reltol" not in ac
 
