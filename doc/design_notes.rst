@@ -513,8 +513,8 @@ over the logic's 12-cycle window, with one LSB about 11 counts there.
      - 161,236 / 103,098
      - 752 / 529
 
-At the 0.1 ns cap gear sits 2.2 LSB and trap 0.4 LSB from the sums at the
-finest cap, so neither meets the quarter LSB that R14 asks. From 0.05 to
+At the 0.1 ns cap gear sits 2.4 LSB and trap 0.5 to 0.75 LSB from the sums
+at the finest cap, so neither meets the quarter LSB that R14 asks. From 0.05 to
 0.025 ns gear moves by 2.3 and 0.6 counts (0.21 and 0.06 LSB) and trap by 1.3
 and 2.3 counts. Gear at 0.05 ns also ran sample 1's code 8 deck through
 (57,645 points, 329 s), and it does not ring on the RF gate node, so it is the

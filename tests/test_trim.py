@@ -356,7 +356,7 @@ def test_timing_deck_keeps_the_header_tolerance():
     # the calibrated bench takes the same line, so that the codes agree
     assert options == [analog_bench.TIMING_OPTIONS]
     assert "method=gear" in options[0] and "reltol" not in options[0]
-    # the trapezoidal rule stopped on the RF MOSCAP's gate node, and 0.1 ns read 0.4 LSB off
+    # the trapezoidal rule stopped on the RF MOSCAP's gate node, and 0.1 ns read up to 2.4 LSB off
     assert re.search(r"^tran \S+ \S+ 0 5\.000e-11$", deck, re.MULTILINE)
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" not in ac and "reltol" not in ac
