@@ -1710,8 +1710,14 @@ Co-simulation stop in the FM0 pattern
    four half-bits into the pattern, where d_cosim reported 'XSPICE time is
    behind vtime' with both times equal, at an fm0 edge. The earlier runs at
    tt, slow and fast printed the same message nine times at that instant and
-   went on, so the bench can stop there by chance. It is not mended yet and
-   stands in signoff/pending.
+   went on, so the bench can stop there by chance. The clk source has an edge
+   every 250 ns from 125 ns, and the pattern began at 89 µs, so every eighth
+   fm0 edge fell on a clk edge (92.125 µs is the fourth half-bit), and both
+   input bridges handed d_cosim an event at the same instant. The pattern now
+   starts 15.625 ns later. Its edges step by 31.25 ns against the clk's every
+   half-bit, so each stays at least 15.6 ns from a clk edge, which a test
+   checks. The bench now also fails when ngspice reports a stopped transient
+   or the waveform ends before the stop time.
 
 Operating point of the .ac deck
    With the narrower PMOS feedback the trim bench's .ac deck at tt failed its

@@ -6,7 +6,7 @@ it. They worked concrete cases by hand and with Python against the kit's model
 files, without circuit simulation, and the plan was fixed for every finding. A
 second reading of the plan added cases C1 to C3, a review of the first cut
 added R1 to R9, and a review of the later landings added R10 to R16, of which
-R10, R11 and R16 are worked here. The table keeps each failing
+R10, R11, R14 and R16 are worked here. The table keeps each failing
 case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
@@ -227,8 +227,8 @@ case, its severity, the fix and the test or run that now covers it.
        side grows with the group through its length, 0.24 to 0.69 nA per unit
        at tt and at least four times the gate leakage at fast and 85 C. The
        references were sized again at tt against the replica as timed. Partly
-       met: the state-0 spread is within one replica LSB at every corner, the
-       state-1 spread is not.
+       met: with ten copies of iref the state-0 spread is within one replica
+       LSB at tt and slow, and the state-1 spread at tt only.
      - replica_timed prints the timed replica less one eighth of the array at
        codes 4, 8, 16 and 24 in both states and the spread of each state at
        tt, slow and fast, judged by the project's rows replica_spread_0 and
@@ -245,6 +245,17 @@ case, its severity, the fix and the test or run that now covers it.
        oscillator's swing is set by the comparator (R16).
      - osc prints the state-0 gate's mean and ripple at every corner, judged
        by the project's row replica_gate_mean (listed in signoff/pending).
+   * - R14
+     - The timing decks' step settings had not been checked for convergence
+       of the sums that the search compares.
+     - medium
+     - The sums were read at three step caps under gear and trap at tt. At
+       0.1 ns gear sits 2.4 LSB and trap up to 0.75 LSB from 0.025 ns, and
+       trap stopped on the RF MOSCAP's gate node in three runs. The timing
+       decks and the calibrated bench take gear under a 0.05 ns cap, which
+       moves the sums by at most 0.21 LSB when halved.
+     - test_trim and test_calibrated check that both benches take the same
+       method and cap. The runs are in the design notes (Trim bench).
    * - R16
      - The calibrated run costs 6,300 to 9,700 s of CPU, and the period's
        load-independent share of about 40 % makes the count floor need many
@@ -252,10 +263,11 @@ case, its severity, the fix and the test or run that now covers it.
      - high
      - The oscillator's Schmitt trigger now drives one small inverter, and
        five other comparators were tried (design notes). The share stays at
-       33 to 38 %. The timing current rose from seven to ten copies of iref to
-       keep 8.5 counts per LSB at slow with the replica's true LSB, and the
-       window stays at 12 cycles. The cost of the calibrated run is not
-       worked here.
+       33 to 40 %. The timing current rose from seven to ten copies of iref,
+       which the references' periods put at 8.8 counts per LSB at slow, but
+       the timed replica reads 7.8 and the trim bench 6.4 there, and a window
+       long enough would end the calibration after 100 µs. The window stays
+       at 12 cycles. The cost of the calibrated run is not met.
      - osc prints fixed_share_pct, judged by the project's row
        oscillator_fixed_share, and replica_timed prints the counts per LSB
        over the logic's window, judged by oscillator_counts_per_lsb (both
