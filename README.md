@@ -35,7 +35,7 @@ another.
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.014 to 0.107 (codes 10 to 14) over 7 samples, 2 missed; sample 3 stopped at the bench's 30-minute time-out | trim, sign-off run on fc76a4f, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.008 to 0.055 (codes 12 to 16) over samples 2 to 7, sample 4 missed; samples 1 and 8 stopped under trap | trim, sign-off run on 99e0ad2, schematic |
 | trim bench, magnitude difference | printed | 0.018 (tt, code 13), 0.018 (slow, code 17), 0.044 (fast, code 8); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 99e0ad2, and model for the centre, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 99e0ad2 |
@@ -44,27 +44,27 @@ another.
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
-| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | printed, one replica LSB (0.54 fF) planned | 0.35 / 0.97 fF (tt), 0.37 / 0.65 fF (slow), 0.48 / 1.20 fF (fast), state 1 missed | replica_timed, schematic |
-| state-0 replica gate while timed, mean above vss / ripple | 20 mV planned / printed | 62.6 / 435 mV (tt), 115.8 / 595 mV (slow), 12.4 / 351 mV (fast), missed at tt and slow | osc, schematic |
+| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.40 / 0.53 fF (tt), 0.41 / 0.96 fF (slow), 0.76 / 1.24 fF (fast), missed at slow and fast | replica_timed, sign-off run on 99e0ad2, schematic |
+| state-0 replica gate while timed, mean above vss / ripple | 20 mV / printed | 38.4 / 438 mV (tt), 138.2 / 592 mV (slow), 25.2 / 319 mV (fast), missed | osc, sign-off run on 99e0ad2, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 99e0ad2 |
-| oscillator start-up | ≤ 2000 ns | 25.2 to 38.4 ns over tt, slow, fast | osc, sign-off run on fc76a4f |
+| oscillator start-up | ≤ 2000 ns | 26.9 to 46.4 ns over tt, slow, fast | osc, sign-off run on 99e0ad2 |
 | model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on 99e0ad2 (model and schematic) |
 | logic bench around the model | 0 failures | 0 | logic_bench, RTL |
 | reset test | 0 failures | 0 | logic_reset, RTL |
 | slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal, sign-off run on 99e0ad2 |
 | routing violations | 0 | 0 | flow |
-| whole circuit, FM0 half-bits wrong | 0 | 0 at tt, slow and fast | calibrated, run by hand on aee3abe, before the fallback reference and the Schmitt trigger's change |
-| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.030 (tt), 0.031 (slow), 0.142 (fast) | calibrated, run by hand on aee3abe |
+| whole circuit, FM0 half-bits wrong | 0 | 0 at slow and fast, tt stopped at 36.3 µs | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
+| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.018 (slow), 0.094 (fast) | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
 
-The whole-circuit calibrated run keeps 0.1 ns steps, now under the
-trapezoidal rule at trtol 7, which its timing decks share with the trim bench.
-A run costs 8,400 to 8,600 s of CPU on a loaded machine, so its 10-minute
-time-out in the configuration stops it in CI. Run by hand on 2db8dd2
-(schematic) it calibrated in 86.13 µs and followed the FM0 pattern with no
-wrong half-bit at slow (code 17, magnitude difference 0.018) and at fast
-(code 6, 0.094). At tt the trapezoidal rule stopped the transient at 36.3 µs
-with 'timestep too small' at a MOSCAP's internal gate node, as it stopped two
-of the trim bench's mismatch samples.
+The whole-circuit calibrated run and the trim bench's timing decks take gear
+under a 0.05 ns step cap, at which the sums that the search compares move by
+at most 0.21 LSB when the cap is halved. The trapezoidal rule at 0.1 ns was
+cheaper, but it read up to 0.75 LSB off and stopped three runs on a MOSCAP's
+internal gate node. A calibrated run cost 8,400 to 8,600 s of CPU at 0.1 ns on
+a loaded machine, so its 10-minute time-out in the configuration stops it in
+CI. Run by hand on 2db8dd2 (schematic, trap at 0.1 ns) it calibrated in
+86.13 µs and followed the FM0 pattern with no wrong half-bit at slow (code 17,
+magnitude difference 0.018) and at fast (code 6, 0.094).
 
 On this revision the replica's drivers hold their gates with weak biases of
 their own, so the replica is timed as one eighth of the array (design review
