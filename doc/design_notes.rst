@@ -521,6 +521,57 @@ and 2.3 counts. Gear at 0.05 ns also ran sample 1's code 8 deck through
 setting. Its decks take about 1.5 times the points of trap at 0.1 ns. The
 CPU figures come from a machine running up to eight such decks at once.
 
+With that setting the trim bench (``signoff sim signoff/thembs.toml trim
+--corner NAME --samples 0`` on 96bc682, schematic, with its minutes raised in a
+scratch copy of the configuration, four to six runs on the machine) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - array's centre
+     - code found (reachable)
+     - magnitude difference, worst
+     - d (Ω)
+     - separation
+     - absorbed 0 / 1
+     - counts per LSB, visited spans
+     - CPU (s)
+   * - tt
+     - 13.36
+     - 14 (14)
+     - 0.018
+     - +1.06
+     - 0.777
+     - 0.814 / 0.798
+     - 10.0
+     - 1,676
+   * - slow
+     - 16.33
+     - 18 (18, 19)
+     - 0.042
+     - +2.74
+     - 0.762
+     - 0.821 / 0.798
+     - 4.3
+     - 1,931
+   * - fast
+     - 9.95
+     - 9 (9)
+     - 0.020
+     - -1.70
+     - 0.793
+     - 0.786 / 0.804
+     - 11.4
+     - 1,810
+
+Against trap at 0.1 ns the search ends one code higher at every corner (13,
+17 and 8 before), which is the replica's sum rising against the references'
+as the step converges. Fast gains most (0.044 to 0.020), slow loses margin
+(0.018 to 0.042), and tt still ends within an LSB of the centre. The slow
+figure of 4.3 counts per LSB is the span from code 18 to 19. The bench's
+time-out in the configuration is now 60 minutes.
+
 On this revision (replica holds, references sized again, ten copies of iref,
 G = 12, trap in the timing decks) the trim bench gives these figures
 (``signoff sim signoff/thembs.toml trim --corner NAME --samples 0`` on
@@ -1273,6 +1324,44 @@ cap the whole circuit costs about 60 s of CPU per simulated µs once the
 oscillator runs, 6,272 s for the run at tt against the bar of 1,500 s (5,613 s
 at slow and 5,002 s at fast), so the calibrated bench's time-out still stops
 it in CI and its rows stay open.
+
+The cap sets a floor under the whole run, not only where the oscillator runs.
+On 2db8dd2 under trap at 0.1 ns (``signoff sim`` of the calibrated bench with
+its minutes raised in a scratch copy of the configuration, schematic, up to
+nine ngspice runs on the machine) the saved waveform shows these time points
+per µs over the phases of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - slow (points per µs)
+     - fast (points per µs)
+   * - reset and start, 0 to 3 µs
+     - 10,100
+     - 10,300
+   * - reference windows, 3 to 16 µs
+     - 10,231
+     - 10,837
+   * - replica windows, 16 to 87 µs
+     - 14,660 to 14,911
+     - 11,449 to 11,636
+   * - hand-over, FM0 pattern and tail, 87 to 105.6 µs
+     - 10,020 to 10,070
+     - 10,030 to 10,063
+
+The references' windows run at the cap, and the replica's windows add a third
+at slow and a tenth at fast for its gate nodes. Slow ran 1.51 million points
+at 3.08 iterations a point in 8,634 s of CPU, fast 1.29 million at 3.49 in
+8,366 s, at code 17 and code 6. At tt the run stopped at 36.3 µs under trap.
+With the 0.05 ns cap that the step check needs (see Trim bench) the floor
+doubles. A gear run at tt took 2,200 s of CPU for its first 16.7 µs, about
+132 s a simulated µs with four to six runs on the machine, which puts the
+whole run near 14,000 s. The bench's own parts (the clock, reset and fm0
+sources with their pads and buffers, 16 saved nodes, 1 µs of tail and five clk
+cycles before the pattern) hold no oscillating node, and cutting them all
+would save under 4 % of the run. The cost is the circuit's, at 86 µs of
+calibration under a 0.05 ns cap, and the bar of 4,500 s is not met.
 
 Port impedance model
 --------------------
