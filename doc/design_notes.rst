@@ -516,7 +516,8 @@ over the logic's 12-cycle window, with one LSB about 11 counts there.
 At the 0.1 ns cap gear sits 2.4 LSB and trap 0.5 to 0.75 LSB from the sums
 at the finest cap, so neither meets the quarter LSB that R14 asks. From 0.05 to
 0.025 ns gear moves by 2.3 and 0.6 counts (0.21 and 0.06 LSB) and trap by 1.3
-and 2.3 counts. Gear at 0.05 ns also ran sample 1's code 8 deck through
+and 2.3 counts. At code 14, where the search now ends at tt, gear reads +6.4
+counts at 0.05 ns and +5.4 at 0.025 ns (0.08 LSB). Gear at 0.05 ns also ran sample 1's code 8 deck through
 (57,645 points, 329 s), and it does not ring on the RF gate node, so it is the
 setting. Its decks take about 1.5 times the points of trap at 0.1 ns. The
 CPU figures come from a machine running up to eight such decks at once.
