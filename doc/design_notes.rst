@@ -1261,6 +1261,52 @@ repeated with the present deck after the transient.
      - 0.704 / 0.839
      - 9726
 
+On 2db8dd2 (replica holds, ten copies of iref, G = 12, trap at trtol 7 under
+the 0.1 ns cap) the bench ran through ``signoff sim`` with its minutes raised
+in a scratch copy of the configuration, schematic, with up to nine ngspice
+runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibration time (µs)
+     - code (trim bench)
+     - pattern errors
+     - magnitude difference (untrimmed)
+     - absorbed 0 / 1
+     - CPU (s)
+   * - tt
+     - stopped at 36.3 µs
+     - (13)
+     - none
+     - none
+     - none
+     - 3115 until the stop
+   * - slow
+     - 86.13
+     - 17 (17)
+     - 0
+     - 0.018 (0.005)
+     - 0.821 / 0.805
+     - 8634
+   * - fast
+     - 86.13
+     - 6 (8)
+     - 0
+     - 0.094 (0.154)
+     - 0.738 / 0.825
+     - 8366
+
+At tt the transient stopped with 'timestep too small' at a replica MOSCAP's
+internal gate node (see Trim bench). At fast the whole circuit ended two codes
+below the trim bench under the same setting. Both benches read their periods
+under trap at 0.1 ns, which the step check put up to 0.75 LSB off, and the
+trim bench's replica window is a 1 µs sample of the logic's 6 µs, so a
+disagreement of a code or two at fast is within what the two benches' errors
+allow. It has not been run again at the 0.05 ns cap, where the trim bench ends
+at code 9 at fast.
+
 Cost of the calibrated run
 --------------------------
 
