@@ -1300,12 +1300,12 @@ runs on the machine.
 
 At tt the transient stopped with 'timestep too small' at a replica MOSCAP's
 internal gate node (see Trim bench). At fast the whole circuit ended two codes
-below the trim bench under the same setting. Both benches read their periods
-under trap at 0.1 ns, which the step check put up to 0.75 LSB off, and the
-trim bench's replica window is a 1 µs sample of the logic's 6 µs, so a
-disagreement of a code or two at fast is within what the two benches' errors
-allow. It has not been run again at the 0.05 ns cap, where the trim bench ends
-at code 9 at fast.
+below the trim bench under the same setting. The cause is not traced. Both
+benches take the same method and cap, so the step error is common to them.
+The trim bench's replica window is 1 µs of the logic's 6 µs, and the state-0
+gate drifts over the window (design review C3), which was measured only at tt
+(0.67 counts). The whole circuit has not been run to its end at the 0.05 ns
+cap, where the trim bench ends at code 9 at fast.
 
 Cost of the calibrated run
 --------------------------
