@@ -1959,3 +1959,11 @@ Counts per LSB at slow
    to 16) ends the calibration at 97.5 to 109.5 µs against 100 µs, so the
    window stays at G = 12 and the figure stays in signoff/pending with the
    fixed share.
+
+Trapezoidal rule in the timing decks
+   Trap at trtol 7 under the 0.1 ns cap (99e0ad2) cut the trim bench's time
+   points by 41 %, but it stopped mismatch samples 1 and 8 and the calibrated
+   run at tt with 'timestep too small' at a MOSCAP's internal RF gate node,
+   where it rings, and xmu damping did not cure it. The step check then put
+   its sums up to 0.75 LSB off at that cap. The timing decks and the
+   calibrated bench take gear under a 0.05 ns cap (see Trim bench).
