@@ -714,6 +714,15 @@ above 0.05, at 1,170 to 1,440 s of CPU each. Sample 3 did not finish within the
 bench's 30 minutes and gave no value. At cmim_high the search ended at code 22
 (d = +23.1 Ω) and at cmim_low at code 0 (d = -32.5 Ω).
 
+The sign-off run on f02438d (clean-clone CI, gear at the 0.05 ns cap, eight
+jobs at a time) ran all eight samples to their end, at 1,557 to 1,610 s of CPU
+each. They end at codes 10 to 16 with magnitude differences of 0.003 to 0.079,
+and two miss: sample 4 at code 16 (0.055, d = +3.6 Ω) and sample 8 at code 10
+(0.079, d = -6.0 Ω). Sample 8's search reads only 0.54 counts per LSB over a
+span it timed, so its replica barely steps there under that draw. At
+cmim_high the search ends at code 24 (d = +23.1 Ω) and at cmim_low at code 2
+(d = -28.4 Ω).
+
 At tt the search ends at code 12, one to two codes below the array's centre at
 13.4. The replica's count sum does not step evenly with the code (3.75 to 12.5
 counts per LSB between neighbouring codes), because its trickle-held gates
@@ -932,6 +941,21 @@ codes in one state. The target is one replica LSB, 0.54 fF.
      - 2.47, 1.95, 2.14, 1.24
      - 0.76 / 1.24
      - 747
+   * - gear at 0.05 ns, tt
+     - 1.69, 1.88, 1.72, 1.68
+     - 1.91, 1.74, 1.38, 1.25
+     - 0.21 / 0.66
+     - 1,468
+   * - gear at 0.05 ns, slow
+     - 1.66, 1.67, 1.65, 1.24
+     - 1.33, 1.18, 0.93, 0.44
+     - 0.44 / 0.89
+     - 1,530
+   * - gear at 0.05 ns, fast
+     - 3.08, 2.52, 2.39, 2.45
+     - 2.28, 2.24, 1.74, 1.40
+     - 0.69 / 0.88
+     - 1,659
 
 The four figures in each cell are codes 4, 8, 16 and 24. The first row is the
 circuit before this change (c68f996), and the next three are at seven copies of
@@ -942,7 +966,12 @@ state-0 spread was within one LSB at all three corners, and the state-1
 spread was not. At ten copies the state-0 spread is within one LSB at tt and
 slow (0.40 and 0.41 fF) and misses at fast (0.76 fF), and state 1 meets at tt
 only (0.53, 0.96 and 1.24 fF). Over the corners together the state-0 difference
-runs from 1.51 to 4.03 fF, which the references sized at tt do not take up. The
+runs from 1.51 to 4.03 fF, which the references sized at tt do not take up.
+The last three rows are the same circuit with the timing decks under gear at
+the 0.05 ns cap (clean-clone CI on f02438d). State 0 now meets at tt and slow
+(0.21 and 0.44 fF) and misses at fast (0.69 fF), and state 1 misses at every
+corner (0.66, 0.89 and 0.88 fF). The centred references at tt read 74.52 and
+110.58 fF against the 74.86 and 110.65 fF built, within an LSB. The
 high side is what read too much. Back on pbias it gives the spreads of the
 array's holds, while the low side on nlow moves them by about 0.2 fF.
 

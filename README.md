@@ -35,8 +35,8 @@ another.
 |---|---|---|---|
 | separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
 | magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.008 to 0.055 (codes 12 to 16) over samples 2 to 7, sample 4 missed; samples 1 and 8 stopped under trap | trim, sign-off run on 99e0ad2, schematic |
-| trim bench, magnitude difference | printed | 0.018 (tt, code 13), 0.018 (slow, code 17), 0.044 (fast, code 8); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 99e0ad2, and model for the centre, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.003 to 0.079 (codes 10 to 16), samples 4 and 8 missed | trim, sign-off run on f02438d, schematic |
+| trim bench, magnitude difference | printed | 0.018 (tt, code 14), 0.042 (slow, code 18), 0.020 (fast, code 9); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 96bc682 by hand, and model for the centre, schematic |
 | absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 99e0ad2 |
 | calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
@@ -44,7 +44,7 @@ another.
 | core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
 | core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
 | eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
-| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.40 / 0.53 fF (tt), 0.41 / 0.96 fF (slow), 0.76 / 1.24 fF (fast), missed at slow and fast | replica_timed, sign-off run on 99e0ad2, schematic |
+| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.21 / 0.66 fF (tt), 0.44 / 0.89 fF (slow), 0.69 / 0.88 fF (fast), missed in state 1 and at fast in state 0 | replica_timed, sign-off run on f02438d, schematic |
 | state-0 replica gate while timed, mean above vss / ripple | 20 mV / printed | 38.4 / 438 mV (tt), 138.2 / 592 mV (slow), 25.2 / 319 mV (fast), missed | osc, sign-off run on 99e0ad2, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 99e0ad2 |
 | oscillator start-up | ≤ 2000 ns | 26.9 to 46.4 ns over tt, slow, fast | osc, sign-off run on 99e0ad2 |
