@@ -417,9 +417,18 @@ is not the references' slope, and the search's codes are not 16 and 17. On
      - 7.6
      - 6.4
      - 12.3
+   * - timed replica, gear at 0.05 ns (f02438d)
+     - 11.60
+     - 7.77
+     - 14.76
+   * - trim bench, gear at 0.05 ns (96bc682, by hand)
+     - 10.0
+     - 4.3
+     - 11.4
 
-Slow misses the floor of 8.5 on both benches. Counts per LSB scale with G, so
-the trim bench's 6.4 needs G = 16 and the timed replica's 7.78 needs G = 14.
+The first two rows are trap at the 0.1 ns cap. Slow misses the floor of 8.5
+on both benches under either setting. Counts per LSB scale with G, so the trim
+bench's 6.4 needs G = 16 and the timed replica's 7.78 needs G = 14.
 The calibration takes 27 + 12 G cycles of 500 ns, 97.5 µs at G = 14 and
 109.5 µs at G = 16, against the specification's 100 µs, so the window alone
 cannot reach the floor at slow inside the calibration time. It needs a
@@ -1984,7 +1993,9 @@ Counts per LSB at slow
    with the 12-cycle window (7537685) were chosen from the references'
    periods, which promised 8.8 counts per LSB at slow. The sign-off run on
    99e0ad2 read 7.78 on the timed replica and 6.4 over the trim bench's
-   visited spans at slow. A window long enough for the floor at slow (G = 14
+   visited spans at slow, and under gear at the 0.05 ns cap the timed
+   replica reads 7.77 (f02438d) and the trim bench 4.3 over the span from
+   code 18 to 19 (96bc682). A window long enough for the floor at slow (G = 14
    to 16) ends the calibration at 97.5 to 109.5 µs against 100 µs, so the
    window stays at G = 12 and the figure stays in signoff/pending with the
    fixed share.
