@@ -1345,6 +1345,49 @@ gate drifts over the window (design review C3), which was measured only at tt
 (0.67 counts). The whole circuit has not been run to its end at the 0.05 ns
 cap, where the trim bench ends at code 9 at fast.
 
+At tt a gear run at the 0.05 ns cap (96bc682, ``signoff sim`` with the
+bench's minutes raised in a scratch copy of the configuration, schematic) went
+past 36.3 µs, where trap had stopped, and was stopped by hand before its end
+for lack of time. The logic's window counts against the trim bench's own decks
+at tt read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - load
+     - whole circuit (counts)
+     - trim bench (counts)
+   * - 0 / 1
+     - C_ref0 / C_ref1
+     - 1669 / 1298
+     - 1668.5 / 1297.8
+   * - 2 / 3
+     - code 16, state 0 / 1
+     - 1654 / 1289
+     - 1657.8 / 1289.5
+   * - 4 / 5
+     - code 8, state 0 / 1
+     - 1718 / 1326
+     - 1718.4 / 1324.3
+   * - 6 / 7
+     - code 12, state 0 / 1
+     - 1686 / 1307
+     - 1687.4 / 1307.9
+
+The references agree within half a count, and the trial codes follow the trim
+bench's search (16, 8, 12). The state-0 windows read up to 3.8 counts fewer
+in the whole circuit. A timing deck with a whole 6 µs window after a 0.5 µs
+boost at code 16 (by hand, 1,618 s of CPU) reads 1653.9 in state 0 and 1289.7
+in state 1, as the whole circuit does. Its state-0 period rises by about
+0.005 ns every microsecond over the whole window (7.244 to 7.270 ns), because
+the state-0 gate keeps climbing as it rectifies the triangle (design review
+R11), while the state-1 period settles within the first microsecond. The trim
+bench takes the rest of the window at the period of its first microsecond's
+end, so it reads state 0 up to 0.35 LSB high at tt. This is where the two
+benches' codes can part, and a state-0 window simulated whole would cost the
+trim bench about three times its time points.
+
 Cost of the calibrated run
 --------------------------
 
