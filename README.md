@@ -95,13 +95,13 @@ typical corner through `signoff sim`:
 
 It stops at the bench's 10-minute time-out, because a whole run takes about
 2 hours of CPU. `make trim` runs the trim bench at the typical corner (about
-16 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
+28 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
 `make model` the model bench (1 minute), `make osc`, `make settle` and
 `make power` the deck benches, `make flow` the OpenROAD flow of the logic
 (4 minutes), `make layout` the core's GDS, `make core` its drc, lvs, pex
 and reactance rows (2 minutes), `make replica_match` the replica against the
 array, `make replica_timed` the timed replica against one eighth of the array
-(about 16 minutes), and `make logic-bench` and `make logic-reset` the logic's own
+(about 25 minutes), and `make logic-bench` and `make logic-reset` the logic's own
 benches in Icarus.
 
 Run the tests (the benches' measurement code, the reflection script, the model
