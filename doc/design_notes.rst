@@ -1374,9 +1374,21 @@ at tt read as follows.
      - code 12, state 0 / 1
      - 1686 / 1307
      - 1687.4 / 1307.9
+   * - 8 / 9
+     - code 14, state 0 / 1
+     - 1670 / 1300
+     - 1673.4 / 1299.2
+   * - 10 / 11
+     - code 15, state 0 / 1
+     - 1662 / 1293
+     - 1665.6 / 1291.7
 
-The references agree within half a count, and the trial codes follow the trim
-bench's search (16, 8, 12). The state-0 windows read up to 3.8 counts fewer
+The run was stopped by hand at 86.8 µs, after the twelfth window and before
+the pattern. The references agree within half a count, and the trial codes
+follow the trim bench's search (16, 8, 12, 14, 15). Against the references'
+sum of 2967 the replica reads 2943, 3044, 2993, 2970 and 2955, so the logic
+keeps code 14, as the trim bench does, though the code was read from these
+counts and not from the end of the run. The state-0 windows read up to 3.8 counts fewer
 in the whole circuit. A timing deck with a whole 6 µs window after a 0.5 µs
 boost at code 16 (by hand, 1,618 s of CPU) reads 1653.9 in state 0 and 1289.7
 in state 1, as the whole circuit does. Its state-0 period rises by about
