@@ -180,6 +180,9 @@ def run_ngspice(folder, name, text):
     output = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck}, see {log}")
+    failure = FAILED_RUN.search(output)
+    if failure:
+        raise BenchError(f"ngspice stopped on {name}: {failure.group(0)}, see {log}")
     return output
 
 

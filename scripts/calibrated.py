@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import fm0  # noqa: E402
 import reflection  # noqa: E402
-from analog_bench import (BenchError, FAILED_RUN, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
+from analog_bench import (BenchError, TRIM_NODES, SOURCE_RESISTANCE, antenna_lines,  # noqa: E402
                           common_includes, environment, pwl, run_ngspice, rusage_value,
                           spiceinit, supply_lines, value_of)
 import analog_bench  # noqa: E402
@@ -173,9 +173,6 @@ def main():
                     str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
 
     output = run_ngspice(folder, "transient", transient_deck(env, image))
-    failure = FAILED_RUN.search(output)
-    if failure:
-        raise BenchError(f"the transient stopped: {failure.group(0)}")
     points = rusage_value(output, "Transient timepoints")
     iterations = rusage_value(output, "Transient iterations")
     release = value_of(output, "release_time")

@@ -281,9 +281,6 @@ class Periods:
         text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
                            first_state)
         output = bench.run_ngspice(self.folder, name, text)
-        failure = bench.FAILED_RUN.search(output)
-        if failure:
-            raise bench.BenchError(f"ngspice stopped on {name}: {failure.group(0)}")
         plan = window_plan(loads)
         times, values = read_clock(clock_file)
         found = periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import sys
@@ -87,6 +88,30 @@ def test_missing_rusage_fails():
 def test_stopped_transient_is_seen():
     assert analog_bench.FAILED_RUN.search((CASES / "log_stopped.txt").read_text())
     assert not analog_bench.FAILED_RUN.search((CASES / "log_finished.txt").read_text())
+
+
+def fake_ngspice(folder, log):
+    """An ngspice on PATH that prints a stored log and exits with 0."""
+    binary = folder / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{log}'\n")
+    script.chmod(0o755)
+    return binary
+
+
+def test_run_ngspice_fails_on_a_stopped_transient(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, CASES / "log_stopped.txt")
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    with pytest.raises(analog_bench.BenchError, match="(?i)timestep too small"):
+        analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n")
+
+
+def test_run_ngspice_passes_a_finished_transient(tmp_path, monkeypatch):
+    binary = fake_ngspice(tmp_path, CASES / "log_finished.txt")
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    output = analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n")
+    assert "Transient timepoints" in output
 
 
 def test_value_of_reads_one_figure_and_fails_without_it():
@@ -276,8 +301,6 @@ class FakeNgspice:
         if self.broken == "stale" and name == "code08":
             return log
         write_clock(clock_file, plan, stop_early=self.broken == "short" and name == "code08")
-        if self.broken == "stopped" and name == "code08":
-            return (CASES / "log_stopped.txt").read_text()
         return log
 
 
@@ -316,7 +339,7 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     assert len(fake.decks) == len(set(fake.decks))
 
 
-@pytest.mark.parametrize("broken", ["short", "stopped", "stale", "ac"])
+@pytest.mark.parametrize("broken", ["short", "stale", "ac"])
 def test_whole_bench_fails_on_a_broken_run(bench_folder, monkeypatch, broken):
     if broken == "stale":
         # a waveform left from an earlier run must not stand in for this one's
