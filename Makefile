@@ -24,8 +24,16 @@ logic-bench:
 unit_cv settle osc power replica_match replica_timed model:
 	$(SIM) $@ --corner $(CORNER)
 
-trim calibrated:
+trim:
 	$(SIM) $@ --corner $(CORNER) --samples 0
+
+# signoff prints a bench's lines when it ends, so the logic's window counts are followed in
+# the bench's own log while it runs
+calibrated:
+	rm -rf build/calibrated
+	$(SIM) $@ --corner $(CORNER) --samples 0 --out build/calibrated & \
+	tail --pid=$$! -n +1 -F build/calibrated/spec/calibrated/$(CORNER)/command.log 2>/dev/null; \
+	wait $$!
 
 # the whole circuit with nothing driving iref, outside the sign-off run
 iref-open:

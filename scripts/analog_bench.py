@@ -26,6 +26,9 @@ TIMING_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
 TIMING_STEP = 0.05e-9
 
 
+# seconds between reads of a long run's log
+PROGRESS_INTERVAL = 10
+
 # an ngspice transient that stopped before its end still exits with 0
 FAILED_RUN = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
@@ -170,20 +173,42 @@ cosc_clk_load osc_clk 0 2f
 """
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, progress=None):
+    """Run one deck in its folder. Matches of progress in the log are printed as they come,
+    for a long run."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
+    command = ["ngspice", "-b", deck.name]
+    if progress:
+        command = ["stdbuf", "-oL"] + command
+    printed = 0
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
+        run = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        while progress:
+            try:
+                run.wait(timeout=PROGRESS_INTERVAL)
+                break
+            except subprocess.TimeoutExpired:
+                printed = print_progress(log.read_text(errors="replace"), progress, printed)
+        returncode = run.wait()
     output = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
+    if progress:
+        print_progress(output, progress, printed)
+    if returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", output, re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck}, see {log}")
     failure = FAILED_RUN.search(output)
     if failure:
         raise BenchError(f"ngspice stopped on {name}: {failure.group(0)}, see {log}")
     return output
+
+
+def print_progress(output, progress, printed):
+    """Print the matches of progress after the first printed ones, and return their count."""
+    found = progress.findall(output)
+    for line in found[printed:]:
+        print(line, flush=True)
+    return len(found)
 
 
 def value_of(output, name):

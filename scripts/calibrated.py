@@ -49,6 +49,7 @@ HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
+WINDOW_LINE = re.compile(r"window \d+ count \d+ code \d+ at \d+ ns")
 EDGE = 1e-9
 PAD_CAPACITANCE = "0.5p"
 # The kit's PSP models have no iteration limiting, and a small device's charge is below
@@ -104,13 +105,15 @@ cpad_fm0 fm0_pin 0 {PAD_CAPACITANCE}
 xfm0_in fm0 fm0_pin vdd 0 sg13g2_buf_1
 
 * calibration logic in Icarus
+* The image is named from the run folder, where ngspice starts, because ngspice lowercases
+* the .model line and a path with capitals then names no file.
 * One threshold on the input bridge. Between two thresholds the bridge gives the logic an
 * unknown level, and Icarus takes both 0 to x and x to 1 as a rising edge, so an edge that a
 * time point caught half way counted twice on clk and on osc_clk.
 abridge_in [clk rst_n fm0 osc_clk] [d_clk d_rst_n d_fm0 d_osc_clk] logic_in
 .model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=10p fall_delay=10p
 alogic [d_clk d_rst_n d_fm0 d_osc_clk] [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] calibration
-.model calibration d_cosim simulation="ivlng" sim_args=["{image}"]
+.model calibration d_cosim simulation="ivlng" sim_args=["{pathlib.Path(image).name}"]
 abridge_out [d_state d_boost d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_osc_en d_sel1 d_sel0 d_cal_done d_cal_fault] [state boost trim4 trim3 trim2 trim1 trim0 osc_en sel1 sel0 cal_done cal_fault] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
@@ -145,8 +148,8 @@ def ac_deck(env, code):
 
 def window_counts(output):
     """The logic's window counts as its co-simulation wrapper prints them."""
-    return [(int(window), int(count), int(code)) for window, count, code in
-            re.findall(r"window (\d+) count (\d+) code (\d+) at \d+ ns", output)]
+    return [tuple(int(field) for field in re.findall(r"\d+", line)[:3])
+            for line in WINDOW_LINE.findall(output)]
 
 
 def read_gate(path):
@@ -172,7 +175,7 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "thembs_cal.sv"),
                     str(ROOT / "benches" / "thembs_cal_cosim.sv")], check=True)
 
-    output = run_ngspice(folder, "transient", transient_deck(env, image))
+    output = run_ngspice(folder, "transient", transient_deck(env, image), progress=WINDOW_LINE)
     points = rusage_value(output, "Transient timepoints")
     iterations = rusage_value(output, "Transient iterations")
     release = value_of(output, "release_time")

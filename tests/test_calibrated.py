@@ -1,3 +1,4 @@
+import os
 import pathlib
 import sys
 
@@ -69,3 +70,35 @@ def test_no_fm0_edge_meets_a_clk_edge(start):
         edge = start + index * calibrated.HALF_BIT - calibrated.CLOCK_PERIOD / 4
         phase = edge % half_period
         assert min(phase, half_period - phase) > 15e-9
+
+
+def test_logic_image_is_named_without_its_folder():
+    # ngspice lowercases the .model line, so a folder with capitals would name no file
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_DIR": ".",
+           "SIGNOFF_VDD": "1.2"}
+    deck = calibrated.transient_deck(env, pathlib.Path("/tmp/Run Folder/Tt/thembs_cal.vvp"))
+    model = next(line for line in deck.splitlines() if "d_cosim" in line)
+    assert 'sim_args=["thembs_cal.vvp"]' in model
+
+
+def test_window_lines_are_printed_once_as_they_come(capsys):
+    text = (CASES / "windows_log.txt").read_text()
+    half = text[:len(text) // 2]
+    printed = analog_bench.print_progress(half, calibrated.WINDOW_LINE, 0)
+    printed = analog_bench.print_progress(text, calibrated.WINDOW_LINE, printed)
+    lines = capsys.readouterr().out.splitlines()
+    assert printed == 12
+    assert [int(line.split()[1]) for line in lines] == list(range(12))
+
+
+def test_run_ngspice_prints_the_window_lines(tmp_path, monkeypatch, capsys):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    (binary / "ngspice").write_text(f"#!/bin/sh\ncat '{CASES / 'windows_log.txt'}'\n")
+    (binary / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+    output = analog_bench.run_ngspice(tmp_path, "transient", "* deck\n.end\n",
+                                      progress=calibrated.WINDOW_LINE)
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 12 and lines[0].startswith("window 0 count 689")
+    assert calibrated.window_counts(output)[-1] == (11, 690, 27)
