@@ -1503,6 +1503,109 @@ cycles before the pattern) hold no oscillating node, and cutting them all
 would save under 4 % of the run. The cost is the circuit's, at 86 µs of
 calibration under a 0.05 ns cap, and the bar of 4,500 s is not met.
 
+Three more kinds of attempt were made on the step and on the cost of a point,
+all on the circuit of f02438d (unchanged since), run by hand at tt. The step
+settings ran on the trim bench's reference deck, which times both references
+and code 16 in each state over 3.9 µs. The compared sum is code 16's two
+windows less the references' in counts, and one LSB there is 11.6 counts. The
+CPU figures were taken with four to nine runs on the machine, so the points
+are the figure to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - points
+     - iterations a point
+     - CPU (s)
+     - compared sum
+     - off from gear at 0.025 ns (LSB)
+   * - gear, 0.025 ns cap
+     - 161,236
+     - 2.79
+     - 752
+     - -19.60
+     - 0
+   * - gear, 0.05 ns cap (the benches)
+     - 88,657
+     - 3.03
+     - 433
+     - -18.99
+     - 0.05
+   * - gear, 0.07 ns cap
+     - 69,657
+     - 3.26
+     - 370
+     - -26.13
+     - 0.56
+   * - gear, 0.1 ns cap
+     - 57,187
+     - 3.57
+     - 335
+     - -45.96
+     - 2.27
+   * - gear, 0.1 ns cap, chgtol 1e-16
+     - 126,064
+     - 3.13
+     - 631
+     - -22.22
+     - 0.23
+   * - gear, 0.1 ns cap, chgtol 1e-17
+     - 169,906
+     - 2.94
+     - 782
+     - -19.86
+     - 0.02
+   * - gear, 0.2 ns cap, chgtol 1e-17
+     - 161,893
+     - 2.97
+     - 754
+     - -18.81
+     - 0.07
+   * - gear, 0.1 ns cap, trtol 1, chgtol 1e-16
+     - 217,994
+     - 2.88
+     - 940
+     - -20.09
+     - 0.04
+   * - trap, 0.1 ns cap, chgtol 1e-16
+     - 92,263
+     - 3.20
+     - 477
+     - -25.22
+     - 0.48
+   * - trap, 0.025 ns cap
+     - 156,546
+     - 2.77
+     - 718
+     - -18.51
+     - 0.09
+
+Each period reads about one time step short per comparator flip (ref0 at
+7.03, 7.19 and 7.25 ns for caps of 0.1, 0.05 and 0.025 ns), because a flip
+taken inside one step reverses the ramp from that step's start. The error is
+nearly common to all loads, so the compared sums converge long before the
+periods do. A chgtol low enough for the truncation error to see the flip coming
+(1e-17 C) does converge at a looser cap, but it spends its points at every flip
+and takes 1.8 to 1.9 times the points of the plain 0.05 ns cap. No setting
+tried holds the sums within a quarter of an LSB with fewer points than gear at
+0.05 ns.
+
+The cost of a point was then measured on the first 0.6 µs of the same deck at
+gear and 0.05 ns, with the machine otherwise idle: 13,815 points, 2.79
+iterations a point and 49.2 s, of which 83 % is the devices' load. A profile of
+that run puts 49 % of the CPU in the kit's psp103 model, 12 % in psp103_nqs
+(the 26 rfmode MOSCAPs), 15 % in the maths library that both call, and 22 % in
+ngspice itself. ngspice's bypass option (53.9 s, the same points and
+iterations) and the kit's models compiled again by OpenVAF for this machine's
+processor rather than a generic one (52.2 s) both ran slower. The kit's
+shipped models are the generic build, byte for byte. The cost of a point is
+therefore the count of PSP instances, 315 in the calibrated deck (86 in the
+oscillator with its decode cells, 119 in the twelve array and replica drivers,
+26 in the core), and the run's cost is that times 20,000 points per simulated
+µs over 105.6 µs. Neither the integration method, the step, the model build
+nor the bench's own parts gives the three times that the bar needs.
+
 Port impedance model
 --------------------
 
