@@ -6,7 +6,7 @@ it. They worked concrete cases by hand and with Python against the kit's model
 files, without circuit simulation, and the plan was fixed for every finding. A
 second reading of the plan added cases C1 to C3, a review of the first cut
 added R1 to R9, and a review of the later landings added R10 to R16, of which
-R10, R11, R14 and R16 are worked here. The table keeps each failing
+R10, R11, R14 and R16 are worked here and R15 is open. The table keeps each failing
 case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
@@ -253,9 +253,25 @@ case, its severity, the fix and the test or run that now covers it.
        0.1 ns gear sits 2.4 LSB and trap up to 0.75 LSB from 0.025 ns, and
        trap stopped on the RF MOSCAP's gate node in three runs. The timing
        decks and the calibrated bench take gear under a 0.05 ns cap, which
-       moves the sums by at most 0.21 LSB when halved.
+       moves the sums by at most 0.21 LSB when halved. That cap costs 20,000
+       points per simulated µs. A chgtol of 1e-17 holds the sums within 0.07
+       LSB at a 0.2 ns cap, but with 1.8 times the points, and gear at 0.07 ns
+       reads 0.56 LSB off, so no cheaper setting was found (design notes, Cost
+       of the calibrated run).
      - test_trim and test_calibrated check that both benches take the same
        method and cap. The runs are in the design notes (Trim bench).
+   * - R15
+     - Magic's netlist of the drawn core has 1,714 PSP instances where the
+       schematic has 26, so a bench that holds it costs about seven times as
+       much.
+     - high
+     - Not worked yet. The calibrated deck holds 315 PSP instances with the
+       schematic core, and a point of the trim bench's reference deck costs
+       about 3.6 ms on an idle machine, so
+       the core's netlist must be reduced to about the schematic's count
+       before any timing bench can hold it.
+     - The calibrated bench prints points_per_us and iterations_per_point.
+       Listed as open in signoff/pending (drawn_core).
    * - R16
      - The calibrated run costs 6,300 to 9,700 s of CPU, and the period's
        load-independent share of about 40 % makes the count floor need many
