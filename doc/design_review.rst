@@ -267,9 +267,8 @@ case, its severity, the fix and the test or run that now covers it.
      - high
      - Not worked yet. The calibrated deck holds 315 PSP instances with the
        schematic core, and a point of the trim bench's reference deck costs
-       about 3.6 ms on an idle machine, so
-       the core's netlist must be reduced to about the schematic's count
-       before any timing bench can hold it.
+       about 3.6 ms on an idle machine, so the core's netlist must be reduced
+       to about the schematic's count before any timing bench can hold it.
      - The calibrated bench prints points_per_us and iterations_per_point.
        Listed as open in signoff/pending (drawn_core).
    * - R16
