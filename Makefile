@@ -27,11 +27,16 @@ unit_cv settle osc power replica_match replica_timed model:
 trim:
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
-# signoff prints a bench's lines when it ends, so the logic's window counts are followed in
-# the bench's own log while it runs
-calibrated:
+# A whole calibrated run takes hours, so this run takes a copy of the configuration whose
+# time-out for that bench is 480 minutes. signoff prints a bench's lines when it ends, so the
+# logic's window counts are followed in the bench's own log while it runs.
+build/calibrated.toml: $(CONFIG)
+	mkdir -p build
+	sed '/^name = "calibrated"/,/^minutes/ s/^minutes = .*/minutes = 480/' $< > $@
+
+calibrated: build/calibrated.toml
 	rm -rf build/calibrated
-	$(SIM) $@ --corner $(CORNER) --samples 0 --out build/calibrated & \
+	signoff sim build/calibrated.toml $@ --corner $(CORNER) --samples 0 --out build/calibrated & \
 	tail --pid=$$! -n +1 -F build/calibrated/spec/calibrated/$(CORNER)/command.log 2>/dev/null; \
 	wait $$!
 
