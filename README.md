@@ -60,9 +60,11 @@ The whole-circuit calibrated run and the trim bench's timing decks take gear
 under a 0.05 ns step cap, at which the sums that the search compares move by
 at most 0.21 LSB when the cap is halved. The trapezoidal rule at 0.1 ns was
 cheaper, but it read up to 0.75 LSB off and stopped three runs on a MOSCAP's
-internal gate node. A calibrated run cost 8,400 to 8,600 s of CPU at 0.1 ns on
-a loaded machine, so its 10-minute time-out in the configuration stops it in
-CI. Run by hand on 2db8dd2 (schematic, trap at 0.1 ns) it calibrated in
+internal gate node. At the 0.05 ns cap a calibrated run costs 10,000 to
+14,000 s of CPU, against the bar of 4,500 s, and no step setting, model build
+or cut of the bench's own parts tried so far makes it three times cheaper
+(design notes, Cost of the calibrated run), so its 10-minute time-out in the
+configuration stops it in CI. Run by hand on 2db8dd2 (schematic, trap at 0.1 ns) it calibrated in
 86.13 µs and followed the FM0 pattern with no wrong half-bit at slow (code 17,
 magnitude difference 0.018) and at fast (code 6, 0.094).
 
@@ -93,8 +95,14 @@ typical corner through `signoff sim`:
 
     python3 -m pip install numpy scipy pytest && make calibrated
 
-It stops at the bench's 10-minute time-out, because a whole run takes about
-2 hours of CPU. `make trim` runs the trim bench at the typical corner (about
+It runs a copy of the configuration whose time-out for that bench is eight
+hours, and while it runs it prints the logic's window counts from the bench's
+own log as they come, one line for every 6.5 µs of simulated time with the
+window's edge count and the code under trial. A whole run at tt is 105.6 µs
+of simulated time at about 95 s of CPU per µs on an otherwise idle machine and
+130 to 150 s with other runs beside it, so it takes three to four hours on one
+core. The sign-off configuration keeps the bench's 10-minute time-out, so CI
+gives it no figure (see `signoff/pending`). `make trim` runs the trim bench at the typical corner (about
 28 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
 `make model` the model bench (1 minute), `make osc`, `make settle` and
 `make power` the deck benches, `make flow` the OpenROAD flow of the logic
