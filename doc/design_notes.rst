@@ -1400,6 +1400,55 @@ end, so it reads state 0 up to 0.35 LSB high at tt. This is where the two
 benches' codes can part, and a state-0 window simulated whole would cost the
 trim bench about three times its time points.
 
+The bench was run by hand again on be4aa44 at tt and slow (gear at the 0.05 ns
+cap, the FM0 pattern 15.625 ns later, ``signoff sim`` with the bench's minutes
+raised in a scratch copy of the configuration, schematic). The runs shared the
+machine with a CI run for an hour, niced, and were stopped by hand when this
+revision closed. At tt the logic read the same counts as the run above, count
+for count, up to window 9. At slow it reached window 10 at 80.4 µs, before the
+pattern, so the moved pattern has still not been shown past the stop at 92.126
+µs. Its counts against the trim bench's at slow (96bc682, same circuit)
+follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window
+     - load
+     - whole circuit (counts)
+     - trim bench (counts)
+   * - 0 / 1
+     - C_ref0 / C_ref1
+     - 1121 / 853
+     - 1120.6 / 852.3
+   * - 2 / 3
+     - code 16, state 0 / 1
+     - 1126 / 863
+     - 1127.5 / 862.3
+   * - 4 / 5
+     - code 24, state 0 / 1
+     - 1085 / 839
+     - 1088.1 / 839.5
+   * - 6 / 7
+     - code 20, state 0 / 1
+     - 1107 / 852
+     - 1107.6 / 850.2
+   * - 8 / 9
+     - code 18, state 0 / 1
+     - 1115 / 856
+     - 1117.0 / 857.1
+
+The trial codes are 16, 24, 20, 18 and 17. At code 18 the whole circuit reads
+1971 against the references' 1974 and drops the bit, where the trim bench
+reads 1974.1 against 1972.9 and keeps it. Its state-0 window reads 2 counts
+fewer and its references one more, which is the trim bench's state-0 sample of
+its first microsecond again (see above), about half an LSB at slow where the
+search's spans give about 4.3 counts per LSB. Code 17's state-0 window read
+1121, and with a state-1 count between code 18's 856 and code 16's 863 its sum
+lies 3 to 10 counts above the references', so the whole circuit would end at
+code 17 against the trim bench's 18 (estimated from those counts, since the
+run stopped before window 11).
+
 Cost of the calibrated run
 --------------------------
 

@@ -55,6 +55,7 @@ another.
 | routing violations | 0 | 0 | flow |
 | whole circuit, FM0 half-bits wrong | 0 | 0 at slow and fast, tt stopped at 36.3 µs | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
 | whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.018 (slow), 0.094 (fast) | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
+| whole circuit under gear at 0.05 ns, code from the logic's window counts | the trim bench's code | 14 at tt (trim bench 14), 17 estimated at slow (trim bench 18) | calibrated, schematic, run by hand on 96bc682 (tt) and be4aa44 (slow), stopped before the pattern |
 
 The whole-circuit calibrated run and the trim bench's timing decks take gear
 under a 0.05 ns step cap, at which the sums that the search compares move by
