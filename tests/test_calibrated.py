@@ -1,4 +1,3 @@
-import os
 import pathlib
 import sys
 
@@ -91,12 +90,8 @@ def test_window_lines_are_printed_once_as_they_come(capsys):
     assert [int(line.split()[1]) for line in lines] == list(range(12))
 
 
-def test_run_ngspice_prints_the_window_lines(tmp_path, monkeypatch, capsys):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    (binary / "ngspice").write_text(f"#!/bin/sh\ncat '{CASES / 'windows_log.txt'}'\n")
-    (binary / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+def test_run_ngspice_prints_the_window_lines(tmp_path, fake_ngspice, capsys):
+    fake_ngspice(CASES / "windows_log.txt")
     output = analog_bench.run_ngspice(tmp_path, "transient", "* deck\n.end\n",
                                       progress=calibrated.WINDOW_LINE)
     lines = capsys.readouterr().out.splitlines()

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import re
 import sys
@@ -90,26 +89,14 @@ def test_stopped_transient_is_seen():
     assert not analog_bench.FAILED_RUN.search((CASES / "log_finished.txt").read_text())
 
 
-def fake_ngspice(folder, log):
-    """An ngspice on PATH that prints a stored log and exits with 0."""
-    binary = folder / "bin"
-    binary.mkdir()
-    script = binary / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{log}'\n")
-    script.chmod(0o755)
-    return binary
-
-
-def test_run_ngspice_fails_on_a_stopped_transient(tmp_path, monkeypatch):
-    binary = fake_ngspice(tmp_path, CASES / "log_stopped.txt")
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+def test_run_ngspice_fails_on_a_stopped_transient(tmp_path, fake_ngspice):
+    fake_ngspice(CASES / "log_stopped.txt")
     with pytest.raises(analog_bench.BenchError, match="(?i)timestep too small"):
         analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n")
 
 
-def test_run_ngspice_passes_a_finished_transient(tmp_path, monkeypatch):
-    binary = fake_ngspice(tmp_path, CASES / "log_finished.txt")
-    monkeypatch.setenv("PATH", f"{binary}:{os.environ['PATH']}")
+def test_run_ngspice_passes_a_finished_transient(tmp_path, fake_ngspice):
+    fake_ngspice(CASES / "log_finished.txt")
     output = analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n")
     assert "Transient timepoints" in output
 
