@@ -205,7 +205,7 @@ def run_ngspice(folder, name, text, progress=None):
 
 def print_progress(output, progress, printed):
     """Print the matches of progress after the first printed ones, and return their count."""
-    found = progress.findall(output)
+    found = [match.group(0) for match in progress.finditer(output)]
     for line in found[printed:]:
         print(line, flush=True)
     return len(found)

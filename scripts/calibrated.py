@@ -49,7 +49,7 @@ HALF_BIT = 781.25e-9
 # data bits of the FM0 pattern: a run of zeros between ones
 PATTERN_BITS = [1, 0, 1, 1, 0, 0, 0, 0, 0, 1]
 RESET_CODE = 16
-WINDOW_LINE = re.compile(r"window \d+ count \d+ code \d+ at \d+ ns")
+WINDOW_LINE = re.compile(r"window (\d+) count (\d+) code (\d+) at \d+ ns")
 EDGE = 1e-9
 PAD_CAPACITANCE = "0.5p"
 # The kit's PSP models have no iteration limiting, and a small device's charge is below
@@ -148,8 +148,8 @@ def ac_deck(env, code):
 
 def window_counts(output):
     """The logic's window counts as its co-simulation wrapper prints them."""
-    return [tuple(int(field) for field in re.findall(r"\d+", line)[:3])
-            for line in WINDOW_LINE.findall(output)]
+    return [(int(window), int(count), int(code)) for window, count, code in
+            WINDOW_LINE.findall(output)]
 
 
 def read_gate(path):
