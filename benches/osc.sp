@@ -1,4 +1,4 @@
-* THEMBS oscillator: start-up, the period of each load and the counts per LSB
+* THEMBS oscillator: start-up, the period of each load and the fixed share
 .include spice/thembs_bias.sp
 .include spice/thembs_osc.sp
 .include spice/thembs_driver.sp
@@ -10,21 +10,16 @@ voscillator vdd_osc 0 {vdd}
 iref vdd iref 1u
 cpad_iref iref 0 1p
 
-* enable at 250 ns with C_ref0, then C_ref1, the replica at code 16 in state 0 and state 1,
-* at code 17 in state 1 and state 0, and sel 11
+* enable at 250 ns with C_ref0, then C_ref1, and the replica at code 16 in state 0 and
+* state 1
 * Boost gives the replica drivers their edge current while the replica settles, before
 * enable and in the first 100 ns of each replica window, and is low while a load is timed.
 venable enable_source 0 pwl(0 0 250n 0 251n {vdd})
 vboost boost_source 0 pwl(0 {vdd} 150n {vdd} 151n 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0
-+ 3300n 0 3301n {vdd} 3400n {vdd} 3401n 0 4300n 0 4301n {vdd} 4400n {vdd} 4401n 0
-+ 5300n 0 5301n {vdd} 5400n {vdd} 5401n 0)
-vstate state_source 0 pwl(0 0 3300n 0 3301n {vdd} 5300n {vdd} 5301n 0)
-vcode0 code0_source 0 pwl(0 0 4300n 0 4301n {vdd})
-vsel0 sel0_source 0 pwl(0 {vdd} 1300n {vdd} 1301n 0 6300n 0 6301n {vdd})
-vsel1 sel1_source 0 pwl(0 0 1300n 0 1301n {vdd} 2300n {vdd} 2301n 0 6300n 0 6301n {vdd})
-rcode0 code0_source code0_pin 1k
-xcode0_buffer code0 code0_pin vdd 0 sg13g2_buf_1
-xcode0_invert code0_b code0 vdd 0 sg13g2_inv_2
++ 3300n 0 3301n {vdd} 3400n {vdd} 3401n 0)
+vstate state_source 0 pwl(0 0 3300n 0 3301n {vdd})
+vsel0 sel0_source 0 pwl(0 {vdd} 1300n {vdd} 1301n 0)
+vsel1 sel1_source 0 pwl(0 0 1300n 0 1301n {vdd} 2300n {vdd} 2301n 0)
 renable enable_source enable_pin 1k
 rboost boost_source boost_pin 1k
 rstate state_source state_pin 1k
@@ -38,7 +33,7 @@ xstate_invert state_b state vdd 0 sg13g2_inv_2
 xsel0_buffer sel0 sel0_pin vdd 0 sg13g2_buf_1
 xsel1_buffer sel1 sel1_pin vdd 0 sg13g2_buf_1
 
-* code 16, bit 0 from its own source
+* code 16
 rhigh vdd high_pin 1k
 rlow low_pin 0 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
@@ -50,7 +45,7 @@ xclock_load clock_out osc_clk vdd 0 sg13g2_buf_1
 
 * replica drivers, one eighth of each array group's
 xdrive_rep_base state_b rep_base boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={63/504} l_phold=1u m_phold=2
-xdrive_rep_trim0 code0_b rep_trim0 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={1/504} l_phold=16u
+xdrive_rep_trim0 high rep_trim0 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={1/504} l_phold=16u
 xdrive_rep_trim1 high rep_trim1 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={2/504} l_phold=8u
 xdrive_rep_trim2 high rep_trim2 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={4/504} l_phold=4u
 xdrive_rep_trim3 high rep_trim3 boost boost_b iref pbias nlow_replica phold_replica vdd 0 thembs_driver size={8/504} l_phold=2u
@@ -82,7 +77,7 @@ rrectifier rf 0 50
 .control
 save v(osc_en) v(osc_clk) v(rep_base) v(replica) v(xosc.sense) v(xosc.compare) i(voscillator)
 * The step cap keeps comparator flips out of single long steps (see the design notes).
-tran 1n 7300n 0 0.1n
+tran 1n 4300n 0 0.1n
 let half = 0.5*maximum(v(osc_clk))
 
 * idle current with osc_en low
@@ -120,22 +115,10 @@ meas tran rep0_first when v(osc_clk)=$&half rise=1 td=2700n
 meas tran rep0_last when v(osc_clk)=$&half rise=26 td=2700n
 meas tran rep1_first when v(osc_clk)=$&half rise=1 td=3700n
 meas tran rep1_last when v(osc_clk)=$&half rise=26 td=3700n
-meas tran lsb1_first when v(osc_clk)=$&half rise=1 td=4700n
-meas tran lsb1_last when v(osc_clk)=$&half rise=26 td=4700n
-meas tran lsb0_first when v(osc_clk)=$&half rise=1 td=5700n
-meas tran lsb0_last when v(osc_clk)=$&half rise=26 td=5700n
-meas tran sel11_first when v(osc_clk)=$&half rise=1 td=6600n
-meas tran sel11_last when v(osc_clk)=$&half rise=26 td=6600n
 let period_rep0_ns = (rep0_last - rep0_first)*4e7
 let period_rep1_ns = (rep1_last - rep1_first)*4e7
 let period_ref0_ns = (ref0_last - ref0_first)*4e7
 let period_ref1_ns = (ref1_last - ref1_first)*4e7
-let period_sel11_ns = (sel11_last - sel11_first)*4e7
-let period_lsb0_ns = (lsb0_last - lsb0_first)*4e7
-let period_lsb1_ns = (lsb1_last - lsb1_first)*4e7
-
-* both-edge counts of the logic's 12-cycle window at 2 MHz, code 16 against code 17
-let counts_per_lsb = 12000*(1/period_rep0_ns - 1/period_lsb0_ns + 1/period_rep1_ns - 1/period_lsb1_ns)
 let longest = max(max(period_rep0_ns, period_rep1_ns), max(period_ref0_ns, period_ref1_ns))
 let freq_mhz = 1000/longest
 
@@ -178,10 +161,6 @@ echo "period_rep0_ns = $&period_rep0_ns"
 echo "period_rep1_ns = $&period_rep1_ns"
 echo "period_ref0_ns = $&period_ref0_ns"
 echo "period_ref1_ns = $&period_ref1_ns"
-echo "period_sel11_ns = $&period_sel11_ns"
-echo "period_lsb0_ns = $&period_lsb0_ns"
-echo "period_lsb1_ns = $&period_lsb1_ns"
-echo "counts_per_lsb = $&counts_per_lsb"
 echo "freq_mhz = $&freq_mhz"
 echo "fixed_share_pct = $&fixed_share_pct"
 echo "fixed_ns = $&fixed_ns"
