@@ -24,7 +24,7 @@ JOBS = 3
 FIGURES = {
     "unit_cv": ("unit_ratio", "r0_driver_ohm", "r1_driver_ohm", "gate_leak_na"),
     "settle": ("error_pct", "slew_ns"),
-    "osc": ("start_ns", "counts_per_lsb", "freq_mhz", "rep_gate_ripple_mv", "idle_na"),
+    "osc": ("start_ns", "freq_mhz", "rep_gate_ripple_mv", "idle_na"),
     "power": ("total_uw",),
     "trim": ("code", "separation", "mag_diff", "absorbed_0", "absorbed_1", "d_ohm",
              "counts_per_lsb"),
