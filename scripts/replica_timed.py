@@ -23,9 +23,6 @@ RECTIFIER = 50.0
 # oscillator, which parks the loads that it does not time on a common node, and brings the
 # three out as ports so that the .ac can drive each one from its own source.
 PROBED = ("replica", "ref0", "ref1")
-# The references settle within 100 ns of boost. Against the trim bench's 0.5 us a 0.3 us
-# count moved the spreads by 0.0007 fF (schematic, tt), and it saves 0.4 us of transient.
-MEASURE_REFERENCE = 0.3e-6
 
 
 def capacitance(imaginary, frequency=FREQUENCY):
@@ -219,8 +216,7 @@ def main():
     bench.spiceinit(folder)
     analog_text = (ROOT / "spice" / "thembs_analog.sp").read_text()
 
-    period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing",
-                             MEASURE_REFERENCE)
+    period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing")
     periods = {load: period_of(load) for load in
                [*trim_search.REFERENCES, *((code, state) for code in CODES for state in STATES)]}
 

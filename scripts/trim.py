@@ -89,12 +89,12 @@ def timing_top(analog_text):
                       "* array gates, not timed", *holds, ".ends thembs_timing"])
 
 
-def window_plan(loads, measure_reference=MEASURE_REFERENCE):
+def window_plan(loads):
     """Start of boost, start and end of the count, for each load in order."""
     plan = []
     start = FIRST_WINDOW
     for load in loads:
-        measure = measure_reference if isinstance(load, str) else MEASURE
+        measure = MEASURE_REFERENCE if isinstance(load, str) else MEASURE
         plan.append((load, start, start + BOOST, start + BOOST + measure))
         start += BOOST + measure
     return plan
@@ -110,13 +110,12 @@ def timing_includes(env):
     return "\n".join(line for line in lines if not line.lower().startswith(".option"))
 
 
-def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0,
-                measure_reference=MEASURE_REFERENCE):
+def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0):
     """Transient of one code's loads in the logic's order, each window a boost cycle and
     then the count. The deck starts in first_state, so a replica deck that starts in state 1
     sees the change to state 0 at its first window, as the logic's replica windows do."""
     vdd = float(env["SIGNOFF_VDD"])
-    plan = window_plan(loads, measure_reference)
+    plan = window_plan(loads)
     stop = plan[-1][3]
     first = plan[0][0]
     boost = [(0.0, vdd)]
@@ -257,12 +256,11 @@ class Periods:
     The references' deck also carries the first trial, code 16, as the logic's first four
     windows do. Every other deck carries one code in state 0 and then state 1."""
 
-    def __init__(self, env, folder, top_text, top_name, measure_reference=MEASURE_REFERENCE):
+    def __init__(self, env, folder, top_text, top_name):
         self.env = env
         self.folder = folder
         self.top_text = top_text
         self.top_name = top_name
-        self.measure_reference = measure_reference
         self.known = {}
         self.costs = []
 
@@ -281,9 +279,9 @@ class Periods:
         clock_file = self.folder / f"{name}_clock.txt"
         clock_file.unlink(missing_ok=True)
         text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
-                           first_state, self.measure_reference)
+                           first_state)
         output = bench.run_ngspice(self.folder, name, text)
-        plan = window_plan(loads, self.measure_reference)
+        plan = window_plan(loads)
         times, values = read_clock(clock_file)
         found = periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
         for load, period in found.items():

@@ -1,6 +1,5 @@
 import math
 import pathlib
-import re
 import sys
 
 import pytest
@@ -10,7 +9,6 @@ CASES = ROOT / "tests" / "cases" / "replica_timed"
 sys.path.insert(0, str(ROOT / "scripts"))
 import analog_bench  # noqa: E402
 import replica_timed  # noqa: E402
-import trim  # noqa: E402
 
 CODES = (4, 16)
 # a line of 5 ns plus 0.1 ns per fF through the references at 73 and 110 fF
@@ -143,72 +141,3 @@ def test_centred_references_half_an_lsb_above_the_centre():
 def test_centred_references_without_an_offset_crossing_data_fails():
     with pytest.raises(analog_bench.BenchError):
         replica_timed.centred_references({}, {16: 1.0}, (16,))
-
-
-ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
-REFERENCE_DECK = ["ref0", "ref1", (16, 0), (16, 1)]
-# a period of its own for each load of the references' deck, in seconds
-PERIODS = {"ref0": 7e-9, "ref1": 9e-9, (16, 0): 7.5e-9, (16, 1): 9.5e-9}
-
-
-def level_at(deck, node, time):
-    """Level of a bench source's pwl at a time, the last point before it."""
-    match = re.search(rf"^v{node} {node}_source 0 pwl\(([^)]*)\)", deck, re.MULTILINE)
-    numbers = [float(value) for value in match.group(1).split()]
-    level = numbers[1]
-    for point, value in zip(numbers[::2], numbers[1::2]):
-        if point <= time:
-            level = value
-    return level
-
-
-def test_references_counted_shorter_than_the_replica():
-    plan = trim.window_plan(REFERENCE_DECK, replica_timed.MEASURE_REFERENCE)
-    counts = {load: (end - counted) * 1e6 for load, _, counted, end in plan}
-    assert counts == pytest.approx({"ref0": 0.3, "ref1": 0.3, (16, 0): 1.0, (16, 1): 1.0})
-    # 0.1 us to the first window, then 0.2 us of boost before every count
-    assert plan[-1][3] == pytest.approx(3.5e-6)
-    assert trim.window_plan(REFERENCE_DECK)[-1][3] == pytest.approx(3.9e-6)
-
-
-def test_references_deck_follows_the_shorter_plan():
-    deck = trim.timing_deck(ENV, "", "thembs_timing", 16, REFERENCE_DECK, "clock.txt",
-                            measure_reference=replica_timed.MEASURE_REFERENCE)
-    assert re.search(r"^tran \S+ 3\.500000e-06 0 ", deck, re.MULTILINE)
-    # 0.85 us is in ref1's count, where the trim bench's plan still counts ref0
-    assert level_at(deck, "sel0", 0.85e-6) == pytest.approx(0.0)
-    assert level_at(deck, "sel1", 0.85e-6) == pytest.approx(1.2)
-    assert level_at(deck, "boost", 0.85e-6) == pytest.approx(0.0)
-    assert level_at(deck, "boost", 0.65e-6) == pytest.approx(1.2)
-
-
-def clock_text(plan):
-    lines, time = [], 0.0
-    for load, _, counted, end in plan:
-        time = max(time, counted)
-        while time < end + PERIODS[load]:
-            fall = time + PERIODS[load] / 2
-            lines += [f"{time:.12e} 0.0", f"{time + 0.1e-9:.12e} 1.2",
-                      f"{fall:.12e} 1.2", f"{fall + 0.1e-9:.12e} 0.0"]
-            time += PERIODS[load]
-    return "\n".join(lines) + "\n"
-
-
-def test_periods_reads_the_windows_it_simulated(tmp_path, monkeypatch):
-    decks = []
-
-    def run(folder, name, text):
-        decks.append(text)
-        plan = trim.window_plan(REFERENCE_DECK, replica_timed.MEASURE_REFERENCE)
-        clock_file = re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
-        (folder / clock_file).write_text(clock_text(plan))
-        return "Transient timepoints = 70000\nTotal analysis time (seconds) = 250\n" \
-               "Transient iterations = 210000\n"
-
-    monkeypatch.setattr(trim.bench, "run_ngspice", run)
-    period_of = trim.Periods(ENV, tmp_path, "", "thembs_timing", replica_timed.MEASURE_REFERENCE)
-    for load, period in PERIODS.items():
-        assert period_of(load) == pytest.approx(period, rel=1e-3)
-    assert len(decks) == 1
-    assert re.search(r"^tran \S+ 3\.500000e-06 0 ", decks[0], re.MULTILINE)
-    assert period_of.costs[0]["simulated_us"] == pytest.approx(3.5)
