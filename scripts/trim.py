@@ -2,6 +2,7 @@
 """Trim bench: the logic's search on transistor periods, then .ac at every code it can reach."""
 
 import math
+import os
 import pathlib
 import re
 import resource
@@ -11,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import analog_bench as bench  # noqa: E402
+import icarus_bench  # noqa: E402
 import reflection  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -35,8 +37,18 @@ MINIMUM_CYCLES = 10
 WINDOW = trim_search.CYCLES * CLOCK_PERIOD
 TAIL = 0.25e-6
 TAIL_CYCLES = 5
+# The whole-window deck holds one replica window in each state as the logic runs it, its
+# whole boost cycle and then G cycles, at the code found. Its shortfall is the count of its
+# own first MEASURE, taken as the bench takes its samples, less its whole window's count.
+# The step error of the 0.1 ns cap is common to both and cancels in the difference.
+WHOLE_BOOST = CLOCK_PERIOD
+WHOLE_STEP = 0.1e-9
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
+PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
+PLAYBACK_WINDOW = re.compile(r"window (\d+) load (ref0|ref1|code (\d+) state ([01])) count (\d+)")
+PLAYBACK_FIGURE = re.compile(r"(windows|code|cal_fault|cal_done_ns|failures) = (\d+)")
+PLAYBACK_OTHER = re.compile(r"untimed load .*|table .*|no cal_done .*|\S+: \$finish called at .*")
 RUSAGE = {"analysis_s": "Total analysis time (seconds)", "points": "Transient timepoints",
           "iterations": "Transient iterations"}
 
@@ -89,14 +101,14 @@ def timing_top(analog_text):
                       "* array gates, not timed", *holds, ".ends thembs_timing"])
 
 
-def window_plan(loads):
+def window_plan(loads, boost=BOOST, measure=None):
     """Start of boost, start and end of the count, for each load in order."""
     plan = []
     start = FIRST_WINDOW
     for load in loads:
-        measure = MEASURE_REFERENCE if isinstance(load, str) else MEASURE
-        plan.append((load, start, start + BOOST, start + BOOST + measure))
-        start += BOOST + measure
+        length = measure or (MEASURE_REFERENCE if isinstance(load, str) else MEASURE)
+        plan.append((load, start, start + boost, start + boost + length))
+        start += boost + length
     return plan
 
 
@@ -110,12 +122,13 @@ def timing_includes(env):
     return "\n".join(line for line in lines if not line.lower().startswith(".option"))
 
 
-def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0):
+def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0, plan=None,
+                step=STEP, title="oscillator periods"):
     """Transient of one code's loads in the logic's order, each window a boost cycle and
     then the count. The deck starts in first_state, so a replica deck that starts in state 1
     sees the change to state 0 at its first window, as the logic's replica windows do."""
     vdd = float(env["SIGNOFF_VDD"])
-    plan = window_plan(loads)
+    plan = plan or window_plan(loads)
     stop = plan[-1][3]
     first = plan[0][0]
     boost = [(0.0, vdd)]
@@ -142,7 +155,7 @@ def timing_deck(env, top_text, top_name, code, loads, clock_file, first_state=0)
         lines.append(f"v{node} {node}_source 0 dc {((code >> bit) & 1) * vdd}")
         lines.append(f"r{node} {node}_source {node} {bench.SOURCE_RESISTANCE}")
     windows = ", ".join(describe(load) for load in loads)
-    return f"""* THEMBS trim bench, oscillator periods of {windows}
+    return f"""* THEMBS trim bench, {title} of {windows}
 {timing_includes(env)}
 {bench.TIMING_OPTIONS}
 {top_text}
@@ -159,7 +172,7 @@ cosc_clk_load osc_clk 0 2f
 
 .control
 save v(osc_clk)
-tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {clock_file} v(osc_clk)
 rusage all
 .endc
@@ -246,6 +259,41 @@ def periods_of(plan, times, values, threshold):
     return {load: window_period(edges, counted, end) for load, _, counted, end in plan}
 
 
+def whole_window_counts(plan, times, values, threshold, measure=MEASURE):
+    """For each load, the count the bench's sample gives and the whole window's count."""
+    stop = plan[-1][3]
+    if times[-1] < stop - STEP:
+        raise bench.BenchError(f"waveform ends at {times[-1] * 1e9:.1f} ns, before "
+                               f"{stop * 1e9:.1f} ns")
+    edges = rising_edges(times, values, threshold)
+    counts = {}
+    for load, _, counted, end in plan:
+        sampled = window_period(edges, counted, counted + measure)
+        whole = mean_period(edges, counted, end, MINIMUM_CYCLES)
+        counts[load] = (trim_search.edge_count(sampled), trim_search.edge_count(whole))
+    return counts
+
+
+def whole_window(env, folder, top_text, top_name, code, step=WHOLE_STEP, name="whole"):
+    """Sampled and whole-window counts in state 0 and state 1 at one code, with the cost.
+
+    The deck starts in state 1 so that its state-0 window follows a change of state, as
+    every replica pair of the logic does."""
+    loads = [(code, 0), (code, 1)]
+    plan = window_plan(loads, boost=WHOLE_BOOST, measure=WINDOW)
+    clock_file = folder / f"{name}_clock.txt"
+    clock_file.unlink(missing_ok=True)
+    text = timing_deck(env, top_text, top_name, code, loads, clock_file.name, first_state=1,
+                       plan=plan, step=step, title="whole window")
+    output = bench.run_ngspice(folder, name, text)
+    times, values = read_clock(clock_file)
+    counts = whole_window_counts(plan, times, values, float(env["SIGNOFF_VDD"]) / 2)
+    cost = run_cost(output)
+    cost["simulated_us"] = plan[-1][3] * 1e6
+    cost["deck"] = name
+    return {load[1]: pair for load, pair in counts.items()}, cost
+
+
 def run_cost(output):
     return {key: bench.rusage_value(output, name) for key, name in RUSAGE.items()}
 
@@ -290,6 +338,95 @@ class Periods:
         cost["simulated_us"] = plan[-1][3] * 1e6
         cost["deck"] = name
         self.costs.append(cost)
+
+
+def playback_table(periods):
+    """The periods file of the loads timed, in ns."""
+    lines = []
+    for load, period in periods.items():
+        if isinstance(load, str):
+            lines.append(f"period_{load} {period * 1e9:.9f}")
+        else:
+            lines.append(f"period {load[0]} {load[1]} {period * 1e9:.9f}")
+    return "\n".join(sorted(lines)) + "\n"
+
+
+def read_playback(log):
+    """Windows in order as (load, count), the printed figures, and the bench's own lines."""
+    windows, figures, notes = [], {}, []
+    for line in log.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        window = PLAYBACK_WINDOW.fullmatch(line)
+        figure = PLAYBACK_FIGURE.fullmatch(line)
+        if window:
+            if int(window[1]) != len(windows):
+                raise bench.BenchError(f"playback window {window[1]} out of order")
+            load = window[2] if window[3] is None else (int(window[3]), int(window[4]))
+            windows.append((load, int(window[5])))
+        elif figure:
+            if figure[1] in figures:
+                raise bench.BenchError(f"playback printed {figure[1]} twice")
+            figures[figure[1]] = int(figure[2])
+        elif PLAYBACK_OTHER.fullmatch(line):
+            notes.append(line)
+        else:
+            raise bench.BenchError(f"garbled playback line {line!r}")
+    missing = [name for name in ("windows", "code", "cal_fault", "cal_done_ns", "failures")
+               if name not in figures]
+    if missing:
+        said = "".join(f"; {note}" for note in notes if "$finish called" not in note)
+        raise bench.BenchError(f"playback printed no {', '.join(missing)}{said}")
+    if figures["windows"] != len(windows):
+        raise bench.BenchError(f"playback counted {figures['windows']} windows and printed "
+                               f"{len(windows)}")
+    return windows, figures, notes
+
+
+def judge_playback(windows, figures, notes, periods, reachable):
+    """Fails unless the logic counted only timed loads, kept a reachable code without a fault,
+    read each window as floor(x) or floor(x) + 1 of its load, and the search's rule on its own
+    counts keeps its code."""
+    problems = [note for note in notes if "$finish called" not in note]
+    if figures["failures"]:
+        problems.append(f"{figures['failures']} failures")
+    if figures["cal_fault"]:
+        problems.append("cal_fault raised")
+    if figures["code"] not in reachable:
+        problems.append(f"code {figures['code']} is not reachable "
+                        f"({' '.join(map(str, sorted(reachable)))})")
+    for index, (load, count) in enumerate(windows):
+        if load not in periods:
+            problems.append(f"window {index} counted {load}, which was not timed")
+            continue
+        edges = trim_search.edge_count(periods[load])
+        if count not in (math.floor(edges), math.floor(edges) + 1):
+            problems.append(f"window {index} read {count} of {load} at {edges:.2f} edges")
+    code, fault, loads = trim_search.trials([count for _, count in windows])
+    if [load for load, _ in windows] != loads:
+        problems.append("the windows' loads are not the search's trials")
+    if fault or code != figures["code"]:
+        problems.append(f"the search's rule on the logic's counts keeps code {code}"
+                        f"{' with a fault' if fault else ''}, the logic {figures['code']}")
+    if problems:
+        raise bench.BenchError("playback: " + "; ".join(problems))
+
+
+def playback(folder, periods, reachable, table=None):
+    """Runs the logic on the timed periods and returns its code and cal_done after rst_n.
+    The table played is that of periods unless given."""
+    playback_folder = folder / "playback"
+    playback_folder.mkdir(parents=True, exist_ok=True)
+    (playback_folder / "periods.txt").write_text(table or playback_table(periods))
+    try:
+        log = icarus_bench.simulate(icarus_bench.RTL, [PLAYBACK], "playback.vvp",
+                                    playback_folder)
+    except (icarus_bench.IcarusBenchError, OSError) as error:
+        raise bench.BenchError(f"playback: {error}") from error
+    windows, figures, notes = read_playback(log)
+    judge_playback(windows, figures, notes, periods, reachable)
+    return figures["code"], figures["cal_done_ns"] * 1e-9
 
 
 def worst(figures_by_code):
@@ -346,31 +483,54 @@ def visited_counts_per_lsb(period_of, codes):
                for lower, upper in zip(codes, codes[1:]))
 
 
+def write_costs(path, costs):
+    with open(path, "w") as handle:
+        for cost in costs:
+            handle.write(" ".join(f"{name}={value}" for name, value in cost.items()) + "\n")
+
+
 def main():
     env = bench.environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     bench.spiceinit(folder)
+    # signoff sets a seed only for a mismatch sample
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     top_text = timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
     period_of = Periods(env, folder, top_text, "thembs_timing")
-    result = trim_search.search(period_of)
-    if result.fault:
+    sampled = trim_search.search(period_of)
+    if sampled.fault:
         raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
-    codes = sorted(result.reachable)
-    lsb = counts_per_lsb(period_of, result.code)
-    visited_lsb = visited_counts_per_lsb(
-        period_of, [load[0] for load in result.visited if not isinstance(load, str)])
 
-    runs = [(f"code{code}_state{state}", state, code) for code in codes for state in (0, 1)]
-    ac_text = bench.ac_deck(env, runs, title="* THEMBS trim bench, .ac at every reachable code")
+    # whole windows at the code found, then the walk widened by their shortfall
+    counts, whole_cost = whole_window(env, folder, top_text, "thembs_timing", sampled.code)
+    shortfalls = {state: sample_count - whole_count
+                  for state, (sample_count, whole_count) in counts.items()}
+    result = trim_search.search(period_of, shortfalls=shortfalls)
+    if result.code != sampled.code or result.fault:
+        raise bench.BenchError(f"the widened search kept code {result.code}, not "
+                               f"{sampled.code}")
+    codes = sorted(result.reachable)
+    timed = sorted({load[0] for load in period_of.known if not isinstance(load, str)})
+    visited_lsb = visited_counts_per_lsb(period_of, timed)
+    # The neighbour's deck serves the printed counts_per_lsb alone, so mismatch samples skip it.
+    lsb = None if sample else counts_per_lsb(period_of, result.code)
+
+    # RTL on transistor periods, before .ac
+    rtl_code, cal_time = playback(folder, dict(period_of.known), sampled.reachable)
+
+    ac_codes = sorted({*codes, trim_search.RESET_CODE})
+    runs = [(f"code{code}_state{state}", state, code) for code in ac_codes for state in (0, 1)]
+    ac_text = bench.ac_deck(env, runs, title="* THEMBS trim bench, .ac at every reachable code "
+                            "and the reset code")
     ac_output = bench.run_ngspice(folder, "ac", ac_text)
-    figures = worst(reflection_by_code(ac_text, ac_output, codes))
+    by_code = reflection_by_code(ac_text, ac_output, ac_codes)
+    figures = worst({code: by_code[code] for code in codes})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "cost.txt", "w") as handle:
-        for cost in period_of.costs:
-            handle.write(" ".join(f"{name}={value}" for name, value in cost.items()) + "\n")
+    costs = [*period_of.costs, whole_cost]
+    write_costs(folder / "cost.txt", costs)
     report = {
         "separation": figures["separation"],
         "mag_diff": figures["mag_diff"],
@@ -378,18 +538,27 @@ def main():
         "absorbed_1": figures["absorbed_1"],
         "d_ohm": figures["d_ohm"],
         "a_ohm": figures["a_ohm"],
+        "mag_diff_untrimmed": by_code[trim_search.RESET_CODE]["mag_diff"],
         "code": result.code,
+        "code_rtl": rtl_code,
         "codes_reachable": len(codes),
+        "codes_reachable_sampled": len(sampled.reachable),
         "fault_reachable": int(result.fault_reachable),
+        "shortfall_state0_counts": shortfalls[0],
+        "shortfall_state1_counts": shortfalls[1],
         "period_ref0_ns": period_of("ref0") * 1e9,
         "period_ref1_ns": period_of("ref1") * 1e9,
         "counts_per_lsb": lsb,
         "counts_per_lsb_visited": visited_lsb,
-        "simulated_us": sum(cost["simulated_us"] for cost in period_of.costs),
+        # cal_done after rst_n in the RTL playback of transistor periods (design review R20)
+        "cal_time_us": cal_time * 1e6,
+        "simulated_us": sum(cost["simulated_us"] for cost in costs),
         "cpu_s": usage.ru_utime + usage.ru_stime,
     }
+    print(f"codes = {' '.join(map(str, codes))}", file=sys.stderr)
     for name, value in report.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -27,14 +27,26 @@ def edge_count(period, cycles=CYCLES, clock_period=CLOCK_PERIOD):
     return 2 * cycles * clock_period / period
 
 
-def nominal_reading(count):
+def nominal_reading(load, count):
     return (math.floor(count),)
 
 
-def every_reading(count):
+def every_reading(load, count):
     """The logic reads floor(x) or floor(x) + 1, depending on where the
     oscillator's phase puts its edges against the window's two samples."""
     return (math.floor(count), math.floor(count) + 1)
+
+
+def widened_reading(shortfalls):
+    """every_reading, with a replica window in state s reaching down to
+    floor(x - shortfall_s). A shortfall is the count by which a whole window
+    reads below its sample, and one below zero counts as zero."""
+    def reading(load, count):
+        if isinstance(load, str):
+            return every_reading(load, count)
+        lowest = math.floor(count - max(0.0, shortfalls.get(load[1], 0.0)))
+        return tuple(range(lowest, math.floor(count) + 2))
+    return reading
 
 
 def plausible(reading, count_min=COUNT_MIN, count_max=COUNT_MAX):
@@ -56,15 +68,17 @@ class Search:
 
 
 def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
-           count_min=COUNT_MIN, count_max=COUNT_MAX):
+           count_min=COUNT_MIN, count_max=COUNT_MAX, shortfalls=None):
     """Code that thembs_cal picks for the periods that period_of(load) returns.
 
     Loads are "ref0", "ref1" and (code, state). The nominal code takes every
     window as floor(x), which is what a window reads when an oscillator edge
     falls at its opening sample. The reachable codes are those of every
     reading of floor(x) or floor(x) + 1, each window on its own, found by a
-    depth-first walk over the decisions that the readings leave open. Periods
-    are asked for lazily and once, in the order the walk first needs them."""
+    depth-first walk over the decisions that the readings leave open. With
+    shortfalls, {state: counts}, each replica window can also read as far
+    below as its state's shortfall. Periods are asked for lazily and once, in
+    the order the walk first needs them."""
     periods = {}
     visited = []
 
@@ -84,7 +98,7 @@ def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
         totals = {0}
         fault = False
         for load in loads:
-            readings = reading(count(load))
+            readings = reading(load, count(load))
             fault = fault or any(not plausible(value, count_min, count_max)
                                  for value in readings)
             good = [value for value in readings if plausible(value, count_min, count_max)]
@@ -117,7 +131,7 @@ def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
             steps(reading, reference, bit - 1, trial if keep else code, outcomes)
 
     (code, fault), = walk(nominal_reading)
-    everything = walk(every_reading)
+    everything = walk(widened_reading(shortfalls) if shortfalls else every_reading)
     return Search(
         code=code,
         fault=fault,
@@ -127,6 +141,40 @@ def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
         edges={load: edge_count(period, cycles, clock_period)
                for load, period in periods.items()},
     )
+
+
+def trials(counts):
+    """Code and fault that the logic's rule keeps from its window counts in order, with the
+    replica's code of each window. The counts are those the logic read, references first
+    and then a state-0 and state-1 window for each trial."""
+    if len(counts) < 2:
+        raise PeriodError(f"{len(counts)} window counts, too few for the references")
+    loads = list(REFERENCES)
+    for value in counts[:2]:
+        if not plausible(value):
+            return RESET_CODE, True, loads
+    reference = counts[0] + counts[1]
+    code = 0
+    rest = list(counts[2:])
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        if not rest:
+            raise PeriodError(f"{len(counts)} window counts end before bit {bit}")
+        value = rest.pop(0)
+        loads.append(replica(trial, 0))
+        if not plausible(value):
+            return RESET_CODE, True, loads
+        if not rest:
+            raise PeriodError(f"{len(counts)} window counts end in bit {bit}")
+        second = rest.pop(0)
+        loads.append(replica(trial, 1))
+        if not plausible(second):
+            return RESET_CODE, True, loads
+        # the bit stays set only when N0 + N1 > N_ref0 + N_ref1
+        code = trial if value + second > reference else code
+    if rest:
+        raise PeriodError(f"{len(counts)} window counts, more than the search reads")
+    return code, False, loads
 
 
 def check_period(load, period):
@@ -142,12 +190,12 @@ def all_loads():
     return loads
 
 
-def read_periods(path):
+def read_periods(path, complete=True):
     """Periods in seconds from a periods file, keyed by load.
 
     Each line is 'period_ref0 NS', 'period_ref1 NS' or 'period CODE STATE NS',
-    with the period in ns; '#' starts a comment line. Every load must appear
-    exactly once."""
+    with the period in ns; '#' starts a comment line. No load may appear twice,
+    and with complete every load must appear."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.readlines()
@@ -180,7 +228,7 @@ def read_periods(path):
             raise PeriodError(f"{where}: second entry for {load!r}")
         periods[load] = period
     missing = [load for load in all_loads() if load not in periods]
-    if missing:
+    if complete and missing:
         raise PeriodError(f"{path} lacks {', '.join(map(str, missing))}")
     return periods
 

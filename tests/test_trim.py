@@ -237,19 +237,31 @@ def edges_of(load):
     return 1000.5 + 6 * (16 - code) if state == 0 else 600.5 + 3 * (16 - code)
 
 
-def loads_of(name):
-    if name == "references":
-        return ["ref0", "ref1", (16, 0), (16, 1)]
-    code = int(name.removeprefix("code"))
-    return [(code, 0), (code, 1)]
+def plan_of(text):
+    """The fake's window plan from the deck's title line."""
+    title = text.splitlines()[0]
+    loads = []
+    for name, code, state in re.findall(r"(ref0|ref1|code (\d+) state (\d))", title):
+        loads.append(name if not code else (int(code), int(state)))
+    if "whole window" in title:
+        return trim.window_plan(loads, boost=trim.WHOLE_BOOST, measure=trim.WINDOW)
+    return trim.window_plan(loads)
 
 
-def write_clock(path, plan, stop_early=False):
+def write_clock(path, plan, stop_early=False, shortfalls=(0.0, 0.0)):
+    """Each load at its own period. With shortfalls, each state's window past its first
+    MEASURE runs slower, so that the whole window reads that many counts fewer."""
     lines, time = [], 0.0
     for load, start, counted, end in plan:
         period = 2 * trim.WINDOW / edges_of(load)
+        later = period
+        if not isinstance(load, str) and end - counted >= trim.WINDOW:
+            rest = (edges_of(load) - shortfalls[load[1]]) / 2 - trim.MEASURE / period
+            later = (trim.WINDOW - trim.MEASURE) / rest
         time = max(time, counted)
         while time < end:
+            if time > counted + trim.MEASURE:
+                period = later
             fall = time + period / 2
             lines += [f" {time:.12e}  0.0 ", f" {time + 0.1e-9:.12e}  1.2 ",
                       f" {fall:.12e}  1.2 ", f" {fall + 0.1e-9:.12e}  0.0 "]
@@ -270,8 +282,9 @@ def ac_results(deck):
 
 
 class FakeNgspice:
-    def __init__(self, broken=None):
+    def __init__(self, broken=None, shortfalls=(0.0, 0.0)):
         self.broken = broken
+        self.shortfalls = shortfalls
         self.decks = []
 
     def __call__(self, folder, name, text):
@@ -284,10 +297,10 @@ class FakeNgspice:
                 output = output.replace("code16_state1_im", "code16_state1_imag")
             return output
         clock_file = folder / re.search(r"^wrdata (\S+)", text, re.MULTILINE).group(1)
-        plan = trim.window_plan(loads_of(name))
+        plan = plan_of(text)
         if self.broken == "stale" and name == "code08":
             return log
-        write_clock(clock_file, plan, stop_early=self.broken == "short" and name == "code08")
+        write_clock(clock_file, plan, stop_early=self.broken == name, shortfalls=self.shortfalls)
         return log
 
 
@@ -326,11 +339,11 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     assert len(fake.decks) == len(set(fake.decks))
 
 
-@pytest.mark.parametrize("broken", ["short", "stale", "ac"])
+@pytest.mark.parametrize("broken", ["code08", "whole", "stale", "ac"])
 def test_whole_bench_fails_on_a_broken_run(bench_folder, monkeypatch, broken):
     if broken == "stale":
         # a waveform left from an earlier run must not stand in for this one's
-        write_clock(bench_folder / "code08_clock.txt", trim.window_plan(loads_of("code08")))
+        write_clock(bench_folder / "code08_clock.txt", trim.window_plan([(8, 0), (8, 1)]))
     monkeypatch.setattr(trim.bench, "run_ngspice", FakeNgspice(broken))
     assert trim.entry() == 1
 
@@ -385,3 +398,150 @@ def test_visited_counts_per_lsb_is_the_least_span():
     assert trim.visited_counts_per_lsb(period_of, [15, 14, 16, 12, 8, 16]) == pytest.approx(5.0)
     with pytest.raises(analog_bench.BenchError):
         trim.visited_counts_per_lsb(period_of, [16, 16])
+
+
+def test_whole_bench_widens_the_walk_by_the_shortfall(bench_folder, monkeypatch, capsys):
+    # state 0 reads 10 counts fewer over the whole window, so code 15's 1006 + 603 can fall
+    # to 1599 below the references' 1600 and clear, and code 14 joins the reachable set
+    fake = FakeNgspice(shortfalls=(10.0, 0.0))
+    monkeypatch.setattr(trim.bench, "run_ngspice", fake)
+    assert trim.entry() == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["shortfall_state0_counts"] == pytest.approx(10.0, abs=0.05)
+    assert figures["shortfall_state1_counts"] == pytest.approx(0.0, abs=0.05)
+    assert figures["code"] == 15 and figures["code_rtl"] == 15
+    assert figures["codes_reachable"] == 3 and figures["codes_reachable_sampled"] == 2
+    assert "codes = 14 15 16" in output.err
+
+
+def test_whole_bench_prints_the_steady_figures(bench_folder, monkeypatch, capsys):
+    monkeypatch.setattr(trim.bench, "run_ngspice", FakeNgspice())
+    assert trim.entry() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["shortfall_state0_counts"] == pytest.approx(0.0, abs=0.05)
+    assert figures["shortfall_state1_counts"] == pytest.approx(0.0, abs=0.05)
+    # the logic's fixed sequence from release to cal_done, with no fault (design review R20)
+    assert figures["cal_time_us"] == pytest.approx(86.25, abs=1e-6)
+    # the reset code sits 2 ohm off the centre at code 15
+    expected = reflection.figures(complex(50, -302), complex(50, -202),
+                                  complex(50, 2 * 3.141592653589793 * 915e6 * 43.5e-9), 50)
+    assert figures["mag_diff_untrimmed"] == pytest.approx(expected["mag_diff"], rel=1e-4)
+
+
+def test_mismatch_sample_skips_the_neighbour_deck(bench_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    fake = FakeNgspice()
+    monkeypatch.setattr(trim.bench, "run_ngspice", fake)
+    # code 15's neighbour 16 is timed anyway, so a code with an untimed neighbour is forced
+    assert trim.entry() == 0
+    figures = printed(capsys.readouterr().out)
+    assert "counts_per_lsb" not in figures
+    assert figures["counts_per_lsb_visited"] == pytest.approx(9.0, abs=1e-3)
+
+
+PLAYBACK_CASES = ROOT / "tests" / "cases" / "playback"
+
+
+def played(folder, name, reachable, periods_name=None):
+    table = (PLAYBACK_CASES / name).read_text()
+    periods = trim_search.read_periods(PLAYBACK_CASES / (periods_name or name), complete=False)
+    return trim.playback(folder, periods, reachable, table=table)
+
+
+def test_playback_keeps_the_known_code(tmp_path):
+    code, cal_time = played(tmp_path, "known_17.txt", {17})
+    assert code == 17
+    assert cal_time == pytest.approx(86.25e-6, abs=1e-12)
+    log = (tmp_path / "playback" / "vvp.log").read_text()
+    windows, _, _ = trim.read_playback(log)
+    # the trials of centre_16_9, the last one kept
+    assert [load for load, _ in windows][2::2] == [(16, 0), (24, 0), (20, 0), (18, 0), (17, 0)]
+
+
+def test_playback_exempts_the_untimed_code_of_the_hand_over(tmp_path):
+    code, _ = played(tmp_path, "bottom_0.txt", {0})
+    assert code == 0
+
+
+def test_playback_fails_on_a_counted_load_not_timed(tmp_path):
+    with pytest.raises(analog_bench.BenchError, match="untimed load code 18 state 0"):
+        played(tmp_path, "lacks_18_0.txt", {17})
+
+
+def test_playback_fails_on_a_garbled_table(tmp_path):
+    with pytest.raises(analog_bench.BenchError, match="garbled line period 17 1 14,39"):
+        played(tmp_path, "garbled.txt", {17}, periods_name="known_17.txt")
+
+
+def test_playback_fails_on_a_code_outside_the_reachable_set(tmp_path):
+    with pytest.raises(analog_bench.BenchError, match="code 17 is not reachable"):
+        played(tmp_path, "known_17.txt", {16, 18})
+
+
+def test_playback_fails_without_icarus(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(analog_bench.BenchError, match="iverilog is not installed"):
+        played(tmp_path, "known_17.txt", {17})
+
+
+PLAYBACK_FIGURES = {"windows": 12, "code": 17, "cal_fault": 0, "cal_done_ns": 86250,
+                    "failures": 0}
+# counts of centre_16_9: references 1210 + 832, then 16, 24, 20, 18 and 17
+PLAYBACK_COUNTS = [("ref0", 1210), ("ref1", 832), ((16, 0), 1219), ((16, 1), 837),
+                   ((24, 0), 1170), ((24, 1), 813), ((20, 0), 1194), ((20, 1), 825),
+                   ((18, 0), 1207), ((18, 1), 831), ((17, 0), 1213), ((17, 1), 834)]
+
+
+def known_periods():
+    return trim_search.read_periods(PLAYBACK_CASES / "known_17.txt", complete=False)
+
+
+def test_judge_passes_the_logic_own_counts():
+    trim.judge_playback(PLAYBACK_COUNTS, dict(PLAYBACK_FIGURES), [], known_periods(), {17})
+
+
+@pytest.mark.parametrize("index, count", [(4, 1171), (4, 1168), (11, 832)])
+def test_judge_fails_a_count_off_its_load(index, count):
+    # code 24 in state 0 is 1169.6 edges, code 17 in state 1 833.7
+    windows = list(PLAYBACK_COUNTS)
+    windows[index] = (windows[index][0], count)
+    with pytest.raises(analog_bench.BenchError, match=f"window {index} read {count}"):
+        trim.judge_playback(windows, dict(PLAYBACK_FIGURES), [], known_periods(), {16, 17})
+
+
+def test_judge_fails_when_the_rule_keeps_another_code():
+    # code 17's pair at 1213 + 834 keeps the bit, so the rule gives 17 where the logic said 16
+    figures = dict(PLAYBACK_FIGURES, code=16)
+    with pytest.raises(analog_bench.BenchError, match="keeps code 17, the logic 16"):
+        trim.judge_playback(PLAYBACK_COUNTS, figures, [], known_periods(), {16, 17})
+
+
+@pytest.mark.parametrize("name, value", [("cal_fault", 1), ("failures", 1)])
+def test_judge_fails_on_a_fault_or_a_failure(name, value):
+    figures = dict(PLAYBACK_FIGURES, **{name: value})
+    with pytest.raises(analog_bench.BenchError):
+        trim.judge_playback(PLAYBACK_COUNTS, figures, [], known_periods(), {17})
+
+
+def test_judge_fails_on_windows_out_of_the_search_order():
+    windows = list(PLAYBACK_COUNTS)
+    windows[4], windows[6] = windows[6], windows[4]
+    with pytest.raises(analog_bench.BenchError, match="not the search's trials"):
+        trim.judge_playback(windows, dict(PLAYBACK_FIGURES), [], known_periods(), {17})
+
+
+@pytest.mark.parametrize("log", [
+    "window 0 load ref0 count 1210\ncode = 17\ncal_fault = 0\ncal_done_ns = 86250\n",
+    "window 0 load ref0 count 1210\nwindows = 1\ncode = 17\ncal_fault = 0\n"
+    "cal_done_ns = 86250\nfailures = 0\ncode = 17\n",
+    "window 1 load ref0 count 1210\nwindows = 1\ncode = 17\ncal_fault = 0\n"
+    "cal_done_ns = 86250\nfailures = 0\n",
+    "window 0 load ref0 count 12x0\nwindows = 1\ncode = 17\ncal_fault = 0\n"
+    "cal_done_ns = 86250\nfailures = 0\n",
+    "window 0 load ref0 count 1210\nwindows = 2\ncode = 17\ncal_fault = 0\n"
+    "cal_done_ns = 86250\nfailures = 0\n",
+])
+def test_garbled_or_incomplete_playback_log_fails(log):
+    with pytest.raises(analog_bench.BenchError):
+        trim.read_playback(log)
