@@ -25,9 +25,10 @@ FIRST_WINDOW = 100e-9
 # window's count by 0.3 at most against the logic's 500 ns (schematic, tt).
 BOOST = 200e-9
 # The replica's period settles for microseconds after boost, the references' within 100 ns.
-# Against a whole 6 us window (G = 12) after a 500 ns boost the estimate read 0.8 counts
-# high in state 0 and 0.4 in state 1 (schematic, tt, code 16).
-MEASURE = 1e-6
+# A 1 us sample read a whole 6 us window (G = 12) 0.8 counts high in state 0 and 0.4 in
+# state 1 (schematic, tt, code 16). The whole-window deck now measures that shortfall at the
+# code found and widens the walk by it, so the replica's sample is kept short for its cost.
+MEASURE = 0.5e-6
 MEASURE_REFERENCE = 0.5e-6
 STEP = bench.TIMING_STEP
 EDGE = 1e-9

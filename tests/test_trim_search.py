@@ -259,3 +259,62 @@ def test_command_line_fails_on_a_broken_file(capsys):
     assert "second entry" in capsys.readouterr().err
     assert trim_search.main([str(PERIODS / "centre_16_9.txt")]) == 0
     assert "code = 17" in capsys.readouterr().out
+
+
+def test_widened_reading_reaches_down_by_each_state_shortfall():
+    reading = trim_search.widened_reading({0: 2.4, 1: 0.3})
+    # 100.5 less 2.4 is 98.1, so state 0 reads 98 to 101 and state 1 100 to 101
+    assert reading((16, 0), 100.5) == (98, 99, 100, 101)
+    assert reading((16, 1), 100.5) == (100, 101)
+    # the references take no shortfall, and one below zero counts as zero
+    assert reading("ref0", 100.5) == (100, 101)
+    assert trim_search.widened_reading({0: -3.0, 1: 0.0})((16, 0), 100.5) == (100, 101)
+
+
+def test_shortfall_widens_the_reachable_set_one_sided():
+    periods = table("centre_16_9")
+    plain = trim_search.search(trim_search.table_period_of(periods))
+    low = trim_search.search(trim_search.table_period_of(periods), shortfalls={0: 6.0, 1: 0.0})
+    high = trim_search.search(trim_search.table_period_of(periods), shortfalls={0: 0.0, 1: 6.0})
+    assert plain.code == low.code == high.code == 17
+    # a window that reads low clears a bit it would keep, so only lower codes join
+    assert plain.reachable < low.reachable and plain.reachable < high.reachable
+    assert min(low.reachable) < 17 and max(low.reachable) == max(plain.reachable)
+    assert trim_search.search(trim_search.table_period_of(periods),
+                              shortfalls={0: -6.0, 1: -6.0}).reachable == plain.reachable
+
+
+def counts_of(case):
+    """Window counts that the nominal reading gives, in the logic's order."""
+    periods = table(case)
+    result = trim_search.search(trim_search.table_period_of(periods))
+    return [math.floor(result.edges[load]) for load in result.visited], result
+
+
+@pytest.mark.parametrize("case", ["centre_16_9", "centre_8_1", "bottom_0_2", "top_30_8"])
+def test_trials_keep_the_search_code_from_its_counts(case):
+    counts, result = counts_of(case)
+    code, fault, loads = trim_search.trials(counts)
+    assert (code, fault) == (result.code, False)
+    assert loads == list(result.visited)
+
+
+def test_trials_clear_a_bit_on_a_tie():
+    # references 1000 + 600, then five trials read exactly 1600 and clear every bit
+    code, fault, _ = trim_search.trials([1000, 600] + [1000, 600] * 5)
+    assert (code, fault) == (0, False)
+    code, _, _ = trim_search.trials([1000, 600] + [1000, 601] * 5)
+    assert code == 31
+
+
+def test_trials_fault_on_an_implausible_count():
+    code, fault, loads = trim_search.trials([1000, 600, 1000, 100, 1000, 600])
+    assert (code, fault) == (16, True)
+    assert loads == ["ref0", "ref1", (16, 0), (16, 1)]
+
+
+@pytest.mark.parametrize("counts", [[1000], [1000, 600] + [1000, 600] * 4 + [1000],
+                                    [1000, 600] + [1000, 600] * 6])
+def test_trials_fail_on_too_few_or_too_many_counts(counts):
+    with pytest.raises(trim_search.PeriodError):
+        trim_search.trials(counts)
