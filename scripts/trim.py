@@ -504,7 +504,9 @@ def main():
     if sampled.fault:
         raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
 
-    # whole windows at the code found, then the walk widened by their shortfall
+    # Whole windows at the code found, then the walk widened by their shortfall. State 1's
+    # whole window read 3.1 counts above its 0.5 us sample at tt (schematic, code 14), so a
+    # shortfall below zero widens the walk upwards.
     counts, whole_cost = whole_window(env, folder, top_text, "thembs_timing", sampled.code)
     shortfalls = {state: sample_count - whole_count
                   for state, (sample_count, whole_count) in counts.items()}

@@ -40,12 +40,15 @@ def every_reading(load, count):
 def widened_reading(shortfalls):
     """every_reading, with a replica window in state s reaching down to
     floor(x - shortfall_s). A shortfall is the count by which a whole window
-    reads below its sample, and one below zero counts as zero."""
+    reads below its sample. One below zero, a whole window that reads above
+    its sample, reaches up to floor(x - shortfall_s) + 1 instead."""
     def reading(load, count):
         if isinstance(load, str):
             return every_reading(load, count)
-        lowest = math.floor(count - max(0.0, shortfalls.get(load[1], 0.0)))
-        return tuple(range(lowest, math.floor(count) + 2))
+        shortfall = shortfalls.get(load[1], 0.0)
+        lowest = math.floor(count - max(0.0, shortfall))
+        highest = math.floor(count - min(0.0, shortfall)) + 1
+        return tuple(range(lowest, highest + 1))
     return reading
 
 

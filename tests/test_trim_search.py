@@ -266,22 +266,24 @@ def test_widened_reading_reaches_down_by_each_state_shortfall():
     # 100.5 less 2.4 is 98.1, so state 0 reads 98 to 101 and state 1 100 to 101
     assert reading((16, 0), 100.5) == (98, 99, 100, 101)
     assert reading((16, 1), 100.5) == (100, 101)
-    # the references take no shortfall, and one below zero counts as zero
+    # the references take no shortfall, and one below zero reaches up instead
     assert reading("ref0", 100.5) == (100, 101)
-    assert trim_search.widened_reading({0: -3.0, 1: 0.0})((16, 0), 100.5) == (100, 101)
+    assert trim_search.widened_reading({0: -2.4, 1: 0.0})((16, 0), 100.5) == (100, 101, 102, 103)
 
 
-def test_shortfall_widens_the_reachable_set_one_sided():
+def test_shortfall_widens_the_reachable_set_on_its_own_side():
     periods = table("centre_16_9")
     plain = trim_search.search(trim_search.table_period_of(periods))
     low = trim_search.search(trim_search.table_period_of(periods), shortfalls={0: 6.0, 1: 0.0})
     high = trim_search.search(trim_search.table_period_of(periods), shortfalls={0: 0.0, 1: 6.0})
-    assert plain.code == low.code == high.code == 17
+    above = trim_search.search(trim_search.table_period_of(periods), shortfalls={0: -6.0, 1: 0.0})
+    assert plain.code == low.code == high.code == above.code == 17
     # a window that reads low clears a bit it would keep, so only lower codes join
     assert plain.reachable < low.reachable and plain.reachable < high.reachable
     assert min(low.reachable) < 17 and max(low.reachable) == max(plain.reachable)
-    assert trim_search.search(trim_search.table_period_of(periods),
-                              shortfalls={0: -6.0, 1: -6.0}).reachable == plain.reachable
+    # and one that reads high keeps a bit it would clear, so only higher codes join
+    assert plain.reachable < above.reachable
+    assert max(above.reachable) > 17 and min(above.reachable) == min(plain.reachable)
 
 
 def counts_of(case):
