@@ -255,7 +255,7 @@ def write_clock(path, plan, stop_early=False, shortfalls=(0.0, 0.0)):
     for load, start, counted, end in plan:
         period = 2 * trim.WINDOW / edges_of(load)
         later = period
-        if not isinstance(load, str) and end - counted >= trim.WINDOW:
+        if not isinstance(load, str) and end - counted > trim.WINDOW / 2:
             rest = (edges_of(load) - shortfalls[load[1]]) / 2 - trim.MEASURE / period
             later = (trim.WINDOW - trim.MEASURE) / rest
         time = max(time, counted)
@@ -545,3 +545,16 @@ def test_judge_fails_on_windows_out_of_the_search_order():
 def test_garbled_or_incomplete_playback_log_fails(log):
     with pytest.raises(analog_bench.BenchError):
         trim.read_playback(log)
+
+
+def test_whole_bench_widens_the_walk_upwards_on_a_negative_shortfall(bench_folder, monkeypatch,
+                                                                      capsys):
+    # state 1 reads 10 counts more over the whole window, so code 16's 1000 + 600 can rise
+    # to 1610 above the references' 1602 and keep its bit, and code 17 joins
+    monkeypatch.setattr(trim.bench, "run_ngspice", FakeNgspice(shortfalls=(0.0, -10.0)))
+    assert trim.entry() == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["shortfall_state1_counts"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["code"] == 15
+    assert "codes = 15 16 17" in output.err
