@@ -39,11 +39,11 @@ WINDOW = trim_search.CYCLES * CLOCK_PERIOD
 TAIL = 0.25e-6
 TAIL_CYCLES = 5
 # The whole-window deck holds one replica window in each state as the logic runs it, its
-# whole boost cycle and then G cycles, at the code found. Its shortfall is the count of its
-# own first MEASURE, taken as the bench takes its samples, less its whole window's count.
-# The step error of the 0.1 ns cap is common to both and cancels in the difference.
+# whole boost cycle and then G cycles, at the code found and at the search's step cap. Its
+# counts taken against its own first MEASURE at the 0.1 ns cap agreed with the converged
+# shortfall within 0.02 counts in state 0 but read 2.8 counts off in state 1, whose sample
+# in the search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
-WHOLE_STEP = 0.1e-9
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
@@ -261,7 +261,8 @@ def periods_of(plan, times, values, threshold):
 
 
 def whole_window_counts(plan, times, values, threshold, measure=MEASURE):
-    """For each load, the count the bench's sample gives and the whole window's count."""
+    """For each load, the count of the deck's own first measure taken as the bench takes its
+    samples, and the whole window's count."""
     stop = plan[-1][3]
     if times[-1] < stop - STEP:
         raise bench.BenchError(f"waveform ends at {times[-1] * 1e9:.1f} ns, before "
@@ -275,8 +276,8 @@ def whole_window_counts(plan, times, values, threshold, measure=MEASURE):
     return counts
 
 
-def whole_window(env, folder, top_text, top_name, code, step=WHOLE_STEP, name="whole"):
-    """Sampled and whole-window counts in state 0 and state 1 at one code, with the cost.
+def whole_window(env, folder, top_text, top_name, code, step=STEP, name="whole"):
+    """Own-sample and whole-window counts in state 0 and state 1 at one code, with the cost.
 
     The deck starts in state 1 so that its state-0 window follows a change of state, as
     every replica pair of the logic does."""
@@ -504,12 +505,12 @@ def main():
     if sampled.fault:
         raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
 
-    # Whole windows at the code found, then the walk widened by their shortfall. State 1's
-    # whole window read 3.1 counts above its 0.5 us sample at tt (schematic, code 14), so a
-    # shortfall below zero widens the walk upwards.
+    # Whole windows at the code found, then the walk widened by their shortfall against the
+    # search's own sample. A shortfall below zero, a whole window that reads above its
+    # sample, widens the walk upwards.
     counts, whole_cost = whole_window(env, folder, top_text, "thembs_timing", sampled.code)
-    shortfalls = {state: sample_count - whole_count
-                  for state, (sample_count, whole_count) in counts.items()}
+    shortfalls = {state: trim_search.edge_count(period_of((sampled.code, state))) - whole_count
+                  for state, (_, whole_count) in counts.items()}
     result = trim_search.search(period_of, shortfalls=shortfalls)
     if result.code != sampled.code or result.fault:
         raise bench.BenchError(f"the widened search kept code {result.code}, not "
