@@ -25,9 +25,10 @@ FIRST_WINDOW = 100e-9
 # window's count by 0.3 at most against the logic's 500 ns (schematic, tt).
 BOOST = 200e-9
 # The replica's period settles for microseconds after boost, the references' within 100 ns.
-# A 1 us sample read a whole 6 us window (G = 12) 0.8 counts high in state 0 and 0.4 in
-# state 1 (schematic, tt, code 16). The whole-window deck now measures that shortfall at the
-# code found and widens the walk by it, so the replica's sample is kept short for its cost.
+# The whole-window deck measures what the sample misses at the code found and widens the
+# walk by it, so the replica's sample is kept short for its cost. A whole window read 3.7
+# counts below this sample in state 0 and 0.3 above in state 1 at tt (code 14), and 0.3 and
+# 0.7 above at slow (code 17) (schematic, 3294f57).
 MEASURE = 0.5e-6
 MEASURE_REFERENCE = 0.5e-6
 STEP = bench.TIMING_STEP
