@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // thembs_cal behind one input and one output vector for d_cosim
-module thembs_cal_cosim (
+module thembs_cal_cosim #(
+    parameter int WINDOW_CYCLES = 12
+) (
     input  logic [3:0]  inputs,
     output logic [11:0] outputs
 );
@@ -10,7 +12,9 @@ module thembs_cal_cosim (
   logic [4:0] trim;
   logic [1:0] osc_sel;
 
-  thembs_cal calibration (
+  thembs_cal #(
+      .WINDOW_CYCLES(WINDOW_CYCLES)
+  ) calibration (
       .clk(inputs[3]),
       .rst_n(inputs[2]),
       .fm0(inputs[1]),

@@ -35,6 +35,12 @@ module thembs_cal #(
   localparam int COUNT_MIN = 25 * WINDOW_CYCLES;
   localparam int COUNT_MAX = 350 * WINDOW_CYCLES;
 
+  // The start sample is taken at cycle 2, so a window of one cycle would end before it and
+  // the first window would read the whole count since reset.
+  if (WINDOW_CYCLES < 2) begin : window_too_short
+    $error("thembs_cal: WINDOW_CYCLES below 2");
+  end
+
   typedef enum logic [2:0] {
     START,
     WINDOW,

@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIODS = ROOT / "tests" / "cases" / "periods"
 sys.path.insert(0, str(ROOT / "scripts"))
-import calibrated  # noqa: E402
+import whole_circuit  # noqa: E402
 import trim_search  # noqa: E402
 
 CASES = ["centre_16_9_rounds_up", "state_follows_fm0", "centre_3_9_rounds_up",
@@ -115,13 +115,13 @@ def test_icarus_fails_without_a_case_list(image, tmp_path):
     assert re.search(r"^0 passed, 1 failed$", log, re.MULTILINE), log
 
 
-def test_sequence_takes_the_calibrated_bench_cycles(outcome):
-    # the calibrated bench starts its pattern from this count of clk cycles
+def test_sequence_takes_the_whole_circuit_bench_cycles(outcome):
+    # the whole circuit bench starts its pattern from this count of clk cycles
     results, tables, log = outcome
     assert tables, log
     for table in tables.values():
-        assert table["ns"] == SYNCHRONISER_NS + 500 * calibrated.calibration_cycles(), log
+        assert table["ns"] == SYNCHRONISER_NS + 500 * whole_circuit.calibration_cycles(), log
     dead = re.search(r"^CASE dead_oscillator PASS code 16 fault 1 after (\d+) ns$", log,
                      re.MULTILINE)
     assert dead, log
-    assert int(dead[1]) == SYNCHRONISER_NS + 500 * calibrated.fault_cycles()
+    assert int(dead[1]) == SYNCHRONISER_NS + 500 * whole_circuit.fault_cycles()
