@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim calibrated iref-open flow layout layout-plot core crossings signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim whole-circuit-product iref-open flow layout layout-plot core crossings signoff ci clean
 
 all: test
 
@@ -27,22 +27,24 @@ unit_cv settle osc power replica_match replica_timed model:
 trim:
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
-# A whole calibrated run takes hours, so this run takes a copy of the configuration whose
-# time-out for that bench is 480 minutes. signoff prints a bench's lines when it ends, so the
-# logic's window counts are followed in the bench's own log while it runs.
-build/calibrated.toml: $(CONFIG)
+# The whole circuit's product run (G = 12, 0.05 ns cap, .ac figures) takes hours, so it takes
+# a copy of the configuration whose command runs the product mode with a 480 minute time-out.
+# signoff prints a bench's lines when it ends, so the logic's window counts are followed in the
+# bench's own log while it runs.
+build/whole_product.toml: $(CONFIG)
 	mkdir -p build
-	sed '/^name = "calibrated"/,/^minutes/ s/^minutes = .*/minutes = 480/' $< > $@
+	sed -e 's|^command = "python3 scripts/whole_circuit.py"$$|command = "python3 scripts/whole_circuit.py --product"|' \
+	    -e '/^name = "whole_circuit"/,/^minutes/ s/^minutes = .*/minutes = 480/' $< > $@
 
-calibrated: build/calibrated.toml
-	rm -rf build/calibrated
-	signoff sim build/calibrated.toml $@ --corner $(CORNER) --samples 0 --out build/calibrated & \
-	tail --pid=$$! -n +1 -F build/calibrated/spec/calibrated/$(CORNER)/command.log 2>/dev/null; \
+whole-circuit-product: build/whole_product.toml
+	rm -rf build/whole_product
+	signoff sim build/whole_product.toml whole_circuit --corner $(CORNER) --samples 0 --out build/whole_product & \
+	tail --pid=$$! -n +1 -F build/whole_product/spec/whole_circuit/$(CORNER)/command.log 2>/dev/null; \
 	wait $$!
 
 # the whole circuit with nothing driving iref, outside the sign-off run
 iref-open:
-	THEMBS_IREF=open $(SIM) calibrated --corner tt --samples 0 --out build/signoff/iref_open
+	THEMBS_IREF=open $(SIM) whole_circuit --corner tt --samples 0 --out build/signoff/iref_open
 
 flow:
 	python3 scripts/flow.py

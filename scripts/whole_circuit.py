@@ -221,16 +221,6 @@ def read_raw(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def read_table(path):
-    """Vectors of a text table whose first line names its columns, for the tests' waveforms."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    names = lines[0].split()
-    table = numpy.loadtxt(lines[1:], ndmin=2)
-    if table.shape[1] != len(names):
-        raise BenchError(f"{path} has {table.shape[1]} columns, not {len(names)}")
-    return {name.lower(): table[:, column] for column, name in enumerate(names)}
-
-
 def crossings(times, values, threshold, direction):
     """Times at which values cross threshold, rising (+1), falling (-1) or both (0)."""
     above = values > threshold

@@ -125,3 +125,19 @@ def test_sequence_takes_the_whole_circuit_bench_cycles(outcome):
                      re.MULTILINE)
     assert dead, log
     assert int(dead[1]) == SYNCHRONISER_NS + 500 * whole_circuit.fault_cycles()
+
+
+@pytest.mark.parametrize("cycles, elaborates", [(1, False), (2, True), (12, True)])
+def test_window_below_two_cycles_is_refused(tmp_path, cycles, elaborates):
+    # with one cycle the start sample at cycle 2 comes after the window's end
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    done = subprocess.run(["iverilog", "-g2012", "-P", f"thembs_cal_cosim.WINDOW_CYCLES={cycles}",
+                           "-o", str(tmp_path / "cosim.vvp"), str(ROOT / "rtl" / "thembs_cal.sv"),
+                           str(ROOT / "benches" / "thembs_cal_cosim.sv")],
+                          capture_output=True, text=True, timeout=60)
+    if elaborates:
+        assert done.returncode == 0, done.stderr
+        assert (tmp_path / "cosim.vvp").exists()
+    else:
+        assert done.returncode != 0
+        assert "WINDOW_CYCLES below 2" in done.stderr, done.stderr
