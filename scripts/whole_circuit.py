@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Whole circuit bench: the analog top level as transistors with thembs_cal in d_cosim, through
-reset, the whole calibration and an FM0 pattern in one transient.
+"""The analog top level as transistors with thembs_cal in d_cosim, through reset, the whole
+calibration and an FM0 pattern in one transient.
 
 The default run shortens the logic's window to G = 2 at a 0.1 ns step cap and proves function
 against its own waveform. The product run (--product) keeps G = 12, the 0.05 ns cap, the long
