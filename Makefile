@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim whole-circuit-product iref-open flow layout layout-plot core crossings signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim whole_circuit calibrated iref-open flow layout layout-plot core crossings signoff ci clean
 
 all: test
 
@@ -27,19 +27,21 @@ unit_cv settle osc power replica_match replica_timed model:
 trim:
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
-# The whole circuit's product run (G = 12, 0.05 ns cap, .ac figures) takes hours, so it takes
-# a copy of the configuration whose command runs the product mode with a 480 minute time-out.
-# signoff prints a bench's lines when it ends, so the logic's window counts are followed in the
-# bench's own log while it runs.
-build/whole_product.toml: $(CONFIG)
-	mkdir -p build
-	sed -e 's|^command = "python3 scripts/whole_circuit.py"$$|command = "python3 scripts/whole_circuit.py --product"|' \
-	    -e '/^name = "whole_circuit"/,/^minutes/ s/^minutes = .*/minutes = 480/' $< > $@
+# signoff prints a bench's lines when it ends, so these runs follow the logic's window
+# counts in the bench's own log while it runs.
+whole_circuit:
+	rm -rf build/whole_circuit
+	$(SIM) $@ --corner $(CORNER) --samples 0 --out build/whole_circuit & \
+	tail --pid=$$! -n +1 -F build/whole_circuit/spec/$@/$(CORNER)/command.log 2>/dev/null; \
+	wait $$!
 
-whole-circuit-product: build/whole_product.toml
-	rm -rf build/whole_product
-	signoff sim build/whole_product.toml whole_circuit --corner $(CORNER) --samples 0 --out build/whole_product & \
-	tail --pid=$$! -n +1 -F build/whole_product/spec/whole_circuit/$(CORNER)/command.log 2>/dev/null; \
+# the product-length calibration at tt, slow and fast, three to four hours a corner
+CALIBRATED := calibrated/thembs_calibrated.toml
+CALIBRATED_LOGS := $(foreach corner,tt slow fast,build/signoff/thembs_calibrated/spec/calibrated/$(corner)/command.log)
+
+calibrated:
+	signoff run $(CALIBRATED) & \
+	tail --pid=$$! -n +1 -F $(CALIBRATED_LOGS) 2>/dev/null; \
 	wait $$!
 
 # the whole circuit with nothing driving iref, outside the sign-off run
