@@ -16,12 +16,12 @@ DUT = "xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 c
 
 # The oscillator's transients take gear at trtol and xtrtol 7 under a 0.05 ns step cap. The
 # trapezoidal rule rings on the stiff internal gate node of the kit's RF MOSCAP and stopped
-# two mismatch samples and the calibrated run at tt. At the 0.1 ns cap gear put the sums
+# two mismatch samples and the whole circuit at tt. At the 0.1 ns cap gear put the sums
 # that the search compares 2.4 LSB from their value at 0.025 ns and trap up to 0.75 LSB,
 # and from 0.05 to 0.025 ns gear moves them by at most 0.21 LSB (design notes, Trim
 # bench). xtrtol is the trtol that ngspice uses once an XSPICE device is in the deck. The
-# calibrated bench and the trim bench's timing decks must keep the same setting, so that
-# their codes agree.
+# whole circuit's product-length run and the trim bench's timing decks must keep the same
+# setting, so that their codes agree.
 TIMING_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
 TIMING_STEP = 0.05e-9
 

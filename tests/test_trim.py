@@ -376,7 +376,7 @@ def test_timing_deck_keeps_the_header_tolerance():
     deck = trim.timing_deck(env, "", "thembs_timing", 16, [(16, 0), (16, 1)], "clock.txt")
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     options = re.findall(r"^\.option.*$", deck, re.MULTILINE | re.IGNORECASE)
-    # the calibrated bench takes the same line, so that the codes agree
+    # the product-length whole-circuit run takes the same line, so that the codes agree
     assert options == [analog_bench.TIMING_OPTIONS]
     assert "method=gear" in options[0] and "reltol" not in options[0]
     # the trapezoidal rule stopped on the RF MOSCAP's gate node, and 0.1 ns read up to 2.4 LSB off
