@@ -161,20 +161,17 @@ def trials(counts):
     rest = list(counts[2:])
     for bit in range(BITS - 1, -1, -1):
         trial = code | 1 << bit
-        if not rest:
-            raise PeriodError(f"{len(counts)} window counts end before bit {bit}")
-        value = rest.pop(0)
-        loads.append(replica(trial, 0))
-        if not plausible(value):
-            return RESET_CODE, True, loads
-        if not rest:
-            raise PeriodError(f"{len(counts)} window counts end in bit {bit}")
-        second = rest.pop(0)
-        loads.append(replica(trial, 1))
-        if not plausible(second):
-            return RESET_CODE, True, loads
+        total = 0
+        for state in (0, 1):
+            if not rest:
+                raise PeriodError(f"{len(counts)} window counts end at bit {bit}, state {state}")
+            value = rest.pop(0)
+            loads.append(replica(trial, state))
+            if not plausible(value):
+                return RESET_CODE, True, loads
+            total += value
         # the bit stays set only when N0 + N1 > N_ref0 + N_ref1
-        code = trial if value + second > reference else code
+        code = trial if total > reference else code
     if rest:
         raise PeriodError(f"{len(counts)} window counts, more than the search reads")
     return code, False, loads
