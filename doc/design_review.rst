@@ -5,9 +5,10 @@ The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and with Python against the kit's model
 files, without circuit simulation, and the plan was fixed for every finding. A
 second reading of the plan added cases C1 to C3, a review of the first cut
-added R1 to R9, and a review of the later landings added R10 to R16, of which
-R10, R11, R14 and R16 are worked here and R15 is open. The table keeps each failing
-case, its severity, the fix and the test or run that now covers it.
+added R1 to R9, a review of the later landings added R10 to R16, and a review
+of the split between the trim bench, the whole circuit and the product-length
+run added R17 to R20. R15 is open. The table keeps each failing case, its
+severity, the fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +283,65 @@ case, its severity, the fix and the test or run that now covers it.
        which the references' periods put at 8.8 counts per LSB at slow, but
        the timed replica reads 7.8 and the trim bench 6.4 there, and a window
        long enough would end the calibration after 100 µs. The window stays
-       at 12 cycles. The cost of the calibrated run is not met.
+       at 12 cycles. No step setting, model build or cut of the bench's own
+       parts made the product-length run three times cheaper, so the work
+       was split by what each part proves. The trim bench proves the
+       calibration's accuracy on converged transistor periods with the RTL's
+       own decisions (R17, R20), the whole_circuit bench proves function
+       through every phase with the logic's window shortened to G = 2 at the
+       0.1 ns cap (R18, R19), and ``make calibrated`` records the product's
+       G = 12 run at the 0.05 ns cap from a configuration of its own outside
+       CI. Its cost is a record now, not a CI bar.
      - osc prints fixed_share_pct, judged by the project's row
        oscillator_fixed_share, and replica_timed prints the counts per LSB
        over the logic's window, judged by oscillator_counts_per_lsb (both
-       listed in signoff/pending). calibrated prints cpu_s.
+       listed in signoff/pending). whole_circuit and the product-length run
+       print cpu_s and points_per_us, and the README keeps the CPU of every
+       CI bench.
+   * - R17
+     - The trim bench's short sample misses the state-0 period's climb over
+       a whole count window, and the error is one-sided. The whole circuit at
+       fast ended at code 6 with a magnitude difference of 0.094 where the
+       trim bench ended at code 8 with 0.044, and at slow its window counts
+       would drop a bit that the trim bench keeps.
+     - high
+     - Each trim run times one whole window in both states at the code it
+       found and widens its reachable walk one-sided by each state's
+       shortfall in counts, so the figures are the worst over the widened
+       set. A product-length code outside that set keeps the corner's
+       calibration rows in signoff/pending with both figures.
+     - trim prints shortfall_state0_counts and shortfall_state1_counts at
+       every corner and sample. ``make calibrated`` against the trim bench at
+       the same revision.
+   * - R18
+     - A whole-circuit run with a shortened window proved nothing by its
+       pattern errors alone. At G = 1 the logic never takes its start sample,
+       raises cal_fault, and the state still follows fm0 with no error.
+     - high
+     - The whole circuit runs at G = 2, and thembs_cal refuses G < 2 at
+       elaboration. The bench fails unless cal_fault stays low, the logic
+       prints 12 window counts, cal_done comes exactly 27 + 12G clk cycles
+       after the synchronised release, each window count is within one edge
+       of the osc_clk edges in the bench's own waveform between that
+       window's sample edges, and the transient reaches its end.
+     - whole_circuit at tt, slow and fast (function_tt, function). The
+       bench's tests on logs for each failure, and an Icarus test that G = 1
+       fails elaboration.
+   * - R19
+     - The whole_circuit bench as sized did not fit CI beside the trim
+       bench's thirteen runs.
+     - high
+     - Gear at the 0.1 ns cap, a short FM0 pattern with a run of zeros
+       between ones, one clk cycle before it and a short tail, listed first
+       so that its three runs start first. The trim bench's samples, the osc
+       bench and the timed replica bench were cut to what their rows need.
+     - The README's table of CPU per CI bench, and CI's wall time.
+   * - R20
+     - On transistor periods cal_time is a constant of the RTL, 86.25 µs at
+       every corner and sample.
+     - low
+     - The row's figure comes from thembs_cal in Icarus on the trim bench's
+       periods and says so, and the whole circuit holds its own cal_done to
+       the exact cycle (R18).
+     - trim prints cal_time_us from the RTL's playback. whole_circuit checks
+       the cycle count.
