@@ -1655,6 +1655,198 @@ oscillator with its decode cells, 119 in the twelve array and replica drivers,
 µs over 105.6 µs. Neither the integration method, the step, the model build
 nor the bench's own parts gives the three times that the bar needs.
 
+Calibration on transistor periods and the whole circuit
+-------------------------------------------------------
+
+A product-length calibration costs 10,000 to 14,000 s of CPU a corner at the
+step where the compared sums converge (Cost of the calibrated run), so CI no
+longer runs it. Three benches now share the work. The trim bench proves the
+calibration's accuracy on converged transistor periods, with the logic's own
+decisions. The whole_circuit bench proves that the transistors and the logic
+work together through every phase with the count window shortened to G = 2.
+``make calibrated`` records the product's G = 12 run outside CI, from
+calibrated/thembs_calibrated.toml, whose signoff table is the record.
+
+Playback through the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench writes a table of the periods that it timed and runs
+thembs_cal at G = 12 in Icarus (benches/thembs_cal_playback.sv). Its
+oscillator takes the period of whatever load osc_sel, state and trim select.
+Only cycles 1 to G of a window are counted, so the boost, decision and
+hand-over cycles may hold a load that the bench never timed. The hand-over
+cycle does whenever the last bit is cleared, and plays the last timed period.
+The bench fails if the logic counts an untimed load, raises cal_fault, keeps
+a code outside the search's reachable set, reads a window other than floor(x)
+or floor(x) + 1 of its load, or keeps a code that the Python mirror's rule
+would not keep from the logic's own counts. cal_time_us is the logic's
+cal_done after the release of rst_n in that run, 86.25 µs at every corner,
+which only the fault path could move (design review R20).
+
+Whole-window drift
+~~~~~~~~~~~~~~~~~~
+
+The search's replica sample is now 0.5 µs after a 200 ns boost, against 1 µs
+before, which cut the search's decks from about 1,500 s to 775 s at tt. What
+a sample misses is measured instead. At the code found, one deck holds a whole
+window in each state as the logic runs it (the 500 ns boost cycle and then
+6 µs, starting in state 1, gear at 0.05 ns). Each state's shortfall is the
+search's own sample count less the whole window's count, and the walk is
+widened by it on one side. A replica window in state s with a positive
+shortfall can read from floor(x - s) up to floor(x) + 1, and one with a
+negative shortfall from floor(x) up to floor(x - s) + 1. The figures are the
+worst over the widened set.
+
+.. list-table:: Shortfalls and codes (trim bench on 3294f57, schematic, by hand)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - reachable
+     - state 0 (counts)
+     - state 1 (counts)
+     - mag_diff
+     - cpu_s
+   * - tt
+     - 14
+     - 13, 14
+     - 3.73
+     - -0.33
+     - 0.018
+     - 1,826
+   * - slow
+     - 17
+     - 17
+     - -0.34
+     - -0.74
+     - 0.018
+     - 1,780
+   * - fast
+     - 9
+     - 8, 9
+     - 25.59
+     - -0.20
+     - 0.044
+     - 1,958
+
+State 1 drifts the other way: its period falls from 9.27 to 9.24 ns over the
+window at tt, so the sample reads low. At fast the state-0 period is still
+climbing at the window's end (5.39 to 5.48 ns at code 9), which is the
+rectification of design review R11, and the shortfall of 25.6 counts is about
+1.8 LSB at 14.4 counts per LSB. It adds code 8 to the reachable set. At slow
+the bench now ends at code 17, where the whole circuit's window counts ended
+on be4aa44 (Whole circuit, run by hand). In the playback code 18's bit drops
+with 1117 + 853 = 1970 counts against 1973, where the 1 µs sample had kept it.
+The whole window at 0.05 ns reads 1670.4 and 1298.3 at tt, code 14, against
+the whole circuit's 1670 and 1300.
+
+The shortfall is measured at the code found and applied to every code of the
+walk. The whole-window deck is 1,050 of the run's 1,826 s at tt. Two cheaper
+decks at the 0.1 ns cap were tried at tt, code 14, and both missed the
+half-count bar, because the state-1 window's period depends on how long the
+state-0 window before it ran.
+
+.. list-table:: Shortfall at the 0.1 ns cap against the converged one (tt, code 14, schematic)
+   :header-rows: 1
+
+   * - deck
+     - state 0
+     - state 1
+     - CPU s
+   * - 0.05 ns, against the search's own sample (the bench)
+     - 3.73
+     - -0.33
+     - 1,050
+   * - 0.1 ns, against the deck's own first 0.5 µs
+     - 3.71
+     - -3.12
+     - 761
+   * - 0.1 ns, the search's two short windows first, then the whole windows
+     - 6.22
+     - -2.29
+     - 873
+
+Whole circuit at G = 2
+~~~~~~~~~~~~~~~~~~~~~~
+
+scripts/whole_circuit.py compiles the co-simulation wrapper with
+WINDOW_CYCLES = 2, which thembs_cal accepts (it refuses G < 2 at
+elaboration, because its start sample at cycle 2 would then come after the
+window's end). The transient runs under gear at the 0.1 ns cap: reset release
+at 1 µs, the whole sequence, one clk cycle, the data bits 1 0 0 1 in FM0 at
+640 kb/s and a short tail, 34.5 µs in all. The bench takes each window's two
+sample edges from its own waveform of the buffered clk, counts the osc_clk
+edges of both polarities between them and compares each count with the one
+that the logic printed. The wrapper's $time prints picoseconds under d_cosim,
+so the printed time only has to fall within 5 ns of the clk edge two cycles
+after the window's end.
+
+.. list-table:: Whole circuit at G = 2 (5848f31 at tt, 29d2ae2 at slow and fast, schematic, by hand)
+   :header-rows: 1
+
+   * - corner
+     - code
+     - window counts (0 to 11)
+     - cal_done after release
+     - half-bits wrong
+     - cpu_s
+     - points per µs
+   * - tt
+     - 12
+     - 284 220 279 218 290 224 286 220 282 220 284 220
+     - 51 cycles
+     - 0
+     - 2,362
+     - 13,383
+   * - slow
+     - 16
+     - 189 144 190 145 183 140 186 142 187 144 188 144
+     - 51 cycles
+     - 0
+     - 2,026
+     - 12,519
+   * - fast
+     - 6
+     - 382 295 367 287 382 295 389 300 383 297 381 296
+     - 51 cycles
+     - 0
+     - 2,772
+     - 14,323
+
+In all three runs every window count equals the waveform's edge count. With
+iref open (0.2 ns cap, 14.0 µs) the logic read 0 counts in its first window,
+raised cal_fault and handed over after 10 cycles, the fault path's own count.
+The code at G = 2 is coarse, since a window holds about 290 edges and the
+counts per LSB scale with G.
+
+Product-length run
+~~~~~~~~~~~~~~~~~~
+
+``make calibrated`` runs ``scripts/whole_circuit.py --product`` (G = 12,
+gear at 0.05 ns, the longer pattern and the .ac in each state) at tt, slow and
+fast in parallel, and prints the logic's window counts from each corner's log
+as they come. Its rows repeat the specification's limits on its own figures.
+At tt on 5848f31 (the bench run by hand) the first two windows read 1669
+(ref0) and 1298 (ref1), at about 98 s of CPU per simulated µs, so a corner
+costs about 10,400 s. ``make calibrated`` on 201ea53 printed the first
+window's count at each corner, 1669 at tt, 1121 at slow and 2218 at fast, and
+was then stopped. No corner has been run to its end on this revision
+(signoff/pending, calibrated_record and calibration_fast).
+
+CI's budget
+~~~~~~~~~~~
+
+Beside the trim bench's shorter sample, the osc deck now ends at 4.3 µs after
+the replica's state-1 window. Its code-17 and sel 11 windows fed no row, and
+the rows' figures moved by at most 0.15 % of their limits (605 s to 332 s at
+tt, f8de7bd against b75044b). It no longer prints counts_per_lsb, whose row
+reads replica_timed. The timed replica bench is unchanged at 901 s. Counting
+its references over 0.3 µs moved the code-16 windows that follow them by
+0.07 fF, 13 % of the spread row's limit, so it was not kept. A mismatch sample
+of the trim bench skips the neighbour code that serves only the printed
+counts_per_lsb. The README keeps the CPU of every CI bench from the last CI
+run.
+
 Port impedance model
 --------------------
 
@@ -2214,3 +2406,24 @@ Trapezoidal rule in the timing decks
    where it rings, and xmu damping did not cure it. The step check then put
    its sums up to 0.75 LSB off at that cap. The timing decks and the
    calibrated bench take gear under a 0.05 ns cap (see Trim bench).
+
+Sampled drift taken as one-sided downward
+   The first whole-window shortfall was clipped at zero, since the state-0
+   replica reads larger over a window. State 1 reads smaller instead (its
+   period falls from 9.27 to 9.24 ns over the window at tt), and at slow state
+   0 does too, so the clip left those readings out of the walk. The widening
+   now takes each state's shortfall with its sign.
+
+Whole window at the 0.1 ns cap
+   A whole-window deck at the 0.1 ns cap, taken against its own first 0.5 µs,
+   gave the state-0 shortfall within 0.02 counts of the converged one but read
+   state 1 2.8 counts off, because the search samples state 1 after a 0.5 µs
+   state-0 window and the logic after 6.5 µs. Putting the search's short
+   windows first in the same deck read 6.2 and -2.3 counts against 3.7 and
+   -0.3. The deck runs at the search's 0.05 ns cap.
+
+Shorter reference windows in the timed replica bench
+   Counting each reference over 0.3 µs instead of 0.5 µs saved 25 s a corner
+   but moved the code-16 windows that follow the references by 0.07 fF, since
+   a replica's period carries the history of the windows before it. The
+   references keep 0.5 µs.
