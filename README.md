@@ -91,27 +91,32 @@ IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
-Install the Python packages and run the main job, the calibrated bench at the
+Install the Python packages and run the main job, the whole circuit at the
 typical corner through `signoff sim`:
 
-    python3 -m pip install numpy scipy pytest && make calibrated
+    python3 -m pip install numpy scipy pytest && make whole_circuit
 
-It runs a copy of the configuration whose time-out for that bench is eight
-hours, and while it runs it prints the logic's window counts from the bench's
-own log as they come, one line for every 6.5 µs of simulated time with the
-window's edge count and the code under trial. A whole run at tt is 105.6 µs
-of simulated time at about 95 s of CPU per µs on an otherwise idle machine and
-130 to 150 s with other runs beside it, so it takes three to four hours on one
-core. The sign-off configuration keeps the bench's 10-minute time-out, so CI
-gives it no figure (see `signoff/pending`). `make trim` runs the trim bench at the typical corner (about
-28 minutes), `make iref-open` the whole circuit with iref open (9 minutes),
-`make model` the model bench (1 minute), `make osc`, `make settle` and
-`make power` the deck benches, `make flow` the OpenROAD flow of the logic
-(4 minutes), `make layout` the core's GDS, `make core` its drc, lvs, pex
-and reactance rows (2 minutes), `make replica_match` the replica against the
-array, `make replica_timed` the timed replica against one eighth of the array
-(about 25 minutes), and `make logic-bench` and `make logic-reset` the logic's own
-benches in Icarus.
+It resets the analog top level with the logic in co-simulation, runs the
+logic's whole sequence with its count window shortened to two clk cycles,
+then an FM0 pattern, and checks every window count against the oscillator
+edges in its own waveform. While it runs it prints the logic's window counts
+from the bench's own log as they come, one line per window with its edge count
+and the code under trial. It is 34.5 µs of simulated time at about 70 s of
+CPU per µs, about 40 minutes on one core (2,362 s at tt on 5848f31).
+
+`make calibrated` runs the product-length calibration, the whole circuit with
+the logic's 12-cycle window at the 0.05 ns step cap, at tt, slow and fast in
+parallel from calibrated/thembs_calibrated.toml, and prints each corner's
+window counts as they come. A corner is 105.6 µs at about 100 s of CPU per µs,
+three to four hours on one core, so CI never runs it. `make trim` runs the trim
+bench at the typical corner (about 30 minutes), `make iref-open` the whole
+circuit with iref open (5 minutes), `make model` the model bench (1 minute),
+`make osc`, `make settle` and `make power` the deck benches, `make flow` the
+OpenROAD flow of the logic (4 minutes), `make layout` the core's GDS,
+`make core` its drc, lvs, pex and reactance rows (2 minutes),
+`make replica_match` the replica against the array, `make replica_timed` the
+timed replica against one eighth of the array (about 15 minutes), and
+`make logic-bench` and `make logic-reset` the logic's own benches in Icarus.
 
 Run the tests (the benches' measurement code, the reflection script, the model
 fit, the FM0 measurement and the calibration logic in Icarus):
@@ -130,8 +135,9 @@ configuration, signoff/thembs.toml.
 | rtl/ | thembs_cal, the calibration logic |
 | model/ | thembs_branch, the Verilog-A model of the port impedance |
 | flow/ | the OpenROAD configuration and SDC of thembs_cal |
-| benches/ | ngspice decks, and the co-simulation wrapper of the logic |
-| scripts/ | the core's layout and its plot, the calibrated, trim and model benches with their shared deck pieces, the logic bench, reset test and flow bench, the logic's search rule in Python, the reflection script and the FM0 measurement |
+| benches/ | ngspice decks, the co-simulation wrapper of the logic and the logic's playback of the trim bench's periods |
+| scripts/ | the core's layout and its plot, the whole-circuit, trim and model benches with their shared deck pieces, the logic bench, reset test and flow bench, the logic's search rule in Python, the reflection script and the FM0 measurement |
 | tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
 | signoff/ | the two configurations (the whole IP, and the drawn core alone), the locked limits and the pending list |
+| calibrated/ | the product-length calibration's own configuration, run by `make calibrated` and never by CI |
 | doc/ | design review, design notes and the core's layout plot |
