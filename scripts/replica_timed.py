@@ -16,6 +16,9 @@ import trim  # noqa: E402
 import trim_search  # noqa: E402
 
 CODES = (4, 8, 16, 24)
+# The replica keeps its 1 us sample, against which its rows were set. The trim bench's
+# shorter sample is corrected by a whole-window shortfall, which this bench does not take.
+REPLICA_MEASURE = 1e-6
 STATES = (0, 1)
 FREQUENCY = 915e6
 RECTIFIER = 50.0
@@ -216,7 +219,8 @@ def main():
     bench.spiceinit(folder)
     analog_text = (ROOT / "spice" / "thembs_analog.sp").read_text()
 
-    period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing")
+    period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing",
+                             replica_measure=REPLICA_MEASURE)
     periods = {load: period_of(load) for load in
                [*trim_search.REFERENCES, *((code, state) for code in CODES for state in STATES)]}
 

@@ -103,12 +103,12 @@ def timing_top(analog_text):
                       "* array gates, not timed", *holds, ".ends thembs_timing"])
 
 
-def window_plan(loads, boost=BOOST, measure=None):
+def window_plan(loads, boost=BOOST, measure=None, replica_measure=MEASURE):
     """Start of boost, start and end of the count, for each load in order."""
     plan = []
     start = FIRST_WINDOW
     for load in loads:
-        length = measure or (MEASURE_REFERENCE if isinstance(load, str) else MEASURE)
+        length = measure or (MEASURE_REFERENCE if isinstance(load, str) else replica_measure)
         plan.append((load, start, start + boost, start + boost + length))
         start += boost + length
     return plan
@@ -307,11 +307,12 @@ class Periods:
     The references' deck also carries the first trial, code 16, as the logic's first four
     windows do. Every other deck carries one code in state 0 and then state 1."""
 
-    def __init__(self, env, folder, top_text, top_name):
+    def __init__(self, env, folder, top_text, top_name, replica_measure=MEASURE):
         self.env = env
         self.folder = folder
         self.top_text = top_text
         self.top_name = top_name
+        self.replica_measure = replica_measure
         self.known = {}
         self.costs = []
 
@@ -329,10 +330,10 @@ class Periods:
     def simulate(self, name, code, loads, first_state):
         clock_file = self.folder / f"{name}_clock.txt"
         clock_file.unlink(missing_ok=True)
+        plan = window_plan(loads, replica_measure=self.replica_measure)
         text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
-                           first_state)
+                           first_state, plan=plan)
         output = bench.run_ngspice(self.folder, name, text)
-        plan = window_plan(loads)
         times, values = read_clock(clock_file)
         found = periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
         for load, period in found.items():

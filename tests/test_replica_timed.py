@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "replica_timed"
 sys.path.insert(0, str(ROOT / "scripts"))
 import analog_bench  # noqa: E402
 import replica_timed  # noqa: E402
+import trim  # noqa: E402
 
 CODES = (4, 16)
 # a line of 5 ns plus 0.1 ns per fF through the references at 73 and 110 fF
@@ -141,3 +142,12 @@ def test_centred_references_half_an_lsb_above_the_centre():
 def test_centred_references_without_an_offset_crossing_data_fails():
     with pytest.raises(analog_bench.BenchError):
         replica_timed.centred_references({}, {16: 1.0}, (16,))
+
+
+def test_replica_keeps_its_own_sample_length():
+    # the trim bench's shorter sample must not move the timed replica's rows
+    plan = trim.window_plan([(4, 0), (4, 1)], replica_measure=replica_timed.REPLICA_MEASURE)
+    assert [end - counted for _, _, counted, end in plan] == pytest.approx([1e-6, 1e-6])
+    shorter = trim.window_plan([(4, 0)])
+    assert shorter[0][3] - shorter[0][2] == pytest.approx(trim.MEASURE)
+    assert trim.MEASURE < replica_timed.REPLICA_MEASURE
