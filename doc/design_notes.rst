@@ -1840,9 +1840,10 @@ Beside the trim bench's shorter sample, the osc deck now ends at 4.3 µs after
 the replica's state-1 window. Its code-17 and sel 11 windows fed no row, and
 the rows' figures moved by at most 0.15 % of their limits (605 s to 332 s at
 tt, f8de7bd against b75044b). It no longer prints counts_per_lsb, whose row
-reads replica_timed. The timed replica bench is unchanged at 901 s. Counting
-its references over 0.3 µs moved the code-16 windows that follow them by
-0.07 fF, 13 % of the spread row's limit, so it was not kept. A mismatch sample
+reads replica_timed. The timed replica bench keeps its 1 µs replica sample
+and its cost of 901 s at tt. Counting its references over 0.3 µs moved the
+code-16 windows that follow them by 0.07 fF, 13 % of the spread row's limit,
+so it was not kept. A mismatch sample
 of the trim bench skips the neighbour code that serves only the printed
 counts_per_lsb. The README keeps the CPU of every CI bench from the last CI
 run.
@@ -2427,3 +2428,11 @@ Shorter reference windows in the timed replica bench
    but moved the code-16 windows that follow the references by 0.07 fF, since
    a replica's period carries the history of the windows before it. The
    references keep 0.5 µs.
+
+Trim bench's sample in the timed replica bench
+   The timed replica bench builds its decks with the trim bench's window plan,
+   so the trim bench's shorter replica sample (0.5 µs) reached it too. In the
+   clean-clone CI on b7f08aa its spreads read 0.32 / 0.28 fF at tt, 0.61 / 0.44
+   at slow and 0.71 / 0.59 at fast in state 0 / 1, against 0.21 / 0.66 at tt on
+   f8de7bd with the 1 µs sample. The bench does not take the trim bench's
+   whole-window shortfall, so it now keeps its own 1 µs sample.

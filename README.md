@@ -23,64 +23,84 @@ rst_n─►│ SAR, Gray    │ trim  │ 6 array  │       │ 1/8 replica, ca
 
 ## Results
 
-The core is drawn, and passes drc and lvs in `signoff run
+The calibration is judged on transistor periods. The trim bench times every
+load that the search visits at the converged step, thembs_cal itself decides
+on those periods in Icarus, and the array's .ac gives the figures, worst over
+every code that one count per window and each state's measured whole-window
+shortfall can reach. The whole circuit, transistors and logic together, runs
+every phase of the logic with its count window shortened to two clk cycles
+and then follows an FM0 pattern. The product-length run (`make calibrated`)
+ties the two together outside CI and has not yet been run to its end on this
+revision.
+
+The core is drawn and passes drc, lvs and pex in `signoff run
 signoff/thembs_core.toml`, whose rows judge the extracted core alone. The
 models configuration still simulates the core's schematic with the top level's
 wiring estimates, so every other figure is from the schematic, or from the
-model or the RTL where the table says so. The figures come from `signoff sim`
-runs of each bench on this revision, except where the run column names
-another.
+model or the RTL where the table says so. Unless the run column names another,
+the figures come from the clean-clone CI run on b7f08aa (`bash .ci/run` with
+the locked limits beside it, 83 minutes on 8 cores).
 
 | figure | limit | value | run |
 |---|---|---|---|
-| separation after calibration | ≥ 0.6 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference after trim | ≤ 0.05 | not measured in CI | calibrated, stopped by its time-out |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.003 to 0.079 (codes 10 to 16), samples 4 and 8 missed | trim, sign-off run on f02438d, schematic |
-| trim bench, magnitude difference | printed | 0.018 (tt, code 14), 0.042 (slow, code 18), 0.020 (fast, code 9); the array's own centre is at code 13.4, 16.3 and 10.0 | trim at each corner on 96bc682 by hand, and model for the centre, schematic |
-| absorbed fraction, each state | ≥ 0.75 | not measured in CI | calibrated, stopped by its time-out |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.033 to 0.79 % over tt, slow, fast | settle, sign-off run on 99e0ad2 |
-| calibration time | ≤ 100 µs | 86.25 µs | logic test, RTL |
-| core X0 / X1 at code 16, extracted | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
-| core trim range about code 16, extracted | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
-| core r0 / r1 at code 16, extracted | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
-| eight replicas less the array, code 16 | printed | +15.3 to +16.1 fF over tt, slow, fast | replica_match, schematic |
-| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.21 / 0.66 fF (tt), 0.44 / 0.89 fF (slow), 0.69 / 0.88 fF (fast), missed in state 1 and at fast in state 0 | replica_timed, sign-off run on f02438d, schematic |
-| state-0 replica gate while timed, mean above vss / ripple | 20 mV / printed | 38.4 / 438 mV (tt), 138.2 / 592 mV (slow), 25.2 / 319 mV (fast), missed | osc, sign-off run on 99e0ad2, schematic |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, sign-off run on 99e0ad2 |
-| oscillator start-up | ≤ 2000 ns | 26.9 to 46.4 ns over tt, slow, fast | osc, sign-off run on 99e0ad2 |
-| model against transistors, separation | ≤ 0.03 | 0.0015 to 0.0019 over tt, slow, fast | model, sign-off run on 99e0ad2 (model and schematic) |
-| logic bench around the model | 0 failures | 0 | logic_bench, RTL |
-| reset test | 0 failures | 0 | logic_reset, RTL |
-| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal, sign-off run on 99e0ad2 |
+| whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, slow and fast | whole_circuit (G = 2), schematic |
+| whole circuit, cal_done after the synchronised release | 27 + 12G clk cycles | 51 cycles at G = 2, every corner; each of the 12 window counts equals the osc_clk edges in the waveform | whole_circuit, schematic |
+| separation after calibration | ≥ 0.6 | 0.777 (tt), 0.768 (slow), 0.793 (fast) | trim, schematic |
+| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.018 (tt, codes 13 and 14), 0.018 (slow, code 17), 0.044 (fast, codes 8 and 9) | trim, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.079 (codes 10 to 16), samples 4 (0.055) and 8 (0.079) missed | trim, schematic |
+| magnitude difference at the reset code 16 | printed | 0.068 (tt), 0.005 (slow), 0.154 (fast) | trim, schematic |
+| absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.800 / 0.798 (tt), 0.821 / 0.805 (slow), 0.770 / 0.804 (fast) | trim, schematic |
+| calibration time | ≤ 100 µs | 86.25 µs at every corner and sample | trim, thembs_cal in Icarus on transistor periods |
+| whole-window shortfall, state 0 / state 1 | printed | 3.7 / -0.3 (tt), -0.3 / -0.7 (slow), 25.6 / -0.2 (fast) counts | trim, schematic |
+| cap_cmim corners, separation / magnitude difference / absorbed fractions | printed | 0.826 / 0.363 / 0.581 and 0.919 (cmim_low, code 2), 0.685 / 0.376 / 0.961 and 0.691 (cmim_high, codes 24 and 25); the slices and the reference move together, which calibration cannot remove | trim, schematic |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.092 (tt), 0.033 (slow), 0.79 % (fast) | settle, schematic |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, schematic |
+| oscillator start-up | ≤ 2000 ns | 33.9 (tt), 46.4 (slow), 26.9 ns (fast) | osc, schematic |
+| model against transistors, separation | ≤ 0.03 | 0.0017 (tt), 0.0015 (slow), 0.0019 (fast) | model, model and schematic |
+| logic bench around the model / reset test | 0 failures | 0 / 0 | logic_bench, logic_reset, RTL |
+| slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal |
 | routing violations | 0 | 0 | flow |
-| whole circuit, FM0 half-bits wrong | 0 | 0 at slow and fast, tt stopped at 36.3 µs | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
-| whole circuit, magnitude difference after calibration | ≤ 0.05 | 0.018 (slow), 0.094 (fast) | calibrated, schematic, run by hand on 2db8dd2 under trap at 0.1 ns |
-| whole circuit under gear at 0.05 ns, code from the logic's window counts | the trim bench's code | 14 at tt (trim bench 14), 17 estimated at slow (trim bench 18) | calibrated, schematic, run by hand on 96bc682 (tt) and be4aa44 (slow), stopped before the pattern |
+| core X0 / X1 at code 16 | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
+| core trim range about code 16 | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
+| core r0 / r1 at code 16 | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
+| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.21 / 0.66 (tt), 0.44 / 0.89 (slow), 0.69 / 0.88 fF (fast), missed in state 1 and at fast in state 0 | replica_timed, `signoff sim` by hand on 12a4a7c, schematic |
+| counts per LSB over the logic's window, timed replica | ≥ 8.5 | 11.6 (tt), 7.77 (slow), 14.8 (fast), missed at slow | replica_timed, `signoff sim` by hand on 12a4a7c, schematic |
+| state-0 replica gate while timed, mean above vss | 20 mV | 38.4 (tt), 138.2 (slow), 25.1 mV (fast), missed | osc, schematic |
+| oscillator's load-independent share of the period | ≤ 20 % | 39.7 (tt), 33.4 (slow), 39.8 % (fast), missed | osc, schematic |
+| product-length calibration, first window count (ref0) | printed | 1669 (tt), 1121 (slow), 2218 (fast); stopped there | `make calibrated` on 201ea53, schematic |
 
-The whole-circuit calibrated run and the trim bench's timing decks take gear
-under a 0.05 ns step cap, at which the sums that the search compares move by
-at most 0.21 LSB when the cap is halved. The trapezoidal rule at 0.1 ns was
-cheaper, but it read up to 0.75 LSB off and stopped three runs on a MOSCAP's
-internal gate node. At the 0.05 ns cap a calibrated run costs 10,000 to
-14,000 s of CPU, against the bar of 4,500 s, and no step setting, model build
-or cut of the bench's own parts tried so far makes it three times cheaper
-(design notes, Cost of the calibrated run), so its 10-minute time-out in the
-configuration stops it in CI. Run by hand on 2db8dd2 (schematic, trap at 0.1 ns) it calibrated in
-86.13 µs and followed the FM0 pattern with no wrong half-bit at slow (code 17,
-magnitude difference 0.018) and at fast (code 6, 0.094).
+At fast the trim bench's widened set is codes 8 and 9, but the whole circuit's
+product-length run on the same circuit (2db8dd2, under the trapezoidal rule at
+the 0.1 ns cap) ended at code 6 with a magnitude difference of 0.094, so the
+fast corner's calibration stays open in `signoff/pending` until `make
+calibrated` has run there. The oscillator's fixed share of the period is still
+33 to 40 %, the state-0 replica gate still rides the oscillator's triangle
+above vss (design review R11), and the count window stays at 12 cycles. The
+design notes give these runs and the attempts. Every row not met yet, and
+every part of the specification not built yet, is listed with its reason in
+`signoff/pending`, which CI prints.
 
-On this revision the replica's drivers hold their gates with weak biases of
-their own, so the replica is timed as one eighth of the array (design review
-R10), and the reference pair was sized again at tt against it. The trim
-search now ends within an LSB of the array's own centre at tt and slow and two
-codes low at fast, where the state-0 replica still reads more when timed,
-because its gate rides the oscillator's triangle above vss (R11). The
-oscillator's fixed share of the period is still 33 to 40 %, so the count window
-stays at 12 cycles and the counts per LSB miss their floor at slow. The design
-notes give these runs and the attempts.
+### CPU per CI bench
 
-Every row not met yet, and every part of the specification not built yet, is
-listed with its reason in `signoff/pending`, which CI prints.
+Each run holds one ngspice thread. The figures are from the CI run on b7f08aa
+above, beside seven other runs: the command benches' own cpu_s, and for the
+deck benches the wall time of the run.
+
+| bench | runs in CI | CPU per run (s) |
+|---|---|---|
+| whole_circuit (command) | tt, slow, fast | 2,226, 1,943, 2,593 |
+| trim (command) | tt, slow, fast, 8 mismatch samples, cmim_low, cmim_high | 1,874, 1,817, 1,971, 1,625 to 1,793, 1,615, 1,579 |
+| replica_timed (command) | tt, slow, fast | 544, 544, 581 with the trim bench's 0.5 µs sample; 811, 841, 887 with its own 1 µs sample, `signoff sim` by hand on 12a4a7c |
+| osc (deck, wall) | tt, slow, fast | 296, 309, 364 |
+| settle (deck, wall) | tt, slow, fast | 18, 16, 16 |
+| power (deck, wall) | tt | 76 |
+| model (command) | tt, slow, fast | 9, 12, 8 |
+| flow (command, wall) | one | 301 |
+| logic_bench, logic_reset (command, wall) | one each | 2, 3 |
+
+The whole CI run took 83 minutes, of which the tests, the core's layout and
+its sign-off took about 4, and its three whole_circuit runs ended after about
+45 minutes. The two faults ran in 31 s.
 
 ## Running it
 
