@@ -261,24 +261,8 @@ def periods_of(plan, times, values, threshold):
     return {load: window_period(edges, counted, end) for load, _, counted, end in plan}
 
 
-def whole_window_counts(plan, times, values, threshold, measure=MEASURE):
-    """For each load, the count of the deck's own first measure taken as the bench takes its
-    samples, and the whole window's count."""
-    stop = plan[-1][3]
-    if times[-1] < stop - STEP:
-        raise bench.BenchError(f"waveform ends at {times[-1] * 1e9:.1f} ns, before "
-                               f"{stop * 1e9:.1f} ns")
-    edges = rising_edges(times, values, threshold)
-    counts = {}
-    for load, _, counted, end in plan:
-        sampled = window_period(edges, counted, counted + measure)
-        whole = mean_period(edges, counted, end, MINIMUM_CYCLES)
-        counts[load] = (trim_search.edge_count(sampled), trim_search.edge_count(whole))
-    return counts
-
-
 def whole_window(env, folder, top_text, top_name, code, step=STEP, name="whole"):
-    """Own-sample and whole-window counts in state 0 and state 1 at one code, with the cost.
+    """Whole-window counts in state 0 and state 1 at one code, with the cost.
 
     The deck starts in state 1 so that its state-0 window follows a change of state, as
     every replica pair of the logic does."""
@@ -290,11 +274,12 @@ def whole_window(env, folder, top_text, top_name, code, step=STEP, name="whole")
                        plan=plan, step=step, title="whole window")
     output = bench.run_ngspice(folder, name, text)
     times, values = read_clock(clock_file)
-    counts = whole_window_counts(plan, times, values, float(env["SIGNOFF_VDD"]) / 2)
+    # each window is simulated whole, so its period is the mean over the window
+    periods = periods_of(plan, times, values, float(env["SIGNOFF_VDD"]) / 2)
     cost = run_cost(output)
     cost["simulated_us"] = plan[-1][3] * 1e6
     cost["deck"] = name
-    return {load[1]: pair for load, pair in counts.items()}, cost
+    return {load[1]: trim_search.edge_count(period) for load, period in periods.items()}, cost
 
 
 def run_cost(output):
@@ -512,7 +497,7 @@ def main():
     # sample, widens the walk upwards.
     counts, whole_cost = whole_window(env, folder, top_text, "thembs_timing", sampled.code)
     shortfalls = {state: trim_search.edge_count(period_of((sampled.code, state))) - whole_count
-                  for state, (_, whole_count) in counts.items()}
+                  for state, whole_count in counts.items()}
     result = trim_search.search(period_of, shortfalls=shortfalls)
     if result.code != sampled.code or result.fault:
         raise bench.BenchError(f"the widened search kept code {result.code}, not "
