@@ -130,13 +130,14 @@ OPERATING_TRANSIENT = "optran 1 1 1 100n 100u 0"
 TRANSIENT_OPERATING_POINT = "Transient op started"
 
 
-def ac_deck(env, runs, title="* THEMBS .ac in each state"):
+def ac_deck(env, runs, title="* THEMBS .ac in each state", includes=None, top="thembs_analog"):
     """Whole analog top level at 915 MHz, one .ac for each (label, state, code) of runs.
 
     The logic's levels are held through the kit cells inside thembs_analog, with boost low,
     so every driver is in trickle. The deck leaves KLU out: at ss, 1.32 V and -40 C its
     operating point failed with KLU at a replica MOSCAP's noise node and converged with the
-    default solver, which gave the same impedances to six digits at ff, 1.08 V and 85 C."""
+    default solver, which gave the same impedances to six digits at ff, 1.08 V and 85 C.
+    includes and top replace the shared includes and the top level's name."""
     vdd = float(env["SIGNOFF_VDD"])
     control = [OPERATING_TRANSIENT]
     for label, state, value in runs:
@@ -147,8 +148,10 @@ def ac_deck(env, runs, title="* THEMBS .ac in each state"):
     inputs = "\n".join(
         [f"v{node} {node}_source 0 dc 0\nr{node} {node}_source {node} {SOURCE_RESISTANCE}"
          for node in ["state", "boost", "osc_en", "sel0", "sel1", "cal_fault"] + TRIM_NODES])
+    if includes is None:
+        includes = common_includes(env, klu=False)
     return f"""{title}
-{common_includes(env, klu=False)}
+{includes}
 
 vdd vdd 0 {{vdd}}
 ireference 0 iref dc 1u
@@ -156,7 +159,7 @@ ireference 0 iref dc 1u
 * logic levels held through kit cells inside thembs_analog
 {inputs}
 
-{DUT} thembs_analog
+{DUT} {top}
 cosc_clk_load osc_clk 0 2f
 
 * The operating point at tt, code 12, state 1 failed every fallback of ngspice, with a singular
