@@ -19,7 +19,7 @@ xbias iref low iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
 
 * state 0
-xdrive0_base high gate0_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504}
+xdrive0_base high gate0_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504} m_phold=4
 xdrive0_trim0 high gate0_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
 xdrive0_trim1 high gate0_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
 xdrive0_trim2 high gate0_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}
@@ -59,7 +59,7 @@ cwire_ref0_0 ref0_0 0 2f
 cwire_ref1_0 ref1_0 0 2f
 
 * state 1
-xdrive1_base low gate1_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504}
+xdrive1_base low gate1_base low high iref pbias nlow pbias vdd 0 thembs_driver size={504/504} m_phold=4
 xdrive1_trim0 high gate1_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
 xdrive1_trim1 high gate1_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
 xdrive1_trim2 high gate1_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}

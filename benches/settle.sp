@@ -31,7 +31,7 @@ riosc vdd iosc 100k
 
 * array drivers
 xtimer_base data late iref pbias vdd 0 thembs_edge_timer
-xdrive_base data_b gate_base late late iref pbias nlow pbias vdd 0 thembs_driver size=1
+xdrive_base data_b gate_base late late iref pbias nlow pbias vdd 0 thembs_driver size=1 m_phold=4 $ as in thembs_analog
 xdrive_trim0 high gate_trim0 low high iref pbias nlow pbias vdd 0 thembs_driver size={8/504}
 xdrive_trim1 high gate_trim1 low high iref pbias nlow pbias vdd 0 thembs_driver size={16/504}
 xdrive_trim2 high gate_trim2 low high iref pbias nlow pbias vdd 0 thembs_driver size={32/504}

@@ -3,20 +3,20 @@
 .include spice/thembs_bias.sp
 
 * unit as in the core's rep_trim0 group
-.param unit_w=0.15u unit_l=0.2u slice_side=1.47u gate_wire=0.05f
+.param unit_w=0.465u unit_l=0.28u slice_w=1.42u slice_l=1.425u gate_wire=0.05f
 .csparam unit_w={unit_w} unit_l={unit_l} gate_wire={gate_wire}
 .csparam branch_c0=580f branch_c1=870f
 
 * gate port: MOSCAP through a sense source, plus its share of gate wire
 vgate gate 0 dc 0 ac 1
 vsense gate gate_mos 0
-xmos 0 gate_mos 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 rfmode=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmos 0 gate_mos 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1
++ as=0.158p ad=0.158p ps=1.61u pd=1.61u
 cwire gate 0 {gate_wire}
 
 * slice port: the unit's slice, bottom plate at AC ground
 vslice top 0 dc 0 ac 1
-xslice top 0 cap_cmim w={slice_side} l={slice_side}
+xslice top 0 cap_cmim w={slice_w} l={slice_l}
 
 * base group as in the core, held by its own driver in trickle and measured at its top plate
 vsupply vdd 0 {vdd}
@@ -31,11 +31,11 @@ rhigh vdd high_pin 1k
 xhigh_buffer high high_pin vdd 0 sg13g2_buf_1
 xbias iref low iosc pbias nlow nlow_replica phold_replica vdd vdd 0 thembs_bias
 riosc vdd iosc 100k
-xdrive level_b group_gate low high iref pbias nlow pbias vdd 0 thembs_driver size=1
-xmos_group 0 group_gate 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m=504 rfmode=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdrive level_b group_gate low high iref pbias nlow pbias vdd 0 thembs_driver size=1 m_phold=4 $ as the base driver
+xmos_group 0 group_gate 0 0 sg13_lv_nmos w={unit_w} l={unit_l} ng=1 m=504
++ as=0.158p ad=0.158p ps=1.61u pd=1.61u
 cwire_group group_gate 0 {504*gate_wire}
-xslice_group group_top group_gate cap_cmim w=34.11u l=34.14u
+xslice_group group_top group_gate cap_cmim w=33.06u l=33.06u
 vgroup group_top 0 dc 0 ac 1
 
 .control

@@ -12,22 +12,28 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build/gds/thembs_core.gds")
 
-PX, PY = 1.2, 1.4  # unit grid
+UNIT_W, UNIT_L = 0.465, 0.28  # spice/thembs_core.sp
+UNIT_X = UNIT_L + 0.68  # active, with a source and drain of 0.34
+# Rows 1.7 um apart keep the next row's vss rail 0.4 um from the gate pads. At 1.5 um the
+# gate wiring to vss was 9 % higher in Magic's extraction.
+PX, PY = 1.2, 1.7  # unit grid
+GATE_X, GATE_Y = UNIT_X / 2, 0.81  # gate head and gate line in a unit
 TILE_COLUMNS = 12  # 9 for units, 2 for gate exits, 1 for substrate ties
-EXIT_X, EXIT_PITCH = 10.85, 0.6
+EXIT_X, EXIT_PITCH = 9 * PX + 0.05, 0.6
 MIM_GAP = 1.9  # Metal5 plates 0.7 apart or more
 
 # name, units, columns, active rows, replica slice w and l (spice/thembs_core.sp), first column
 # Small groups sit at the bottom, so their gate exits are the short ones.
 GROUPS = [
-    ("trim0", 1, 1, 1, 1.47, 1.47, 4),
-    ("trim1", 2, 2, 1, 2.1, 2.1, 3),
-    ("trim2", 4, 2, 2, 2.975, 3.01, 3),
-    ("trim3", 8, 4, 2, 4.25, 4.255, 2),
-    ("trim4", 16, 4, 4, 6.02, 6.055, 2),
-    ("base", 63, 9, 7, 12.03, 12.03, 0),
+    ("trim0", 1, 1, 1, 1.42, 1.425, 4),
+    ("trim1", 2, 2, 1, 2.02, 2.05, 3),
+    ("trim2", 4, 2, 2, 2.885, 2.915, 3),
+    ("trim3", 8, 4, 2, 4.105, 4.14, 2),
+    ("trim4", 16, 4, 4, 5.835, 5.87, 2),
+    ("base", 63, 9, 7, 11.645, 11.68, 0),
 ]
-REFERENCES = [("ref0", 4.875, 20.0), ("ref1", 5.965, 12.0)]  # halves: side, distance from the middle
+# halves: side, distance from the middle
+REFERENCES = [("ref0", 4.875, 16.7 * PX), ("ref1", 5.965, 10.0 * PX)]
 
 # columns: ends, four array tiles, replica region, four array tiles
 LEFT_END, MIDDLE = 3, 19
@@ -77,7 +83,7 @@ def stack(cell, x, y, pads):
 
 
 # PCells, one variant each
-mos = layout.create_cell("nmos", "SG13_dev", {"w": "0.15u", "l": "0.2u", "ng": 1})
+mos = layout.create_cell("nmos", "SG13_dev", {"w": f"{UNIT_W}u", "l": f"{UNIT_L}u", "ng": 1})
 tie = layout.create_cell("ptap1", "SG13_dev", {})
 stack_m2_m5 = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal2", "t_layer": "Metal5",
                                                           "vn_columns": 1, "vn_rows": 1})
@@ -96,14 +102,14 @@ for name, side, distance in REFERENCES:
 # unit: gate contact on a poly head, source and drain down to the row's vss rail
 unit = layout.create_cell("moscap_unit")
 place(unit, mos, 0, 0)
-box(unit, "GatPoly", 0.32, 0.40, 0.62, 0.70)
-box(unit, "Cont", 0.39, 0.47, 0.55, 0.63)
-box(unit, "Metal1", 0.07, -0.32, 0.23, 0.28)
-box(unit, "Metal1", 0.71, -0.32, 0.87, 0.28)
+box(unit, "GatPoly", GATE_X - 0.15, GATE_Y - 0.19, GATE_X + 0.15, GATE_Y + 0.15)
+box(unit, "Cont", GATE_X - 0.08, GATE_Y - 0.08, GATE_X + 0.08, GATE_Y + 0.08)
+box(unit, "Metal1", 0.07, -0.32, 0.23, 0.30)
+box(unit, "Metal1", UNIT_X - 0.23, -0.32, UNIT_X - 0.07, 0.30)
 # dummy: gate to the rail of the row above
 dummy = layout.create_cell("moscap_dummy")
 place(dummy, unit, 0, 0)
-box(dummy, "Metal1", 0.10, 0.47, 0.84, PY - 0.16)
+box(dummy, "Metal1", 0.10, GATE_Y - 0.15, UNIT_X - 0.10, PY - 0.16)
 
 # rows: each group takes whole rows, its slice centred on them
 row_of = {}
@@ -135,13 +141,13 @@ for (c, r) in active:
             if spot not in active and 0 <= spot[1] < ROWS and spot[0] not in tie_columns:
                 dummies.add(spot)
 
-SPINE_X = 4 * PX + 0.47  # over the middle column of units
+SPINE_X = 4 * PX + GATE_X  # over the middle column of units
 middle_x = REPLICA_TILE * PX + SPINE_X
 lowest_bottom = row_of[GROUPS[0][0]][2] * PY - GROUPS[0][5] / 2  # lowest slice
 reference_dummies = {}
 for name, side, distance in REFERENCES:
     for sign in (-1, 1):
-        c = int(round((middle_x + sign * distance - 0.47) / PX))
+        c = int(round((middle_x + sign * distance - GATE_X) / PX))
         spot = (c, int((lowest_bottom + side / 2) / PY))
         dummies.add(spot)
         reference_dummies[(name, sign)] = spot
@@ -162,8 +168,7 @@ box(top, "Metal1", COLUMNS * PX + 0.1, -0.32, COLUMNS * PX + 0.6, TOP_Y + 0.16)
 port("vss", "Metal1", -0.6, 2.0, -0.1, 4.0)
 
 # gates: Metal2 line along each row of a group, Metal2 strap, stack to the slice, Metal4 exit.
-# A Metal1 line along the row added 0.32 fF per unit to vss in Magic's extraction, this Metal2
-# line with its pads 0.16.
+# A Metal1 line along the row doubled the gate's wiring to vss in Magic's extraction.
 BUS_Y = [-1.6 - 2.0 * g for g in range(len(GROUPS))]
 PORT_Y = BUS_Y[-1] - 1.0
 for tile in ARRAY_TILES + [REPLICA_TILE]:
@@ -171,23 +176,30 @@ for tile in ARRAY_TILES + [REPLICA_TILE]:
         first_row = row_of[name][1]
         used_rows = (units + columns - 1) // columns
         x0 = (tile + first) * PX
-        strap = x0 + 0.47
+        strap = tile * PX + SPINE_X  # under the slice's centre
         for r in range(first_row, first_row + used_rows):
-            box(top, "Metal2", x0 + 0.32, r * PY + 0.515, x0 + (columns - 1) * PX + 0.62, r * PY + 0.715)
+            box(top, "Metal2", x0 + GATE_X - 0.15, r * PY + GATE_Y - 0.1,
+                x0 + (columns - 1) * PX + GATE_X + 0.15, r * PY + GATE_Y + 0.1)
             for k in range(columns):
-                box(top, "Metal1", x0 + k * PX + 0.32, r * PY + 0.46, x0 + k * PX + 0.62, r * PY + 0.76)
-                box(top, "Via1", x0 + k * PX + 0.375, r * PY + 0.52, x0 + k * PX + 0.565, r * PY + 0.71)
+                gate = (x0 + k * PX + GATE_X, r * PY + GATE_Y)
+                box(top, "Metal1", gate[0] - 0.15, gate[1] - 0.15, gate[0] + 0.15, gate[1] + 0.15)
+                box(top, "Via1", gate[0] - 0.095, gate[1] - 0.095, gate[0] + 0.095, gate[1] + 0.095)
         top_row = first_row + used_rows - 1
-        box(top, "Metal2", strap - 0.145, first_row * PY + 0.47, strap + 0.145, top_row * PY + 0.76)
-        stack(stack_m2_m5, strap, top_row * PY + 0.615, ["Metal3", "Metal4"])
+        box(top, "Metal2", strap - 0.145, first_row * PY + GATE_Y - 0.145, strap + 0.145,
+            top_row * PY + GATE_Y + 0.145)
+        # to the slice's bottom plate from the row nearest its centre
+        centre_row = min(range(first_row, top_row + 1),
+                         key=lambda r: abs(r * PY + GATE_Y - row_of[name][2] * PY))
+        stack(stack_m2_m5, strap, centre_row * PY + GATE_Y, ["Metal3", "Metal4"])
         exit_x = tile * PX + EXIT_X + EXIT_PITCH * g
-        box(top, "Metal2", strap - 0.145, top_row * PY + 0.47, exit_x + 0.245, top_row * PY + 0.76)
-        stack(stack_m2_m4, exit_x + 0.1, top_row * PY + 0.615, ["Metal3"])
+        box(top, "Metal2", strap - 0.145, top_row * PY + GATE_Y - 0.145, exit_x + 0.245,
+            top_row * PY + GATE_Y + 0.145)
+        stack(stack_m2_m4, exit_x + 0.1, top_row * PY + GATE_Y, ["Metal3"])
         if tile == REPLICA_TILE:
-            box(top, "Metal4", exit_x, PORT_Y - 0.6, exit_x + 0.2, top_row * PY + 0.615)
+            box(top, "Metal4", exit_x, PORT_Y - 0.6, exit_x + 0.2, top_row * PY + GATE_Y)
             port("rep_" + name, "Metal4", exit_x, PORT_Y - 0.6, exit_x + 0.2, PORT_Y)
         else:
-            box(top, "Metal4", exit_x, BUS_Y[g], exit_x + 0.2, top_row * PY + 0.615)
+            box(top, "Metal4", exit_x, BUS_Y[g], exit_x + 0.2, top_row * PY + GATE_Y)
             place(top, stack_m3_m4, exit_x + 0.1, BUS_Y[g] + 0.15)
 
 # array gate buses, Metal3 below the rows
@@ -203,13 +215,20 @@ for tile in ARRAY_TILES + [REPLICA_TILE]:
         cy = row_of[name][2] * PY
         place(top, slices[name], cx - w / 2, cy - l / 2)
 
+def plate_inset(name):
+    """How far the slice's own TopMetal1 sits inside its MIM, which the PCell sets by size."""
+    plate = db.Region(slices[name].begin_shapes_rec(LAYERS["TopMetal1"])).bbox()
+    return plate.bottom * layout.dbu
+
+
 # top plates: one spine per tile; the array's join in rf along the top
 SPINE = 2.0
 highest_top = row_of[GROUPS[-1][0]][2] * PY + GROUPS[-1][5] / 2  # highest slice
 RF_Y = highest_top + 6.0
 for tile in ARRAY_TILES:
     cx = tile * PX + SPINE_X
-    box(top, "TopMetal1", cx - SPINE / 2, lowest_bottom + 0.105, cx + SPINE / 2, RF_Y + 1.0)
+    box(top, "TopMetal1", cx - SPINE / 2, lowest_bottom + plate_inset(GROUPS[0][0]), cx + SPINE / 2,
+        RF_Y + 1.0)
 left_spine = ARRAY_TILES[0] * PX + SPINE_X - SPINE / 2
 right_spine = ARRAY_TILES[-1] * PX + SPINE_X + SPINE / 2
 port("rf", "TopMetal1", left_spine, RF_Y, right_spine, RF_Y + 3.0)
@@ -219,14 +238,15 @@ port("rf", "TopMetal1", left_spine, RF_Y, right_spine, RF_Y + 3.0)
 STRAP_Y = {"ref1": PORT_Y - 2.0, "ref0": PORT_Y - 10.0, "replica": PORT_Y - 18.0}
 strap_left = middle_x - REFERENCES[0][2] - REFERENCES[0][1] / 2 - 1.0
 strap_right = middle_x + REFERENCES[0][2] + REFERENCES[0][1] / 2 + 1.0
-stubs = [("replica", middle_x, highest_top - 0.105)]
+stubs = [("replica", middle_x, highest_top - plate_inset(GROUPS[-1][0]))]
 for name, side, distance in REFERENCES:
     for sign in (-1, 1):
         x = middle_x + sign * distance
         place(top, slices[name], x - side / 2, lowest_bottom)
         stubs.append((name, x, lowest_bottom + side / 2))
         c, r = reference_dummies[(name, sign)]
-        stack(stack_m1_m5, c * PX + 0.47, r * PY + 0.855, ["Metal2", "Metal3", "Metal4"])
+        stack(stack_m1_m5, c * PX + GATE_X, r * PY + (GATE_Y + PY - 0.31) / 2,
+              ["Metal2", "Metal3", "Metal4"])
 for name, x, y in stubs:
     strap_y = STRAP_Y[name]
     box(top, "TopMetal1", x - SPINE / 2, strap_y - 2.0, x + SPINE / 2, y)

@@ -29,7 +29,7 @@ xbias iref enable iosc pbias nlow nlow_replica phold_replica fault_b vdd vss the
 * The trim and replica drivers take the edge current while the sequencer's boost is high,
 * which covers the settling cycle after every change of code or state.
 xtimer_base state_buffered late iref pbias vdd vss thembs_edge_timer
-xdrive_base inb_base gate_base late late iref pbias nlow pbias vdd vss thembs_driver size=1
+xdrive_base inb_base gate_base late late iref pbias nlow pbias vdd vss thembs_driver size=1 m_phold=4 $ four holds for 504 units' leakage
 xdrive_trim0 inb_trim0 gate_trim0 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.015873
 xdrive_trim1 inb_trim1 gate_trim1 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.031746
 xdrive_trim2 inb_trim2 gate_trim2 settle settle_b iref pbias nlow pbias vdd vss thembs_driver size=0.063492

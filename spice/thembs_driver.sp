@@ -24,12 +24,15 @@
 * leakage, so the low side holds with about 20 nA from its own weak-inversion mirror, where a
 * short channel keeps the loss at 915 MHz near 1/R. The high side supplies the gate leakage
 * and keeps the 0.25 uA trickle. The array's drivers take nlow and pbias for the two holds.
+* The plain unit leaks 0.63 nA at fast and 85 C, 0.32 uA for the base's 504 units, so the
+* base takes four high-side holds (m_phold=4).
 * The replica is timed at 50 to 120 MHz, where holds of that strength partly short a small
 * group's MOSCAP (design review R10), so its drivers take the weak replica biases. Their low
-* side is about 0.6 nA on every group. Their high side grows with the group through l_phold
-* (16 um for one unit down to 1 um for sixteen), 0.24 to 0.69 nA per unit at tt and at least
-* four times the gate leakage at fast and 85 C. Length rather than m keeps the hold's drain
-* capacitance the same on every group.
+* side is about 0.6 nA on every group. At fast it does not hold the state-0 gates of the base
+* and of the sixteen units, which rise by about 20 mV/us over a whole window (design notes,
+* One replica low-side hold on every group). Their high side grows with the group through
+* l_phold (16 um for one unit down to 1 um for sixteen), 0.24 to 0.69 nA per unit at tt.
+* Length rather than m keeps the hold's drain capacitance the same on every group.
 xntrickle out nlow ntrickle vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 2 Mohm at vss, short channel
 xntrickle_switch ntrickle inb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 xptrickle out phold ptrickle vdd sg13_lv_pmos w=0.15u l={l_phold} ng=1 m={m_phold} as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.25 uA on pbias
