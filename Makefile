@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/thembs.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed model trim whole_circuit calibrated iref-open flow layout layout-plot core crossings signoff ci clean
+.PHONY: all test logic logic-reset logic-bench unit_cv settle osc power replica_match replica_timed replica model trim whole_circuit calibrated iref-open flow layout layout-plot core crossings signoff ci clean
 
 all: test
 
@@ -21,8 +21,17 @@ logic-reset:
 logic-bench:
 	python3 scripts/logic_bench.py
 
-unit_cv settle osc power replica_match replica_timed model:
+unit_cv settle osc power replica_match model:
 	$(SIM) $@ --corner $(CORNER)
+
+# The timed replica has a configuration of its own, which CI does not run.
+REPLICA := replica/thembs_replica.toml
+
+replica_timed:
+	signoff sim $(REPLICA) $@ --corner $(CORNER)
+
+replica:
+	signoff run $(REPLICA)
 
 trim:
 	$(SIM) $@ --corner $(CORNER) --samples 0

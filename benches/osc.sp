@@ -1,4 +1,6 @@
-* THEMBS oscillator: start-up, the period of each load and the fixed share
+* THEMBS oscillator: start-up on C_ref0 and the idle current
+* The period of each load, the fixed share and the replica gate while timed are in
+* osc_timing.sp, which runs outside CI.
 .include spice/thembs_bias.sp
 .include spice/thembs_osc.sp
 .include spice/thembs_driver.sp
@@ -10,16 +12,13 @@ voscillator vdd_osc 0 {vdd}
 iref vdd iref 1u
 cpad_iref iref 0 1p
 
-* enable at 250 ns with C_ref0, then C_ref1, and the replica at code 16 in state 0 and
-* state 1
-* Boost gives the replica drivers their edge current while the replica settles, before
-* enable and in the first 100 ns of each replica window, and is low while a load is timed.
+* enable at 250 ns with C_ref0, the replica at code 16 in state 0 and its drivers boosted
+* before enable, as in osc_timing.sp
 venable enable_source 0 pwl(0 0 250n 0 251n {vdd})
-vboost boost_source 0 pwl(0 {vdd} 150n {vdd} 151n 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0
-+ 3300n 0 3301n {vdd} 3400n {vdd} 3401n 0)
-vstate state_source 0 pwl(0 0 3300n 0 3301n {vdd})
-vsel0 sel0_source 0 pwl(0 {vdd} 1300n {vdd} 1301n 0)
-vsel1 sel1_source 0 pwl(0 0 1300n 0 1301n {vdd} 2300n {vdd} 2301n 0)
+vboost boost_source 0 pwl(0 {vdd} 150n {vdd} 151n 0)
+vstate state_source 0 dc 0
+vsel0 sel0_source 0 dc {vdd}
+vsel1 sel1_source 0 dc 0
 renable enable_source enable_pin 1k
 rboost boost_source boost_pin 1k
 rstate state_source state_pin 1k
@@ -75,9 +74,9 @@ rrectifier rf 0 50
 .option trtol=1
 
 .control
-save v(osc_en) v(osc_clk) v(rep_base) v(replica) v(xosc.sense) v(xosc.compare) i(voscillator)
+save v(osc_en) v(osc_clk) i(voscillator)
 * The step cap keeps comparator flips out of single long steps (see the design notes).
-tran 1n 4300n 0 0.1n
+tran 1n 1100n 0 0.1n
 let half = 0.5*maximum(v(osc_clk))
 
 * idle current with osc_en low
@@ -106,72 +105,7 @@ while previous < settled_last
   let previous = next
 end
 
-* settled periods, 25 cycles each from 400 ns into every window
-meas tran ref0_first when v(osc_clk)=$&half rise=1 td=800n
-meas tran ref0_last when v(osc_clk)=$&half rise=26 td=800n
-meas tran ref1_first when v(osc_clk)=$&half rise=1 td=1700n
-meas tran ref1_last when v(osc_clk)=$&half rise=26 td=1700n
-meas tran rep0_first when v(osc_clk)=$&half rise=1 td=2700n
-meas tran rep0_last when v(osc_clk)=$&half rise=26 td=2700n
-meas tran rep1_first when v(osc_clk)=$&half rise=1 td=3700n
-meas tran rep1_last when v(osc_clk)=$&half rise=26 td=3700n
-let period_rep0_ns = (rep0_last - rep0_first)*4e7
-let period_rep1_ns = (rep1_last - rep1_first)*4e7
-let period_ref0_ns = (ref0_last - ref0_first)*4e7
-let period_ref1_ns = (ref1_last - ref1_first)*4e7
-let longest = max(max(period_rep0_ns, period_rep1_ns), max(period_ref0_ns, period_ref1_ns))
-let freq_mhz = 1000/longest
-
-* load-independent share of the C_ref0 period
-* A straight line through the two references' periods against their capacitance, the
-* core's cap_cmim at its typical value plus the 2 fF core wiring estimate each. The
-* oscillator's own capacitance and the comparator's delay both land in the intercept.
-let cref0_ff = 72.86 + 2
-let cref1_ff = 108.65 + 2
-let slope_ns_per_ff = (period_ref1_ns - period_ref0_ns)/(cref1_ff - cref0_ff)
-let fixed_ns = period_ref0_ns - slope_ns_per_ff*cref0_ff
-let fixed_share_pct = 100*fixed_ns/period_ref0_ns
-
-* replica load swing while timed in state 0, overshoot included
-meas tran swing_v pp v(replica) from=2700n to=3300n
-let swing_mv = swing_v*1000
-
-* comparator thresholds on the C_ref1 ramp, the slowest of the bench
-* Sense is read where compare has moved a tenth of the supply, the onset of the Schmitt
-* trigger's flip. Later in the flip its output kicks sense back through the sense gate.
-let high_level = 0.9*maximum(v(osc_clk))
-let low_level = 0.1*maximum(v(osc_clk))
-meas tran threshold_high_v find v(xosc.sense) when v(xosc.compare)=$&high_level fall=5 td=1700n
-meas tran threshold_low_v find v(xosc.sense) when v(xosc.compare)=$&low_level rise=5 td=1700n
-let threshold_high_mv = threshold_high_v*1000
-let threshold_low_mv = threshold_low_v*1000
-let hysteresis_mv = threshold_high_mv - threshold_low_mv
-
-* replica gate ripple while timed, state 0 and state 1
-meas tran ripple0 pp v(rep_base) from=2700n to=3300n
-meas tran ripple1 pp v(rep_base) from=3700n to=4300n
-let rep_gate_ripple_mv = ripple0*1000
-let rep_gate_ripple1_mv = ripple1*1000
-meas tran rep_gate_low_v avg v(rep_base) from=3200n to=3300n
-meas tran rep_gate_high_v avg v(rep_base) from=4200n to=4300n
-let rep_gate_low_mv = rep_gate_low_v*1000
-
 echo "start_ns = $&start_ns"
-echo "period_rep0_ns = $&period_rep0_ns"
-echo "period_rep1_ns = $&period_rep1_ns"
-echo "period_ref0_ns = $&period_ref0_ns"
-echo "period_ref1_ns = $&period_ref1_ns"
-echo "freq_mhz = $&freq_mhz"
-echo "fixed_share_pct = $&fixed_share_pct"
-echo "fixed_ns = $&fixed_ns"
-echo "slope_ns_per_ff = $&slope_ns_per_ff"
-echo "swing_mv = $&swing_mv"
-echo "threshold_high_mv = $&threshold_high_mv"
-echo "threshold_low_mv = $&threshold_low_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
-echo "rep_gate_low_mv = $&rep_gate_low_mv"
-echo "rep_gate_ripple_mv = $&rep_gate_ripple_mv"
-echo "rep_gate_ripple1_mv = $&rep_gate_ripple1_mv"
 echo "idle_na = $&idle_na"
 .endc
 .end

@@ -14,12 +14,13 @@ TRIM_NODES = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 DUT = "xdut rf iref state boost osc_en sel0 sel1 trim0 trim1 trim2 trim3 trim4 cal_fault osc_clk vdd 0"
 
 
-# The oscillator's transients take gear at trtol and xtrtol 7 under a 0.05 ns step cap. The
-# trapezoidal rule rings on the stiff internal gate node of the kit's RF MOSCAP and stopped
-# two mismatch samples and the whole circuit at tt. At the 0.1 ns cap gear put the sums
-# that the search compares 2.4 LSB from their value at 0.025 ns and trap up to 0.75 LSB,
-# and from 0.05 to 0.025 ns gear moves them by at most 0.21 LSB (design notes, Trim
-# bench). xtrtol is the trtol that ngspice uses once an XSPICE device is in the deck. The
+# The oscillator's transients take gear at trtol and xtrtol 7 under a 0.05 ns step cap. This
+# was settled while the units still carried the RF model: the trapezoidal rule rang on its
+# internal gate node and stopped two mismatch samples and the whole circuit at tt, at the
+# 0.1 ns cap gear put the sums that the search compares 2.4 LSB from their value at
+# 0.025 ns and trap up to 0.75 LSB, and from 0.05 to 0.025 ns gear moved them by at most
+# 0.21 LSB (design notes, Trim bench). It has not been measured again on the plain unit.
+# xtrtol is the trtol that ngspice uses once an XSPICE device is in the deck. The
 # whole circuit's product-length run and the trim bench's timing decks must keep the same
 # setting, so that their codes agree.
 TIMING_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
@@ -176,9 +177,11 @@ cosc_clk_load osc_clk 0 2f
 """
 
 
-def run_ngspice(folder, name, text, progress=None):
+def run_ngspice(folder, name, text, progress=None, niceness=0, idle=False, started=None):
     """Run one deck in its folder. Matches of progress in the log are printed as they come,
-    for a long run."""
+    for a long run. A deck with a niceness runs that much below the bench, an idle deck only
+    on cores that nothing else wants (SCHED_IDLE), and started, if given, is called with the
+    ngspice process once it runs."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -187,7 +190,11 @@ def run_ngspice(folder, name, text, progress=None):
         command = ["stdbuf", "-oL"] + command
     printed = 0
     with open(log, "w") as handle:
-        run = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        run = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                               preexec_fn=(lambda: lower_priority(niceness, idle))
+                               if niceness or idle else None)
+        if started:
+            started(run)
         while progress:
             try:
                 run.wait(timeout=PROGRESS_INTERVAL)
@@ -204,6 +211,13 @@ def run_ngspice(folder, name, text, progress=None):
     if failure:
         raise BenchError(f"ngspice stopped on {name}: {failure.group(0)}, see {log}")
     return output
+
+
+def lower_priority(niceness=0, idle=False):
+    if niceness:
+        os.nice(niceness)
+    if idle:
+        os.sched_setscheduler(0, os.SCHED_IDLE, os.sched_param(0))
 
 
 def print_progress(output, progress, printed):

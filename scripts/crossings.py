@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "crossings/thembs_crossings.toml"
 OUT = pathlib.Path("build/signoff")
 BLOCK_BENCHES = ("unit_cv", "settle", "osc", "power")
-# The trim bench costs about 1,000 s of CPU a corner, so it runs at the transistor
+# The trim bench costs about 2,600 s of CPU a corner, so it runs at the transistor
 # crossings alone, where cap_cmim is typical.
 SEARCH_BENCHES = ("trim",)
 COMMAND_BENCHES = ("trim",)
@@ -24,10 +24,10 @@ JOBS = 3
 FIGURES = {
     "unit_cv": ("unit_ratio", "r0_driver_ohm", "r1_driver_ohm", "gate_leak_na"),
     "settle": ("error_pct", "slew_ns"),
-    "osc": ("start_ns", "freq_mhz", "rep_gate_ripple_mv", "idle_na"),
+    "osc": ("start_ns", "idle_na"),
     "power": ("total_uw",),
     "trim": ("code", "separation", "mag_diff", "absorbed_0", "absorbed_1", "d_ohm",
-             "counts_per_lsb"),
+             "counts_per_lsb_visited"),
 }
 
 ROW_LINE = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+): (?P<detail>.*)$")

@@ -219,8 +219,9 @@ def main():
     bench.spiceinit(folder)
     analog_text = (ROOT / "spice" / "thembs_analog.sp").read_text()
 
+    # The codes are fixed, so nothing is timed ahead of a search.
     period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing",
-                             replica_measure=REPLICA_MEASURE)
+                             replica_measure=REPLICA_MEASURE, ahead=False)
     periods = {load: period_of(load) for load in
                [*trim_search.REFERENCES, *((code, state) for code in CODES for state in STATES)]}
 

@@ -7,6 +7,10 @@ import pathlib
 import re
 import resource
 import sys
+import threading
+from concurrent.futures import CancelledError, ThreadPoolExecutor
+
+import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -39,12 +43,19 @@ MINIMUM_CYCLES = 10
 WINDOW = trim_search.CYCLES * CLOCK_PERIOD
 TAIL = 0.25e-6
 TAIL_CYCLES = 5
-# The whole-window deck holds one replica window in each state as the logic runs it, its
-# whole boost cycle and then G cycles, at the code found and at the search's step cap. Its
-# counts taken against its own first MEASURE at the 0.1 ns cap agreed with the converged
-# shortfall within 0.02 counts in state 0 but read 2.8 counts off in state 1, whose sample
-# in the search follows a shorter state-0 window and boost (schematic, tt, code 14).
+# The whole-window decks hold one replica window in each state as the logic runs it, its
+# whole boost cycle and then G cycles, at the code found and at the search's step cap. The
+# shortfall is taken against the search's own sample: counts taken against a deck's own
+# first MEASURE at the 0.1 ns cap read 2.8 counts off in state 1, whose sample in the
+# search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
+# The state-1 window settles within about a microsecond of its boost and then drifts
+# linearly, so its deck follows a state-0 window as short as the search's and simulates 3 us
+# of the count, and the rest follows the frequency's slope over the last 1.5 us. Against the
+# whole window after a whole state-0 window this read 0.12, 0.17 and 0.11 counts high at
+# tt, slow and fast (schematic, 08b576a, codes 16, 20 and 13). The state-0 window drifts
+# faster towards its end and is simulated whole, in a deck of its own beside the other.
+WHOLE_STATE1 = 3e-6
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
@@ -253,80 +264,280 @@ def window_period(edges, counted, end, window=WINDOW, tail=TAIL):
 
 def periods_of(plan, times, values, threshold):
     """Period of each window's load; the waveform must reach the end of the last window."""
+    edges = edges_of(plan, times, values, threshold)
+    return {load: window_period(edges, counted, end) for load, _, counted, end in plan}
+
+
+def edges_of(plan, times, values, threshold):
+    """Rising edges of a waveform that reaches the end of the plan's last window."""
     stop = plan[-1][3]
     if times[-1] < stop - STEP:
         raise bench.BenchError(f"waveform ends at {times[-1] * 1e9:.1f} ns, before "
                                f"{stop * 1e9:.1f} ns")
-    edges = rising_edges(times, values, threshold)
-    return {load: window_period(edges, counted, end) for load, _, counted, end in plan}
+    return rising_edges(times, values, threshold)
 
 
-def whole_window(env, folder, top_text, top_name, code, step=STEP, name="whole"):
-    """Whole-window counts in state 0 and state 1 at one code, with the cost.
+def extrapolated_period(edges, counted, end, window=WINDOW):
+    """Mean period over the logic's whole count, of which counted to end was simulated. The
+    rest of the window follows a line fitted to the frequency over the last half simulated."""
+    simulated = end - counted
+    cycles = simulated / mean_period(edges, counted, end, MINIMUM_CYCLES)
+    inside = numpy.array([edge for edge in edges if counted + simulated / 2 <= edge <= end])
+    if len(inside) < MINIMUM_CYCLES + 2:
+        raise bench.BenchError(f"{len(inside)} rising edges in the last half of the window "
+                               f"ending at {end * 1e9:.1f} ns, too few for its slope")
+    middles = (inside[1:] + inside[:-1]) / 2 - end
+    slope, at_end = numpy.polyfit(middles, 1 / numpy.diff(inside), 1)
+    rest = window - simulated
+    if rest > 0:
+        cycles += at_end * rest + slope * rest ** 2 / 2
+    return window / cycles
 
-    The deck starts in state 1 so that its state-0 window follows a change of state, as
-    every replica pair of the logic does."""
-    loads = [(code, 0), (code, 1)]
-    plan = window_plan(loads, boost=WHOLE_BOOST, measure=WINDOW)
+
+def whole_plans(code):
+    """The whole-window decks' plans: the state-0 window whole, and a state-1 window of
+    WHOLE_STATE1 after a state-0 window as short as the search's."""
+    state0 = window_plan([(code, 0)], boost=WHOLE_BOOST, measure=WINDOW)
+    lead = window_plan([(code, 0)])
+    start = lead[-1][3]
+    state1 = lead + [((code, 1), start, start + WHOLE_BOOST, start + WHOLE_BOOST + WHOLE_STATE1)]
+    return {0: state0, 1: state1}
+
+
+def run_timing(env, folder, top_text, top_name, name, code, loads, plan, first_state,
+               step=STEP, title="oscillator periods", niceness=0, idle=False, started=None):
+    """Runs one timing deck of the plan and returns its osc_clk waveform and its cost."""
     clock_file = folder / f"{name}_clock.txt"
     clock_file.unlink(missing_ok=True)
-    text = timing_deck(env, top_text, top_name, code, loads, clock_file.name, first_state=1,
-                       plan=plan, step=step, title="whole window")
-    output = bench.run_ngspice(folder, name, text)
+    text = timing_deck(env, top_text, top_name, code, loads, clock_file.name, first_state,
+                       plan=plan, step=step, title=title)
+    output = bench.run_ngspice(folder, name, text, niceness=niceness, idle=idle,
+                               started=started)
     times, values = read_clock(clock_file)
-    # each window is simulated whole, so its period is the mean over the window
-    periods = periods_of(plan, times, values, float(env["SIGNOFF_VDD"]) / 2)
     cost = run_cost(output)
     cost["simulated_us"] = plan[-1][3] * 1e6
     cost["deck"] = name
-    return {load[1]: trim_search.edge_count(period) for load, period in periods.items()}, cost
+    return times, values, cost
+
+
+class WholeWindows:
+    """Whole-window counts in state 0 and state 1 at one code, with the costs of the two
+    decks. Both start on idle cores as soon as the search's nominal code is known, beside
+    the walk over every reading. Asked for, the state-0 deck takes the bench's priority and
+    then the state-1 deck, so that where every core holds a run the two run one after the
+    other and slow no other run.
+
+    Each deck starts in state 1, so that its state-0 window follows a change of state, as
+    every replica pair of the logic does."""
+
+    def __init__(self, env, folder, top_text, top_name, code, step=STEP, name="whole",
+                 niceness=0):
+        self.env = env
+        self.folder = folder
+        self.top_text = top_text
+        self.top_name = top_name
+        self.code = code
+        self.step = step
+        self.name = name
+        self.niceness = niceness
+        self.plans = whole_plans(code)
+        self.pool = ThreadPoolExecutor(max_workers=2)
+        self.decks = {state: Ahead(self.pool, lambda idle, started, state=state:
+                                   self.run(state, idle, started)) for state in (0, 1)}
+
+    def run(self, state, idle, started):
+        plan = self.plans[state]
+        loads = [load for load, _, _, _ in plan]
+        times, values, cost = run_timing(
+            self.env, self.folder, self.top_text, self.top_name, f"{self.name}{state}",
+            self.code, loads, plan, first_state=1, step=self.step,
+            title=f"whole window, state {state},", niceness=self.niceness, idle=idle,
+            started=started)
+        edges = edges_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
+        _, _, counted, end = plan[-1]
+        period = (window_period(edges, counted, end) if end - counted >= WINDOW
+                  else extrapolated_period(edges, counted, end))
+        return trim_search.edge_count(period), cost
+
+    def result(self):
+        try:
+            results = {state: self.decks[state].result() for state in (0, 1)}
+        finally:
+            self.close()
+        return ({state: count for state, (count, _) in results.items()},
+                [cost for _, cost in results.values()])
+
+    def close(self):
+        for deck in self.decks.values():
+            deck.close()
+        self.pool.shutdown(wait=True)
 
 
 def run_cost(output):
     return {key: bench.rusage_value(output, name) for key, name in RUSAGE.items()}
 
 
+# The trim bench's decks give way to the whole-circuit runs, the longest of the sign-off,
+# beside which CI starts every trim run at once.
+TRIM_NICENESS = 5
+# When cores are idle the search times the two codes its next step may try while it times
+# the present one, on cores that nothing else wants, and gives a deck the bench's own
+# priority once the search asks for it. Each deck is the one the search would run itself,
+# so the figures do not change, only the time to reach them. In CI this serves the last
+# runs, which start when the rest are nearly done.
+
+
+def idle_cores():
+    """Cores less the ngspice runs on the machine."""
+    running = 0
+    for status in pathlib.Path("/proc").glob("[0-9]*/comm"):
+        try:
+            running += status.read_text().strip() == "ngspice"
+        except OSError:
+            continue
+    return (os.cpu_count() or 1) - running
+
+
+def next_trials(code):
+    """Codes that the search's next step may try after trying code."""
+    if code <= 0:
+        return []
+    bit = (code & -code).bit_length() - 1
+    if bit == 0:
+        return []
+    return [code - (1 << (bit - 1)), code + (1 << (bit - 1))]
+
+
+class Ahead:
+    """A deck run in a thread of pool on idle cores alone until its result is asked for.
+    simulate(idle, started) runs the deck and calls started with its process."""
+
+    def __init__(self, pool, simulate):
+        self.lock = threading.Lock()
+        self.wanted = False
+        self.closed = False
+        self.process = None
+        self.future = pool.submit(self.run, simulate)
+
+    def run(self, simulate):
+        with self.lock:
+            idle = not self.wanted and can_raise()
+        return simulate(idle, self.started)
+
+    def started(self, process):
+        with self.lock:
+            self.process = process
+            if self.closed:
+                process.kill()
+            elif self.wanted:
+                raise_priority(process)
+
+    def result(self):
+        with self.lock:
+            self.wanted = True
+            if self.process is not None:
+                raise_priority(self.process)
+        return self.future.result()
+
+    def close(self):
+        """Stops the deck if it still runs; a result already asked for stands."""
+        with self.lock:
+            self.closed = True
+            if self.process is not None and self.process.poll() is None:
+                self.process.kill()
+        self.future.cancel()
+        try:
+            self.future.result()
+        except (bench.BenchError, CancelledError, OSError):
+            pass
+
+
 class Periods:
     """period_of for trim_search: simulates a load's deck on first demand and caches it.
 
     The references' deck also carries the first trial, code 16, as the logic's first four
-    windows do. Every other deck carries one code in state 0 and then state 1."""
+    windows do. Every other deck carries one code in state 0 and then state 1. With ahead,
+    the decks of the search's next trials start on idle cores, and close() stops those
+    never asked for. Every deck runs niceness below the bench."""
 
-    def __init__(self, env, folder, top_text, top_name, replica_measure=MEASURE):
+    def __init__(self, env, folder, top_text, top_name, replica_measure=MEASURE, ahead=True,
+                 niceness=0):
         self.env = env
         self.folder = folder
         self.top_text = top_text
         self.top_name = top_name
         self.replica_measure = replica_measure
+        self.ahead_allowed = ahead
+        self.niceness = niceness
         self.known = {}
         self.costs = []
+        self.ahead = {}
+        self.pool = ThreadPoolExecutor(max_workers=8)
 
     def __call__(self, load):
         if load not in self.known:
             if load in trim_search.REFERENCES:
                 code = trim_search.RESET_CODE
                 loads = [*trim_search.REFERENCES, (code, 0), (code, 1)]
-                self.simulate("references", code, loads, first_state=0)
+                self.look_ahead(code)
+                self.merge(self.simulate("references", code, loads, first_state=0))
             else:
                 code = load[0]
-                self.simulate(f"code{code:02d}", code, [(code, 0), (code, 1)], first_state=1)
+                self.look_ahead(code)
+                if code in self.ahead:
+                    self.merge(self.ahead.pop(code).result())
+                else:
+                    self.merge(self.simulate(f"code{code:02d}", code, [(code, 0), (code, 1)],
+                                             first_state=1))
         return self.known[load]
 
-    def simulate(self, name, code, loads, first_state):
-        clock_file = self.folder / f"{name}_clock.txt"
-        clock_file.unlink(missing_ok=True)
-        plan = window_plan(loads, replica_measure=self.replica_measure)
-        text = timing_deck(self.env, self.top_text, self.top_name, code, loads, clock_file.name,
-                           first_state, plan=plan)
-        output = bench.run_ngspice(self.folder, name, text)
-        times, values = read_clock(clock_file)
-        found = periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
+    def merge(self, result):
+        found, cost = result
         for load, period in found.items():
             self.known.setdefault(load, period)
-        cost = run_cost(output)
-        cost["simulated_us"] = plan[-1][3] * 1e6
-        cost["deck"] = name
         self.costs.append(cost)
+
+    def look_ahead(self, code):
+        """Starts the decks of the codes the next step may try, one for each idle core
+        besides the one the present deck takes."""
+        if not self.ahead_allowed or not can_raise():
+            return
+        wanted = [trial for trial in next_trials(code)
+                  if (trial, 0) not in self.known and trial not in self.ahead]
+        for trial in wanted[:max(0, idle_cores() - 1)]:
+            self.ahead[trial] = Ahead(self.pool, lambda idle, started, trial=trial:
+                                      self.simulate(f"code{trial:02d}", trial,
+                                                    [(trial, 0), (trial, 1)], first_state=1,
+                                                    idle=idle, started=started))
+
+    def close(self):
+        """Stops the decks started ahead that the search never asked for."""
+        for deck in self.ahead.values():
+            deck.close()
+        self.ahead = {}
+        self.pool.shutdown(wait=True)
+
+    def simulate(self, name, code, loads, first_state, idle=False, started=None):
+        plan = window_plan(loads, replica_measure=self.replica_measure)
+        times, values, cost = run_timing(self.env, self.folder, self.top_text, self.top_name,
+                                         name, code, loads, plan, first_state,
+                                         niceness=self.niceness, idle=idle, started=started)
+        return periods_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2), cost
+
+
+def can_raise():
+    """Whether a deck left to idle cores can be given the bench's priority again, which
+    Linux allows a process that may raise priorities (root here). Without it an idle deck
+    could wait behind every other run on the machine."""
+    return os.geteuid() == 0
+
+
+def raise_priority(process):
+    """Back to the bench's own scheduling, where the system allows it."""
+    try:
+        os.sched_setscheduler(process.pid, os.sched_getscheduler(0), os.sched_param(0))
+    except (PermissionError, ProcessLookupError):
+        pass
 
 
 def playback_table(periods):
@@ -448,16 +659,6 @@ def reflection_by_code(deck_text, output, codes):
             for code in codes}
 
 
-def counts_per_lsb(period_of, code):
-    """Both states' edge counts at the code against its upper neighbour (lower at 31)."""
-    neighbour = code + 1 if code < (1 << trim_search.BITS) - 1 else code - 1
-
-    def total(value):
-        return sum(trim_search.edge_count(period_of((value, state))) for state in (0, 1))
-
-    return abs(total(code) - total(neighbour))
-
-
 def visited_counts_per_lsb(period_of, codes):
     """Least counts per LSB over the spans between the codes that the search timed, each
     span's change of both states' edge counts divided by its number of codes."""
@@ -483,30 +684,37 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     bench.spiceinit(folder)
-    # signoff sets a seed only for a mismatch sample
-    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     top_text = timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
-    period_of = Periods(env, folder, top_text, "thembs_timing")
-    sampled = trim_search.search(period_of)
-    if sampled.fault:
-        raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
+    period_of = Periods(env, folder, top_text, "thembs_timing", niceness=TRIM_NICENESS)
+    whole = {}
 
-    # Whole windows at the code found, then the walk widened by their shortfall against the
-    # search's own sample. A shortfall below zero, a whole window that reads above its
-    # sample, widens the walk upwards.
-    counts, whole_cost = whole_window(env, folder, top_text, "thembs_timing", sampled.code)
-    shortfalls = {state: trim_search.edge_count(period_of((sampled.code, state))) - whole_count
-                  for state, whole_count in counts.items()}
-    result = trim_search.search(period_of, shortfalls=shortfalls)
+    def start_whole(code):
+        whole["windows"] = WholeWindows(env, folder, top_text, "thembs_timing", code,
+                                        niceness=TRIM_NICENESS)
+
+    try:
+        sampled = trim_search.search(period_of, on_nominal=start_whole)
+        if sampled.fault:
+            raise bench.BenchError("a count was implausible; the logic would raise cal_fault")
+
+        # Whole windows at the code found, then the walk widened by their shortfalls against
+        # the search's own sample. A shortfall below zero, a whole window that reads above
+        # its sample, widens the walk upwards.
+        counts, whole_costs = whole["windows"].result()
+        shortfalls = {state: trim_search.edge_count(period_of((sampled.code, state)))
+                      - whole_count for state, whole_count in counts.items()}
+        result = trim_search.search(period_of, shortfalls=shortfalls)
+    finally:
+        if "windows" in whole:
+            whole["windows"].close()
+        period_of.close()
     if result.code != sampled.code or result.fault:
         raise bench.BenchError(f"the widened search kept code {result.code}, not "
                                f"{sampled.code}")
     codes = sorted(result.reachable)
     timed = sorted({load[0] for load in period_of.known if not isinstance(load, str)})
     visited_lsb = visited_counts_per_lsb(period_of, timed)
-    # The neighbour's deck serves the printed counts_per_lsb alone, so mismatch samples skip it.
-    lsb = None if sample else counts_per_lsb(period_of, result.code)
 
     # RTL on transistor periods, before .ac
     rtl_code, cal_time = playback(folder, dict(period_of.known), sampled.reachable)
@@ -515,12 +723,12 @@ def main():
     runs = [(f"code{code}_state{state}", state, code) for code in ac_codes for state in (0, 1)]
     ac_text = bench.ac_deck(env, runs, title="* THEMBS trim bench, .ac at every reachable code "
                             "and the reset code")
-    ac_output = bench.run_ngspice(folder, "ac", ac_text)
+    ac_output = bench.run_ngspice(folder, "ac", ac_text, niceness=TRIM_NICENESS)
     by_code = reflection_by_code(ac_text, ac_output, ac_codes)
     figures = worst({code: by_code[code] for code in codes})
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    costs = [*period_of.costs, whole_cost]
+    costs = [*period_of.costs, *whole_costs]
     write_costs(folder / "cost.txt", costs)
     report = {
         "separation": figures["separation"],
@@ -539,7 +747,6 @@ def main():
         "shortfall_state1_counts": shortfalls[1],
         "period_ref0_ns": period_of("ref0") * 1e9,
         "period_ref1_ns": period_of("ref1") * 1e9,
-        "counts_per_lsb": lsb,
         "counts_per_lsb_visited": visited_lsb,
         # cal_done after rst_n in the RTL playback of transistor periods (design review R20)
         "cal_time_us": cal_time * 1e6,

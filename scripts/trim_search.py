@@ -71,7 +71,7 @@ class Search:
 
 
 def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
-           count_min=COUNT_MIN, count_max=COUNT_MAX, shortfalls=None):
+           count_min=COUNT_MIN, count_max=COUNT_MAX, shortfalls=None, on_nominal=None):
     """Code that thembs_cal picks for the periods that period_of(load) returns.
 
     Loads are "ref0", "ref1" and (code, state). The nominal code takes every
@@ -81,7 +81,8 @@ def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
     depth-first walk over the decisions that the readings leave open. With
     shortfalls, {state: counts}, each replica window can also read as far
     below as its state's shortfall. Periods are asked for lazily and once, in
-    the order the walk first needs them."""
+    the order the walk first needs them. on_nominal, if given, is called with
+    the nominal code before the walk over every reading, unless it faults."""
     periods = {}
     visited = []
 
@@ -134,6 +135,8 @@ def search(period_of, cycles=CYCLES, clock_period=CLOCK_PERIOD,
             steps(reading, reference, bit - 1, trial if keep else code, outcomes)
 
     (code, fault), = walk(nominal_reading)
+    if on_nominal and not fault:
+        on_nominal(code)
     everything = walk(widened_reading(shortfalls) if shortfalls else every_reading)
     return Search(
         code=code,

@@ -1,6 +1,10 @@
+import os
 import pathlib
 import re
+import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -99,6 +103,36 @@ def test_run_ngspice_passes_a_finished_transient(tmp_path, fake_ngspice):
     fake_ngspice(CASES / "log_finished.txt")
     output = analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n")
     assert "Transient timepoints" in output
+
+
+def test_run_ngspice_leaves_an_idle_deck_to_idle_cores(tmp_path, fake_ngspice):
+    fake_ngspice(body="chrt -p $$")
+    output = analog_bench.run_ngspice(tmp_path, "whole1", "* deck\n.end\n", idle=True)
+    assert "SCHED_IDLE" in output
+    output = analog_bench.run_ngspice(tmp_path, "whole0", "* deck\n.end\n")
+    assert "SCHED_OTHER" in output
+
+
+def test_run_ngspice_lowers_the_priority_it_is_given(tmp_path, fake_ngspice):
+    fake_ngspice(body="echo niceness $(nice)")
+    base = os.nice(0)
+    output = analog_bench.run_ngspice(tmp_path, "code08", "* deck\n.end\n", niceness=5)
+    assert f"niceness {min(base + 5, 19)}" in output
+
+
+def test_raise_priority_gives_an_idle_process_the_bench_policy():
+    process = subprocess.Popen(["sleep", "5"],
+                               preexec_fn=lambda: analog_bench.lower_priority(idle=True))
+    try:
+        assert os.sched_getscheduler(process.pid) == os.SCHED_IDLE
+        trim.raise_priority(process)
+        expected = os.sched_getscheduler(0) if trim.can_raise() else os.SCHED_IDLE
+        assert os.sched_getscheduler(process.pid) == expected
+    finally:
+        process.kill()
+        process.wait()
+    # a process that has ended is left alone
+    trim.raise_priority(process)
 
 
 def test_value_of_reads_one_figure_and_fails_without_it():
@@ -243,8 +277,9 @@ def plan_of(text):
     loads = []
     for name, code, state in re.findall(r"(ref0|ref1|code (\d+) state (\d))", title):
         loads.append(name if not code else (int(code), int(state)))
-    if "whole window" in title:
-        return trim.window_plan(loads, boost=trim.WHOLE_BOOST, measure=trim.WINDOW)
+    whole = re.search(r"whole window, state (\d)", title)
+    if whole:
+        return trim.whole_plans(loads[0][0])[int(whole.group(1))]
     return trim.window_plan(loads)
 
 
@@ -255,7 +290,7 @@ def write_clock(path, plan, stop_early=False, shortfalls=(0.0, 0.0)):
     for load, start, counted, end in plan:
         period = 2 * trim.WINDOW / edges_of(load)
         later = period
-        if not isinstance(load, str) and end - counted > trim.WINDOW / 2:
+        if not isinstance(load, str) and end - counted > 2 * trim.MEASURE:
             rest = (edges_of(load) - shortfalls[load[1]]) / 2 - trim.MEASURE / period
             later = (trim.WINDOW - trim.MEASURE) / rest
         time = max(time, counted)
@@ -287,8 +322,9 @@ class FakeNgspice:
         self.shortfalls = shortfalls
         self.decks = []
 
-    def __call__(self, folder, name, text):
+    def __call__(self, folder, name, text, **options):
         self.decks.append(name)
+        self.options = {**getattr(self, "options", {}), name: options}
         (folder / f"{name}.sp").write_text(text)
         log = (CASES / "log_finished.txt").read_text()
         if name == "ac":
@@ -311,6 +347,9 @@ def bench_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    # no deck ahead of the search unless a test asks for it
+    monkeypatch.setattr(trim, "idle_cores", lambda: 0)
+    monkeypatch.setattr(trim, "can_raise", lambda: True)
     return tmp_path
 
 
@@ -325,7 +364,6 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     figures = printed(capsys.readouterr().out)
     assert figures["code"] == 15
     assert figures["codes_reachable"] == 2
-    assert figures["counts_per_lsb"] == pytest.approx(9.0, abs=1e-3)
     assert figures["counts_per_lsb_visited"] == pytest.approx(9.0, abs=1e-3)
     window_ns = 2 * trim.WINDOW * 1e9
     assert figures["period_ref0_ns"] == pytest.approx(window_ns / 1000.5, rel=1e-5)
@@ -339,7 +377,7 @@ def test_whole_bench_on_a_fake_ngspice(bench_folder, monkeypatch, capsys):
     assert len(fake.decks) == len(set(fake.decks))
 
 
-@pytest.mark.parametrize("broken", ["code08", "whole", "stale", "ac"])
+@pytest.mark.parametrize("broken", ["code08", "whole0", "whole1", "stale", "ac"])
 def test_whole_bench_fails_on_a_broken_run(bench_folder, monkeypatch, broken):
     if broken == "stale":
         # a waveform left from an earlier run must not stand in for this one's
@@ -379,7 +417,7 @@ def test_timing_deck_keeps_the_header_tolerance():
     # the product-length whole-circuit run takes the same line, so that the codes agree
     assert options == [analog_bench.TIMING_OPTIONS]
     assert "method=gear" in options[0] and "reltol" not in options[0]
-    # the trapezoidal rule stopped on the RF MOSCAP's gate node, and 0.1 ns read up to 2.4 LSB off
+    # gear under the 0.05 ns cap (design notes, Trim bench)
     assert re.search(r"^tran \S+ \S+ 0 5\.000e-11$", deck, re.MULTILINE)
     ac = analog_bench.ac_deck(env, [("a", 0, 16)])
     assert ".option klu" not in ac and "reltol" not in ac
@@ -429,15 +467,127 @@ def test_whole_bench_prints_the_steady_figures(bench_folder, monkeypatch, capsys
     assert figures["mag_diff_untrimmed"] == pytest.approx(expected["mag_diff"], rel=1e-4)
 
 
-def test_mismatch_sample_skips_the_neighbour_deck(bench_folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
-    fake = FakeNgspice()
+def test_whole_windows_run_as_two_decks(bench_folder, monkeypatch, capsys):
+    fake = FakeNgspice(shortfalls=(4.0, -2.0))
     monkeypatch.setattr(trim.bench, "run_ngspice", fake)
-    # code 15's neighbour 16 is timed anyway, so a code with an untimed neighbour is forced
     assert trim.entry() == 0
     figures = printed(capsys.readouterr().out)
-    assert "counts_per_lsb" not in figures
-    assert figures["counts_per_lsb_visited"] == pytest.approx(9.0, abs=1e-3)
+    assert {"whole0", "whole1"} <= set(fake.decks) and "whole" not in fake.decks
+    # both start on idle cores beside the search's walk over every reading
+    assert fake.options["whole1"]["idle"] is True
+    assert fake.options["whole0"]["idle"] is True
+    # every deck of the bench gives way to the whole-circuit runs
+    assert all(options["niceness"] == trim.TRIM_NICENESS for options in fake.options.values())
+    assert figures["shortfall_state0_counts"] == pytest.approx(4.0, abs=0.05)
+    assert figures["shortfall_state1_counts"] == pytest.approx(-2.0, abs=0.05)
+    plans = trim.whole_plans(15)
+    # state 0 whole, state 1 after a state-0 window as short as the search's
+    assert plans[0][-1][3] - plans[0][-1][2] == pytest.approx(trim.WINDOW)
+    assert plans[1][0][3] - plans[1][0][2] == pytest.approx(trim.MEASURE)
+    assert plans[1][-1][2] - plans[1][-1][1] == pytest.approx(trim.WHOLE_BOOST)
+    assert plans[1][-1][3] - plans[1][-1][2] == pytest.approx(trim.WHOLE_STATE1)
+
+
+def test_next_trials_follow_the_binary_search():
+    assert trim.next_trials(16) == [8, 24]
+    assert trim.next_trials(24) == [20, 28]
+    assert trim.next_trials(2) == [1, 3]
+    assert trim.next_trials(13) == [] and trim.next_trials(0) == []
+
+
+def test_decks_ahead_leave_the_figures_as_they_are(bench_folder, monkeypatch, capsys):
+    alone = FakeNgspice(shortfalls=(10.0, 0.0))
+    monkeypatch.setattr(trim.bench, "run_ngspice", alone)
+    assert trim.entry() == 0
+    expected = printed(capsys.readouterr().out)
+    ahead = FakeNgspice(shortfalls=(10.0, 0.0))
+    monkeypatch.setattr(trim.bench, "run_ngspice", ahead)
+    monkeypatch.setattr(trim, "idle_cores", lambda: 8)
+    assert trim.entry() == 0
+    figures = printed(capsys.readouterr().out)
+    del expected["cpu_s"], figures["cpu_s"]
+    assert figures == expected
+    # codes 8 and 24 were timed beside the references, and some code that the search never
+    # asked for was timed ahead at the lower priority
+    assert {"code08", "code24"} <= set(ahead.decks)
+    extra = set(ahead.decks) - set(alone.decks)
+    assert extra
+    assert all(ahead.options[name]["idle"] is True for name in extra)
+
+
+class Released:
+    """A stand-in for a deck's process that runs until it is killed or its priority is
+    raised."""
+
+    pid = 1
+
+    def __init__(self):
+        self.started = threading.Event()
+        self.release = threading.Event()
+        self.killed = False
+
+    def poll(self):
+        return 0 if self.release.is_set() else None
+
+    def kill(self):
+        self.killed = True
+        self.release.set()
+
+    def simulate(self, idle, started):
+        started(self)
+        self.started.set()
+        assert self.release.wait(5)
+        if self.killed:
+            raise analog_bench.BenchError("killed")
+        return idle
+
+
+def test_deck_ahead_runs_idle_until_asked_for(monkeypatch):
+    process = Released()
+    raised = []
+    monkeypatch.setattr(trim, "can_raise", lambda: True)
+    monkeypatch.setattr(trim, "raise_priority",
+                        lambda which: (raised.append(which), which.release.set()))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        deck = trim.Ahead(pool, process.simulate)
+        assert process.started.wait(5)
+        assert deck.result() is True
+        deck.close()
+    assert raised == [process] and not process.killed
+
+
+def test_deck_ahead_never_asked_for_is_stopped():
+    process = Released()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        deck = trim.Ahead(pool, process.simulate)
+        assert process.started.wait(5)
+        deck.close()
+    assert process.killed
+
+
+def test_extrapolated_period_follows_a_linear_drift():
+    # the frequency falls linearly from 150 to 140 MHz over the window
+    start, window = 1e-6, trim.WINDOW
+
+    def frequency(time):
+        return 150e6 - 10e6 * (time - start) / window
+
+    edges, time = [start], start
+    while time < start + window:
+        time += 1 / frequency(time)
+        edges.append(time)
+    cycles = (150e6 + 140e6) / 2 * window
+    period = trim.extrapolated_period(edges, start, start + trim.WHOLE_STATE1)
+    assert window / period == pytest.approx(cycles, abs=0.05)
+    # the whole window simulated gives its own mean
+    assert trim.window_period(edges, start, start + window) == pytest.approx(window / cycles,
+                                                                             rel=1e-5)
+
+
+def test_extrapolated_period_needs_edges_in_its_last_half():
+    edges = [1e-6 + index * 10e-9 for index in range(60)]
+    with pytest.raises(analog_bench.BenchError):
+        trim.extrapolated_period(edges, 1e-6, 3e-6)
 
 
 PLAYBACK_CASES = ROOT / "tests" / "cases" / "playback"

@@ -320,3 +320,19 @@ def test_trials_fault_on_an_implausible_count():
 def test_trials_fail_on_too_few_or_too_many_counts(counts):
     with pytest.raises(trim_search.PeriodError):
         trim_search.trials(counts)
+
+
+def test_nominal_code_is_handed_over_before_the_walk_over_every_reading():
+    period_of = Counted(trim_search.table_period_of(table("centre_16_9")))
+    handed = []
+    result = trim_search.search(period_of, on_nominal=lambda code: handed.append(
+        (code, len(period_of.calls))))
+    # once, after the references and five trials in both states, before the other walk
+    assert handed == [(result.code, 12)] and result.code == 17
+    assert len(period_of.calls) >= 12
+
+
+def test_no_nominal_code_is_handed_over_on_a_fault():
+    handed = []
+    result = trim_search.search(from_edges(lambda load: 10.0), on_nominal=handed.append)
+    assert result.fault and handed == []
