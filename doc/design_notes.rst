@@ -8,15 +8,18 @@ met on the way, with its cause and fix. Every figure is from the schematic
 Unit characterisation
 ---------------------
 
-The unit is an sg13_lv_nmos MOSCAP with rfmode=1 (w=0.15 µm, l=0.2 µm, source,
-drain and bulk on vss) under a 1.47 µm square cap_cmim slice of 3.48 fF. The
-table comes from benches/unit_cv.sp, run with ``signoff sim signoff/thembs.toml
-unit_cv`` at the five corners and, for -40 C and 85 C at the typical process,
-with ngspice on a copy of the generated deck. Losses are scaled to the whole
-branch (r = R_unit c_unit / 580 fF or 870 fF). The columns with the driver
-attached use the base group with its driver as it stood during that run, before
-the driver's last rework. With the present driver the tt run gives 2.00 Ω and
-0.99 Ω.
+The unit is an sg13_lv_nmos MOSCAP (w=0.465 µm, l=0.28 µm, source, drain and
+bulk on vss), drawn as the kit's plain nmos cell and simulated with the plain
+model, under a 1.42 by 1.425 µm cap_cmim slice of 3.26 fF. Its size gives the
+capacitance that the earlier unit had under the RF model, within 1 % at every
+corner, and the same shape of C–V just above vss at fast (see Design failures,
+RF model on the plain cell). The table comes from benches/unit_cv.sp, run with
+``signoff sim signoff/thembs.toml unit_cv`` at the five corners and with
+``--at temp=-40`` and ``--at temp=85`` at tt (schematic, with its 0.05 fF gate
+wire estimate). Losses are scaled to the whole branch
+(r = R_unit c_unit / 580 fF or 870 fF). The columns with the driver attached
+use the base group with its present driver, whose four high-side holds
+add about 0.2 Ω to r1.
 
 .. list-table::
    :header-rows: 1
@@ -31,74 +34,79 @@ the driver's last rework. With the present driver the tt run gives 2.00 Ω and
      - gate leakage at vdd (nA)
      - C0 over 0.2 V / 0.04 V swing
    * - tt
-     - 0.738 / 1.833
-     - 2.48
-     - 0.643 / 1.222
-     - 1.900
-     - 1.85 / 0.83
-     - 2.27 / 0.99
-     - 0.0100
+     - 0.735 / 1.835
+     - 2.50
+     - 0.633 / 1.195
+     - 1.888
+     - 0.096 / 0.134
+     - 0.288 / 0.518
+     - 0.066
      - 1.0003 / 1.0000
    * - slow
-     - 0.718 / 1.769
-     - 2.46
-     - 0.629 / 1.194
-     - 1.897
-     - 1.74 / 0.83
-     - 2.17 / 1.01
-     - 0.00085
+     - 0.719 / 1.779
+     - 2.47
+     - 0.622 / 1.172
+     - 1.882
+     - 0.094 / 0.128
+     - 0.306 / 0.507
+     - 0.0053
      - 1.0002 / 1.0000
    * - fast
-     - 0.762 / 1.903
-     - 2.50
-     - 0.658 / 1.250
-     - 1.899
-     - 2.00 / 0.87
-     - 2.38 / 1.02
-     - 0.0854
-     - 1.0046 / 1.0001
+     - 0.754 / 1.897
+     - 2.52
+     - 0.645 / 1.220
+     - 1.891
+     - 0.098 / 0.165
+     - 0.273 / 0.508
+     - 0.626
+     - 1.0042 / 1.0001
    * - cmim_low
-     - 0.738 / 1.833
-     - 2.48
-     - 0.631 / 1.179
-     - 1.869
-     - 1.82 / 0.80
-     - 2.23 / 0.96
-     - 0.0100
+     - 0.735 / 1.835
+     - 2.50
+     - 0.620 / 1.152
+     - 1.856
+     - 0.094 / 0.129
+     - 0.282 / 0.497
+     - 0.066
      - 1.0003 / 1.0000
    * - cmim_high
-     - 0.738 / 1.833
-     - 2.48
-     - 0.653 / 1.259
-     - 1.928
-     - 1.88 / 0.85
-     - 2.31 / 1.03
-     - 0.0100
+     - 0.735 / 1.835
+     - 2.50
+     - 0.643 / 1.233
+     - 1.917
+     - 0.097 / 0.138
+     - 0.293 / 0.536
+     - 0.066
      - 1.0003 / 1.0000
    * - tt, -40 C
-     - 0.741 / 1.853
-     - 2.50
-     - 0.644 / 1.230
-     - 1.908
-     - 1.78 / 0.80
-     - 2.24 / 0.98
-     - 0.0060
-     - 1.0002 / 1.0000
+     - 0.737 / 1.854
+     - 2.52
+     - 0.634 / 1.202
+     - 1.896
+     - 0.096 / 0.133
+     - 0.289 / 0.559
+     - 0.039
+     - 1.0001 / 1.0000
    * - tt, 85 C
-     - 0.739 / 1.817
-     - 2.46
-     - 0.643 / 1.215
-     - 1.890
-     - 1.95 / 0.86
-     - 2.33 / 1.02
-     - 0.0144
-     - 1.0008 / 1.0000
+     - 0.736 / 1.820
+     - 2.47
+     - 0.633 / 1.189
+     - 1.877
+     - 0.096 / 0.135
+     - 0.290 / 0.491
+     - 0.095
+     - 1.0011 / 1.0000
 
-C0 moves by -2.1 % to +2.4 % over the corners, inside the ±6 % that the budget
-allows. The short channel keeps the state-0 loss low but leaves Cm1/Cm0 at 2.5,
-so the slice is 4.4 times Cm0 for c1/c0 = 1.9 (the plan expected 2.2 to 3
-times). Gate leakage is 0.33 nA/µm² at tt and 2.85 nA/µm² at fast, about 72 nA
-for all 846 units at fast.
+C0 moves by -2.2 % to +2.6 % over the corners, inside the ±6 % that the budget
+allows. The plain model is quasi-static and has no gate, bulk or channel
+resistance, so the unit's own loss is about a tenth of an ohm at the branch
+and the driver's hold sets most of what the benches see. The physical loss is
+larger. A hand estimate of the inverted channel, fed from both ends
+(R = L / (12 W µCox (Vgs - Vt)) with µCox about 350 µA/V² and 0.8 V of
+overdrive, about 180 Ω a unit), adds about 0.25 Ω to r1, well inside the
+budget of 3 Ω a state. The depletion state's substrate loss has no estimate,
+and no simulated figure contains either. Gate leakage is 0.51 nA/µm² at tt
+and 4.8 nA/µm² at fast, about 0.53 µA for all 846 units at fast.
 
 Array and replica
 -----------------
@@ -133,7 +141,8 @@ compare before, and they loaded it with about 4 fF, so its output took about
 1 ns to cross at tt while its drain swing kicked sense back through the sense
 gate against the flip.
 
-The osc bench also prints the period's load-independent share. A straight line
+The oscillator's timing deck (benches/osc_timing.sp, outside CI) also prints
+the period's load-independent share. A straight line
 through the C_ref0 and C_ref1 periods against their capacitance (72.86 and
 108.65 fF of cap_cmim plus the 2 fF core wiring estimate each) has an intercept
 that holds the oscillator's own capacitance and the comparator's delay, and
@@ -849,7 +858,8 @@ as the group shrinks (16 µm for one unit down to 1 µm for sixteen, and two
 drain capacitance is the same on every group. The NMOS cannot be scaled the
 same way. Its weak-inversion current barely falls with length (5.7, 4.7, 3.5
 and 2.4 nA at 2, 4, 8 and 16 µm at tt), so the low side is one fixed weak
-device on every group.
+device on every group (see Design failures, One replica low-side hold on
+every group).
 
 A throwaway operating-point deck of the bias with each hold device at 0.1 V
 from its rail gives these currents (schematic).
@@ -883,9 +893,10 @@ from its rail gives these currents (schematic).
      - 42.8
 
 The high side gives 0.24 to 0.69 nA per unit at tt and at least 0.39 nA per
-unit at fast, where the gate leakage is 0.09 nA per unit at 1.32 V and 85 C.
-Each replica hold is well under one eighth of its array group's (2.5 nA low,
-31 nA high at tt).
+unit at fast, where the plain unit leaks 0.63 nA at 1.32 V and 85 C, so a
+state-1 replica gate sags at fast while it is timed (by 60 mV on the base
+over a whole window at code 13, schematic). Each replica hold is
+well under one eighth of its array group's (2.5 nA low, 31 nA high at tt).
 
 The timed replica bench (``signoff sim signoff/thembs.toml replica_timed``)
 times the replica at codes 4, 8, 16 and 24 in both states with the trim
@@ -996,8 +1007,9 @@ against -0.4 to +0.3 fF at tt and slow, which is the lifted state-0 gate of
 design review R11. The state-0 offset therefore moves by about 1.5 fF between
 tt and fast, which the references sized at tt do not take up.
 
-The osc bench (``signoff sim signoff/thembs.toml osc`` at each corner,
-schematic) reads the replica's base gate while it is timed. The first cut read
+The oscillator's timing deck (then the osc bench, ``signoff sim
+signoff/thembs.toml osc`` at each corner, schematic) reads the replica's base
+gate while it is timed. The first cut read
 a state-0 mean of 117, 188 and 74 mV at tt, slow and fast with 442, 579 and
 333 mV of ripple on 7613524's circuit.
 
@@ -1688,9 +1700,9 @@ Whole-window drift
 
 The search's replica sample is now 0.5 µs after a 200 ns boost, against 1 µs
 before, which cut the search's decks from about 1,500 s to 775 s at tt. What
-a sample misses is measured instead. At the code found, one deck holds a whole
-window in each state as the logic runs it (the 500 ns boost cycle and then
-6 µs, starting in state 1, gear at 0.05 ns). Each state's shortfall is the
+a sample misses is measured instead. At the code found, the logic's window in
+each state (the 500 ns boost cycle and then 6 µs, gear at 0.05 ns) is timed
+by a deck of its own, and the two decks run side by side. Each state's shortfall is the
 search's own sample count less the whole window's count, and the walk is
 widened by it on one side. A replica window in state s with a positive
 shortfall can read from floor(x - s) up to floor(x) + 1, and one with a
@@ -1741,10 +1753,10 @@ The whole window at 0.05 ns reads 1670.4 and 1298.3 at tt, code 14, against
 the whole circuit's 1670 and 1300.
 
 The shortfall is measured at the code found and applied to every code of the
-walk. The whole-window deck is 1,050 of the run's 1,826 s at tt. Two cheaper
-decks at the 0.1 ns cap were tried at tt, code 14, and both missed the
-half-count bar, because the state-1 window's period depends on how long the
-state-0 window before it ran.
+walk. On 3294f57 the single whole-window deck took 1,050 of the run's 1,826 s
+at tt. Two cheaper decks at the 0.1 ns cap were tried at tt, code 14, and both
+missed the half-count bar in state 1, so the whole windows stay at the 0.05 ns
+cap.
 
 .. list-table:: Shortfall at the 0.1 ns cap against the converged one (tt, code 14, schematic)
    :header-rows: 1
@@ -1765,6 +1777,32 @@ state-0 window before it ran.
      - 6.22
      - -2.29
      - 873
+
+The state-0 deck starts in state 1 and holds the whole state-0 window. The
+state-1 deck follows a state-0 window as short as the search's with the
+logic's boost and 3 µs of the state-1 count, and the rest of the window follows
+a line through the frequency over its last 1.5 µs. At the 0.05 ns cap the
+state-1 window depends little on the state-0 window before it, and its period
+is flat or drifts linearly after the first microsecond, so this reads close to
+the whole window after a whole state-0 window. The state-0 period climbs faster
+towards the window's end (5.40 to 5.67 ns at fast, code 13), so that window is
+simulated whole.
+
+.. list-table:: State-1 whole-window count, two decks against one (08b576a, schematic, by hand)
+   :header-rows: 1
+
+   * - corner, code
+     - whole window after a whole state-0 window
+     - 3 µs after a short state-0 window, extrapolated
+   * - tt, 16
+     - 1305.31
+     - 1305.43
+   * - slow, 20
+     - 860.70
+     - 860.86
+   * - fast, 13
+     - 1721.44
+     - 1721.55
 
 Whole circuit at G = 2
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1836,17 +1874,54 @@ was then stopped. No corner has been run to its end on this revision
 CI's budget
 ~~~~~~~~~~~
 
-Beside the trim bench's shorter sample, the osc deck now ends at 4.3 µs after
-the replica's state-1 window. Its code-17 and sel 11 windows fed no row, and
-the rows' figures moved by at most 0.15 % of their limits (605 s to 332 s at
-tt, f8de7bd against b75044b). It no longer prints counts_per_lsb, whose row
-reads replica_timed. The timed replica bench keeps its 1 µs replica sample
-and its cost of 901 s at tt. Counting its references over 0.3 µs moved the
-code-16 windows that follow them by 0.07 fF, 13 % of the spread row's limit,
-so it was not kept. A mismatch sample
-of the trim bench skips the neighbour code that serves only the printed
-counts_per_lsb. The README keeps the CPU of every CI bench from the last CI
-run.
+CI has two hours on 8 cores, and signoff starts the runs in the order of the
+rows, so the trim bench's two cap_cmim corners, whose rows come last in the
+locked limits, start last. On the plain unit the sign-off ran past the two
+hours (see Design failures, CI past its two hours), and its runs were cut to
+what the locked rows need:
+
+- The osc deck ends at 1.1 µs, after the start-up on C_ref0 that its locked
+  row judges. The periods of the four loads, the fixed share and the replica
+  gate while timed are in benches/osc_timing.sp, the 4.3 µs deck that osc
+  was before. It runs with the timed replica bench (1,667 s at tt) from
+  replica/thembs_replica.toml, outside CI (``make replica``), with the
+  project's rows on both. The start-up reads 46.4 ns at slow, as the longer
+  deck did.
+- The trim bench no longer times the neighbour code that served only its
+  printed counts_per_lsb. The visited spans still give counts_per_lsb_visited.
+- The whole windows run as two decks side by side (see Whole-window drift),
+  10.9 µs of simulated time against 13.1 µs. Both start under Linux's
+  SCHED_IDLE policy, on cores that nothing else wants. When the bench asks for
+  them, the state-0 deck takes the bench's priority, and the state-1 deck after
+  it.
+- When cores are idle, the search times the two codes that its next step may
+  try while it times the present one, under SCHED_IDLE, and gives a deck the
+  bench's own policy once the search asks for it. The decks are those the
+  search would run itself, so the figures do not change. In CI this serves
+  the last runs, when most cores have come free. With nice 10 instead, the
+  trim runs that started together at the beginning of CI each saw idle cores
+  and started two decks ahead, and those eight decks took 7.5 % of the
+  machine from the others (clean-clone CI on 7837021, stopped after nine
+  minutes). Leaving SCHED_IDLE needs root, so without it nothing runs
+  ahead.
+- .ci/run runs the core's sign-off beside the models' sign-off, and starts
+  every run of the models' sign-off at once. The trim bench's decks run at
+  nice 5, so the whole-circuit runs keep their cores, and the trim runs at
+  the cap_cmim corners, whose rows come last, no longer wait for the others
+  to end. Each trim run then takes most of CI's time, and all of them end
+  together.
+- The search hands over its nominal code before its walk over every reading,
+  and the whole-window decks start there under SCHED_IDLE, so at the end of CI
+  they run beside that walk.
+
+In the clean-clone CI on 30b1788, with eight runs at once, the whole-circuit
+runs took 3,876, 3,214 and 4,874 s of CPU and ended after 56, 67 and 84
+minutes. The trim runs took 2,376 to 3,289 s each. The runs after the eighth
+mismatch sample (settle, osc, power, model, the logic's benches and the flow)
+ran one after another in the one slot that was free from 67 to 80 minutes,
+and the two cap_cmim trim runs started at 84 and 85 minutes. They were still
+in their whole windows at 103 minutes, on course for about 118 minutes, and
+the run was stopped.
 
 Port impedance model
 --------------------
@@ -1955,7 +2030,7 @@ Core layout
 -----------
 
 ``make layout`` draws the core (scripts/layout_core.py) as nine tiles in a row,
-186 by 84 µm (15,567 µm² bounding box, doc/layout_core.png). Each tile holds one
+186 by 83 µm (15,405 µm² bounding box, doc/layout_core.png). Each tile holds one
 piece of every group, stacked with the smallest at the bottom: slices of 1, 2,
 4, 8, 16 and 63 units, each over its own MOSCAP units. The middle tile is the
 replica and the four tiles on each side are the array, so every array group is
@@ -1963,17 +2038,18 @@ eight pieces equal to the replica's piece and its centroid falls on the
 replica's in both directions. Each reference is split into two halves in the
 order ref0, ref1, replica, ref1, ref0, so each pair is centred on the replica
 in x. Their bottoms line up with the lowest slice, so that the three oscillator
-loads leave from the same height; their centres sit 27 µm below the replica's
-capacitance-weighted centroid.
+loads leave from the same height.
 
-The units sit on a 1.2 by 1.4 µm grid. Every free place next to an active unit
+Every unit is the kit's plain nmos cell, as the schematic simulates it. The
+units sit on a 1.2 by 1.7 µm grid. Every free place next to an active unit
 holds a dummy with gate, source, drain and bulk on vss, which rings each piece
 and closes both ends of the row, and every tile has a column of substrate ties.
 Each row of a piece has a Metal2 gate line, joined by a Metal2 strap and a via
-stack to the piece's Metal5 bottom plate and by a Metal4 line to a Metal3 bus
-per group below the tiles (array) or to the port (replica). A Metal1 gate line,
-tried first, added 0.32 fF per unit to vss, and the Metal2 line with its pads
-adds 0.16 fF.
+stack under the slice's centre to the piece's Metal5 bottom plate, and by a
+Metal4 line to a Metal3 bus per group below the tiles (array) or to the port
+(replica). A Metal1 gate line, tried first, doubled the gate's wiring to vss,
+and rows 1.5 µm apart put the next row's vss rail 0.22 µm from the gate pads,
+which added 9 % to gate_base's wiring against the 1.7 µm rows.
 Top plates join through a TopMetal1 spine in each tile, and the array's spines
 meet in the rf bus along the top edge. The replica and the four reference halves
 drop TopMetal1 stubs to three TopMetal2 straps of equal length and width below
@@ -1981,17 +2057,17 @@ the row. Of the three strap orders extracted, the one drawn loads the three most
 nearly alike.
 
 Splitting the slices adds perimeter, so the schematic lists the pieces as drawn.
-This keeps every group's capacitance within 0.1 % of the single slice, with
-0.6 to 4.4 % less area. The wire estimates (cwire) left the core's schematic,
+This keeps every group's capacitance within 0.2 % of the single slice, with
+0.6 to 4.6 % less area. The wire estimates (cwire) left the core's schematic,
 because lvs refuses ideal elements. They now sit beside the core in the analog
 top level and in the decks that hold the core, with the values that set the
 sizes, until the extracted core replaces the schematic in the models
 configuration.
 
-``signoff run signoff/thembs_core.toml`` passes drc, lvs and pex
-(build/signoff/layout_full). Lvs matches 43 devices on each side, after
-parallel devices are merged and the 868 shorted dummies dropped. The extracted
-netlist keeps rfmode=1 on all 846 active units. The planted fault
+``signoff run signoff/thembs_core.toml`` passes drc, lvs and pex. Lvs matches
+the 846 units and the slices after parallel devices are merged and the 658
+shorted dummies dropped. No device in the extracted netlist carries rfmode=1,
+and the drawn_branch bench finds no RF cell in the layout. The planted fault
 replica_slice_small (rep_trim4 drawn 0.12 µm narrower and shorter) is caught by
 lvs. The table gives the extracted capacitance per net, from Magic on the drawn
 core. Totals include the coupling to every other net.
@@ -2005,91 +2081,93 @@ core. Totals include the coupling to every other net.
      - total (fF)
    * - rf
      - 21.8
-     - 41.3
-     - 68.6
+     - 40.8
+     - 69.5
    * - replica
      - 2.0
-     - 8.6
+     - 8.5
      - 14.3
    * - ref0
      - 2.0
      - 6.1
-     - 11.4
+     - 11.3
    * - ref1
      - 2.0
      - 6.2
-     - 10.4
+     - 10.3
    * - gate_base
      - 25.2
-     - 152.7
-     - 210.3
+     - 156.4
+     - 215.5
    * - gate_trim0 to gate_trim4
      - 0.4 to 6.4
-     - 18.0, 16.3, 22.4, 32.0, 48.7
-     - 30.9, 46.0, 66.7, 94.2, 133.5
+     - 17.9, 15.9, 22.9, 31.6, 50.2
+     - 31.4, 45.6, 68.0, 94.0, 134.9
    * - rep_base
      - 3.15
-     - 19.2
-     - 26.1
+     - 19.6
+     - 26.7
    * - rep_trim0 to rep_trim4
      - 0.05 to 0.8
-     - 1.6, 1.6, 2.4, 3.6, 5.9
-     - 4.3, 6.9, 9.0, 11.9, 16.5
-
-Of the replica's 14.3 fF, 3.2 fF couple to its own gates, as the array's spines
-couple 26.9 fF to theirs. The 11.1 fF left lies 0.2 fF above the mean of the
-references, about 0.5 Ω by design review C1. The references couple 3.1 fF to
-each other. Neighbouring gate groups couple 9.7 to 45.7 fF in the array and 2.1 to
-5.5 fF in the replica, so the smaller groups of the replica are not one eighth
-of the array's in wiring.
+     - 1.5, 1.5, 2.4, 3.5, 6.0
+     - 4.4, 6.8, 9.2, 11.9, 16.7
 
 To vss alone the wiring is 1.9 (rf) to 45 (gate_trim0) times the estimates
-that set the sizes, so the drawn core sits off centre. The core_reactance bench (rf through the core to vss at
-915 MHz, gates held through 1 MΩ) gives these figures at tt
-(build/signoff/layout_full for the extracted core,
-build/signoff/layout_sim_tt_schematic for the core's schematic alone, with no
-wiring at all).
+that set the sizes, so the drawn core sits off centre, and the smaller groups
+of the replica are not one eighth of the array's in wiring. Two benches judge
+the extracted core. core_reactance takes rf through the core alone to vss at
+915 MHz, gates held through 1 MΩ. drawn_branch puts the extracted core into the
+analog top level without its wiring estimates, with every MOSCAP given the
+model flag of the cell that the layout draws (found as the kit's LVS finds RF
+cells), and runs .ac at all 32 codes. The figures below are from the clean
+``signoff run signoff/thembs_core.toml`` on this revision (extracted core).
 
 .. list-table::
    :header-rows: 1
 
-   * - figure at tt
-     - core's schematic, no wiring
-     - extracted core
+   * - figure
+     - tt
+     - slow
+     - fast
      - row
-   * - X0 at code 16 (Ω)
-     - -325.9
-     - -271.7
-     - -309 to -291
-   * - X1 at code 16 (Ω)
-     - -209.2
-     - -194.2
-     - -206 to -194
-   * - mean, code 16 less code 0 (Ω)
-     - 37.4
-     - 22.5
-     - at least 25
-   * - mean, code 31 less code 16 (Ω)
-     - 27.3
-     - 15.6
-     - at least 25
-   * - r0, r1 at code 16 (Ω)
-     - 2.36, 1.10
-     - 1.11, 0.65
+   * - X0 / X1 at code 16, core alone (Ω)
+     - -257.6 / -189.0
+     - -260.3 / -191.6
+     - -254.5 / -186.5
+     - -309 to -291 / -206 to -194
+   * - mean, code 16 less code 0 / code 31 less code 16 (Ω)
+     - 19.6 / 13.8
+     - 19.6 / 13.8
+     - 19.6 / 13.8
+     - at least 25 each
+   * - r0 / r1 at code 16, core alone (Ω)
+     - 0.253 / 0.179
+     - 0.256 / 0.179
+     - 0.254 / 0.188
      - 0.3 to 3 each
+   * - X0 / X1 at code 16, analog top level (Ω)
+     - -253.5 / -186.8
+     - -256.1 / -189.4
+     - -250.2 / -184.3
+     - printed
+   * - best separation over the codes, analog top level
+     - 0.675
+     - 0.676
+     - 0.668
+     - at least 0.6
+   * - best absorbed fraction of the worse state, analog top level
+     - 0.798
+     - 0.815
+     - 0.782
+     - at least 0.75
 
-On the extracted core the half-swing at code 16 is 38.7 Ω, at the floor of the
-design box, and the trim range is 22.5 Ω down and 15.6 Ω up. Slow and fast read
-within 4.5 Ω of tt (X0 -275.7 and -267.4 Ω). The losses meet their rows at every
-corner. The slices and units are still sized for 0.05 fF of gate wire per unit,
-and must be sized again against the extracted wiring.
-
-The models configuration does not take the extracted core yet, for two reasons.
-Its sizes must first be made again against this wiring, or every bench would
-judge a branch that the trim cannot centre. And the extracted netlist has every
-unit and dummy as its own device, 1,714 PSP instances where the schematic has
-26 with m, which would multiply the CPU of every transient bench that holds
-the core.
+The extracted core's mean sits above the centre even at code 0 (by 7 Ω at tt,
+core alone), so its best figures come from code 0, where the half-swing is
+about 40 Ω. The
+losses miss their floor of 0.3 Ω, which was set to catch a lost RF model. The
+plain cell's model has no gate, bulk or channel resistance (see Unit
+characterisation). The slices and units must still be sized again against the
+extracted wiring before the models configuration takes the extracted core.
 
 Design failures
 ---------------
@@ -2331,6 +2409,51 @@ Wiring of the drawn core
    needs the slices and units sized again against the extracted wiring, and
    stands in signoff/pending.
 
+RF model on the plain cell
+   Every MOSCAP carried rfmode=1, the model of the kit's RF cell, while the
+   layout drew the plain nmos cell. Lvs cannot see the flag, and the
+   extracted netlist took it over by gate net, so every figure described a
+   device that the layout did not hold. Simulated as drawn (drawn_branch,
+   extracted core, a1fb332) the branch read X0 = -400.4 Ω and X1 = -342.3 Ω
+   at code 16 and at best 0.244 of separation at tt. Drawing the RF cell was
+   tried first. The kit's rfnmos has no source or drain contacts below
+   0.3 µm, and its smallest contacted finger gives 0.630 / 1.788 fF plus
+   0.54 to 1.23 fF of ring wiring in Magic's extraction, which leaves a
+   centred branch 32 to 34 Ω of half swing and 0.58 to 0.60 of separation by
+   hand. The units are now the plain cell with the plain model, sized for the
+   capacitance that the RF model gave. A first size, w=0.47 µm and
+   l=0.4 µm over 2.25 fF slices, rose by 11 % at +0.1 V at fast against
+   3.5 % at l=0.28 µm, the timed state-0 replica fell 155 counts short over a
+   whole window at fast, and the trim bench's walk grew to codes 4 to 15 and
+   ran out of time. At l=0.28 µm with the old slices the extracted branch
+   absorbed 0.738 at fast. Slices 6 % smaller, rows at 1.7 µm and each
+   slice's via stack under its centre brought that to 0.782.
+
+Base high-side hold on the plain unit
+   The plain unit leaks 0.63 nA at 1.32 V and 85 C, seven times the RF
+   model's figure, and the base's 504 units drew more than the base driver's
+   single 0.25 µA high-side hold. In state 1 the gate sagged from 1.319 to
+   1.273 V and the settle row read 5.24 % at fast. Two holds read 3.07 % and
+   four 1.62 % (settle, schematic). The base driver takes four.
+
+One replica low-side hold on every group
+   On the plain unit, with one 0.6 nA low-side device on every replica group,
+   a whole state-0 window at fast (code 13, schematic) saw the gates of the
+   base and of sixteen units rise by about 20 mV/µs to 128 and 168 mV and not
+   settle, so the whole-window count drifted away from the search's sample
+   and the trim bench's widened walk reached code 10 with a magnitude
+   difference of 0.078. Two changes were tried. One device per four units
+   settled both gates at 73 and 74 mV within 2 µs at fast, but the sixteen
+   devices' drain capacitance put the centred C_ref0 at 77.08 fF against
+   74.86 fF built (replica_timed, tt), and the search ended at code 14 with
+   0.072 at tt. One device on the array's nlow for the base and the sixteen
+   units settled them at 91 and 80 mV within 3 µs at fast and added no
+   capacitance, but a whole state-0 window then read 16.0 counts below the
+   search's sample at slow and 20.2 on mismatch sample 1 at tt, and the
+   widened walks gave 0.059 and 0.064 (clean-clone CI on 1f4eb53, stopped
+   before its end). The weak hold stays on every group, and the fast
+   corner's row stays in signoff/pending.
+
 Long NMOS replica hold
    Scaling the replica's low-side hold by length, as on the high side, did
    not work. At a fixed gate bias the sg13_lv NMOS carried 5.6, 5.7, 4.7, 3.5
@@ -2436,3 +2559,20 @@ Trim bench's sample in the timed replica bench
    at slow and 0.71 / 0.59 at fast in state 0 / 1, against 0.21 / 0.66 at tt on
    f8de7bd with the 1 µs sample. The bench does not take the trim bench's
    whole-window shortfall, so it now keeps its own 1 µs sample.
+
+CI past its two hours
+   The clean-clone CI on 08b576a did not finish within CI's 7,200 s. On the
+   plain unit a trim run took 2,609 to 3,470 s of CPU and the whole circuit
+   at fast ran 21.1 of its 34.5 µs in 60 minutes, and with the timed replica
+   bench and the 4.3 µs osc deck the sign-off held about 55,000 s of CPU for
+   8 cores, with the cap_cmim trim runs starting last. The search's decks at
+   the 0.1 ns cap took only 20 to 26 % less CPU than at 0.05 ns (fast code
+   13, slow code 20, by hand), since they are then held by the truncation
+   error and take more iterations a point. The timed replica and the
+   oscillator's timing now run outside CI, the trim bench's whole windows
+   take two decks side by side, its search times ahead on idle cores, and the
+   core's sign-off runs beside the models' (see CI's budget). With eight runs
+   at once the clean-clone CI on 30b1788 still started the cap_cmim trim runs
+   at 84 minutes, on course for about 118. With two runs more than cores
+   (clean-clone CI on 7efb286) they had not started at 73 minutes, so CI now
+   starts every run at once, with the trim bench's decks at nice 5.

@@ -7,8 +7,9 @@ files, without circuit simulation, and the plan was fixed for every finding. A
 second reading of the plan added cases C1 to C3, a review of the first cut
 added R1 to R9, a review of the later landings added R10 to R16, and a review
 of the split between the trim bench, the whole circuit and the product-length
-run added R17 to R20. R15 is open. The table keeps each failing case, its
-severity, the fix and the test or run that now covers it.
+run added R17 to R20. A reading of the unit's model against the layout added
+R21. R15 is open. The table keeps each failing case, its severity, the fix and
+the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +86,10 @@ severity, the fix and the test or run that now covers it.
      - Plain sg13_lv_nmos instances have no gate, bulk or channel resistance,
        so no figure would contain the branch loss.
      - medium
-     - Every MOSCAP is instanced with rfmode=1.
-     - unit_cv prints the unit's loss. calibrated prints r0_ohm and r1_ohm
-       on the schematic. The extracted core is not drawn yet.
+     - Replaced by R21. The units are the plain cell, whose model has no
+       such loss, and the design notes estimate it by hand.
+     - unit_cv prints the unit's loss. core_reactance prints r0 and r1 on the
+       extracted core.
    * - DR9
      - Thirteen calibrated runs of 12 minutes leave no room in CI.
      - medium
@@ -233,7 +235,8 @@ severity, the fix and the test or run that now covers it.
      - replica_timed prints the timed replica less one eighth of the array at
        codes 4, 8, 16 and 24 in both states and the spread of each state at
        tt, slow and fast, judged by the project's rows replica_spread_0 and
-       replica_spread_1 (listed in signoff/pending).
+       replica_spread_1 (listed in signoff/pending) in
+       replica/thembs_replica.toml, which CI does not run.
    * - R11
      - The low-side hold rectifies the triangle that the slices couple onto
        the state-0 replica gates, so their mean sits 74 to 188 mV above vss and
@@ -244,8 +247,9 @@ severity, the fix and the test or run that now covers it.
        Vt ln(sinh(a)/a) for a ripple of half-amplitude a Vt, whatever the
        hold's strength. Only a smaller triangle brings it down, and the
        oscillator's swing is set by the comparator (R16).
-     - osc prints the state-0 gate's mean and ripple at every corner, judged
-       by the project's row replica_gate_mean (listed in signoff/pending).
+     - osc_timing prints the state-0 gate's mean and ripple at every corner,
+       judged by the project's row replica_gate_mean (listed in
+       signoff/pending, in replica/thembs_replica.toml).
    * - R14
      - The timing decks' step settings had not been checked for convergence
        of the sums that the search compares.
@@ -292,10 +296,10 @@ severity, the fix and the test or run that now covers it.
        0.1 ns cap (R18, R19), and ``make calibrated`` records the product's
        G = 12 run at the 0.05 ns cap from a configuration of its own outside
        CI. Its cost is a record now, not a CI bar.
-     - osc prints fixed_share_pct, judged by the project's row
+     - osc_timing prints fixed_share_pct, judged by the project's row
        oscillator_fixed_share, and replica_timed prints the counts per LSB
        over the logic's window, judged by oscillator_counts_per_lsb (both
-       listed in signoff/pending). whole_circuit and the product-length run
+       listed in signoff/pending, in replica/thembs_replica.toml). whole_circuit and the product-length run
        print cpu_s and points_per_us, and the README keeps the CPU of every
        CI bench.
    * - R17
@@ -333,8 +337,12 @@ severity, the fix and the test or run that now covers it.
      - high
      - Gear at the 0.1 ns cap, a short FM0 pattern with a run of zeros
        between ones, one clk cycle before it and a short tail, listed first
-       so that its three runs start first. The trim bench's samples, the osc
-       bench and the timed replica bench were cut to what their rows need.
+       so that its three runs start first. The trim bench's samples and the
+       osc bench were cut to what their rows need, and the timed replica and
+       the oscillator's timing run from a configuration of their own outside
+       CI. The trim bench's whole windows run as two decks side by side, its
+       search times the next trials ahead on idle cores, and CI starts every
+       run at once with the trim bench's decks at nice 5.
      - The README's table of CPU per CI bench, and CI's wall time.
    * - R20
      - On transistor periods cal_time is a constant of the RTL, 86.25 µs at
@@ -345,3 +353,10 @@ severity, the fix and the test or run that now covers it.
        the exact cycle (R18).
      - trim prints cal_time_us from the RTL's playback. whole_circuit checks
        the cycle count.
+   * - R21
+     - Units drawn as the plain nmos cell were simulated with rfmode=1, the
+       RF cell's model. As drawn, the best separation was 0.24.
+     - high
+     - Plain model, w=0.465 µm, l=0.28 µm, slices 6 % smaller, holds resized
+       for its leakage.
+     - drawn_branch, three corners.

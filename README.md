@@ -37,70 +37,82 @@ The core is drawn and passes drc, lvs and pex in `signoff run
 signoff/thembs_core.toml`, whose rows judge the extracted core alone. The
 models configuration still simulates the core's schematic with the top level's
 wiring estimates, so every other figure is from the schematic, or from the
-model or the RTL where the table says so. Unless the run column names another,
-the figures come from the clean-clone CI run on b7f08aa (`bash .ci/run` with
-the locked limits beside it, 83 minutes on 8 cores).
+model or the RTL where the table says so. The MOSCAP units are the kit's plain
+nmos cell, simulated with its plain model as drawn (design review R21). Unless
+the run column names another, the figures come from the clean-clone CI run on
+30b1788 (`bash .ci/run` with the locked limits beside it, on 8 cores), which
+was stopped at 103 minutes while its two cap_cmim trim runs were still in
+their whole windows. Every other run of it had ended, and the results do not
+depend on the schedule, which is all that changed after it.
 
 | figure | limit | value | run |
 |---|---|---|---|
-| whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, slow and fast | whole_circuit (G = 2), schematic |
+| whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, slow and fast (codes 16, 20 and 13) | whole_circuit (G = 2), schematic |
 | whole circuit, cal_done after the synchronised release | 27 + 12G clk cycles | 51 cycles at G = 2, every corner; each of the 12 window counts equals the osc_clk edges in the waveform | whole_circuit, schematic |
-| separation after calibration | ≥ 0.6 | 0.777 (tt), 0.768 (slow), 0.793 (fast) | trim, schematic |
-| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.018 (tt, codes 13 and 14), 0.018 (slow, code 17), 0.044 (fast, codes 8 and 9) | trim, schematic |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.015 to 0.079 (codes 10 to 16), samples 4 (0.055) and 8 (0.079) missed | trim, schematic |
-| magnitude difference at the reset code 16 | printed | 0.068 (tt), 0.005 (slow), 0.154 (fast) | trim, schematic |
-| absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.800 / 0.798 (tt), 0.821 / 0.805 (slow), 0.770 / 0.804 (fast) | trim, schematic |
+| separation after calibration | ≥ 0.6 | 0.783 (tt), 0.763 (slow), 0.789 (fast) | trim, schematic |
+| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.002 (tt, code 16), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 1f4eb53 |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.016 to 0.151 (codes 13 to 20), samples 1 (0.064), 4 (0.102), 7 (0.059) and 8 (0.151) missed | trim, schematic |
+| magnitude difference at the reset code 16 | printed | 0.002 (tt), 0.059 (slow), 0.073 (fast) | trim, schematic |
+| absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.810 / 0.808 (tt), 0.808 / 0.805 (slow), 0.757 / 0.805 (fast) | trim, schematic |
 | calibration time | ≤ 100 µs | 86.25 µs at every corner and sample | trim, thembs_cal in Icarus on transistor periods |
-| whole-window shortfall, state 0 / state 1 | printed | 3.7 / -0.3 (tt), -0.3 / -0.7 (slow), 25.6 / -0.2 (fast) counts | trim, schematic |
-| cap_cmim corners, separation / magnitude difference / absorbed fractions | printed | 0.826 / 0.363 / 0.581 and 0.919 (cmim_low, code 2), 0.685 / 0.376 / 0.961 and 0.691 (cmim_high, codes 24 and 25); the slices and the reference move together, which calibration cannot remove | trim, schematic |
-| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.092 (tt), 0.033 (slow), 0.79 % (fast) | settle, schematic |
-| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.21 µW | power, schematic |
+| whole-window shortfall, state 0 / state 1 | printed | 3.6 / -0.3 (tt), 7.9 / -1.3 (slow), 34.2 / 4.5 (fast) counts | trim, schematic |
+| cap_cmim corners, separation / magnitude difference / absorbed fractions | printed | 0.826 / 0.363 / 0.581 and 0.919 (cmim_low, code 2), 0.685 / 0.376 / 0.961 and 0.691 (cmim_high, codes 24 and 25); the slices and the reference move together, which calibration cannot remove | trim, schematic, clean-clone CI on b7f08aa under the RF model; not yet run to its end on the plain unit |
+| MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.199 (tt), 0.033 (slow), 1.62 % (fast) | settle, schematic |
+| power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.14 µW | power, schematic |
 | oscillator start-up | ≤ 2000 ns | 33.9 (tt), 46.4 (slow), 26.9 ns (fast) | osc, schematic |
-| model against transistors, separation | ≤ 0.03 | 0.0017 (tt), 0.0015 (slow), 0.0019 (fast) | model, model and schematic |
+| model against transistors, separation | ≤ 0.03 | 0.0007 at tt, slow and fast | model, model and schematic |
 | logic bench around the model / reset test | 0 failures | 0 / 0 | logic_bench, logic_reset, RTL |
 | slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal |
 | routing violations | 0 | 0 | flow |
-| core X0 / X1 at code 16 | -309 to -291 / -206 to -194 Ω | -271.7 / -194.2 Ω at tt, both missed | core_reactance, extracted core |
-| core trim range about code 16 | ≥ 25 Ω each way | 22.5 down, 15.6 up at tt, missed | core_reactance, extracted core |
-| core r0 / r1 at code 16 | 0.3 to 3 Ω | 1.11 / 0.65 Ω at tt | core_reactance, extracted core |
-| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.21 / 0.66 (tt), 0.44 / 0.89 (slow), 0.69 / 0.88 fF (fast), missed in state 1 and at fast in state 0 | replica_timed, `signoff sim` by hand on 12a4a7c, schematic |
-| counts per LSB over the logic's window, timed replica | ≥ 8.5 | 11.6 (tt), 7.77 (slow), 14.8 (fast), missed at slow | replica_timed, `signoff sim` by hand on 12a4a7c, schematic |
-| state-0 replica gate while timed, mean above vss | 20 mV | 38.4 (tt), 138.2 (slow), 25.1 mV (fast), missed | osc, schematic |
-| oscillator's load-independent share of the period | ≤ 20 % | 39.7 (tt), 33.4 (slow), 39.8 % (fast), missed | osc, schematic |
+| core X0 / X1 at code 16 | -309 to -291 / -206 to -194 Ω | -257.6 / -189.0 Ω at tt, both missed | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
+| core trim range about code 16 | ≥ 25 Ω each way | 19.6 down, 13.8 up at tt, missed | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
+| core r0 / r1 at code 16 | 0.3 to 3 Ω | 0.253 / 0.179 Ω at tt, missed; the plain cell's model has no gate, bulk or channel resistance | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
+| best separation over the 32 codes, units as drawn | ≥ 0.6 | 0.675 (tt), 0.676 (slow), 0.668 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 30b1788 |
+| best absorbed fraction of the worse state over the 32 codes, units as drawn | ≥ 0.75 | 0.798 (tt), 0.815 (slow), 0.780 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 30b1788 |
+| timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.20 / 0.82 fF at tt, missed in state 1; slow and fast not run on the plain unit | replica_timed, `signoff sim` by hand, plain unit, schematic, outside CI |
+| counts per LSB over the logic's window, timed replica | ≥ 8.5 | 10.9 at tt; slow and fast not run on the plain unit | replica_timed, `signoff sim` by hand, plain unit, schematic, outside CI |
+| state-0 replica gate while timed, mean above vss | 20 mV | 45.7 (tt), 135.3 (slow), 11.8 mV (fast), missed at tt and slow | the osc deck of 08b576a, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
+| oscillator's load-independent share of the period | ≤ 20 % | 39.7 (tt), 33.4 (slow), 40.0 % (fast), missed | the osc deck of 08b576a, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
 | product-length calibration, first window count (ref0) | printed | 1669 (tt), 1121 (slow), 2218 (fast); stopped there | `make calibrated` on 201ea53, schematic |
 
-At fast the trim bench's widened set is codes 8 and 9, but the whole circuit's
-product-length run on the same circuit (2db8dd2, under the trapezoidal rule at
-the 0.1 ns cap) ended at code 6 with a magnitude difference of 0.094, so the
-fast corner's calibration stays open in `signoff/pending` until `make
-calibrated` has run there. The oscillator's fixed share of the period is still
-33 to 40 %, the state-0 replica gate still rides the oscillator's triangle
-above vss (design review R11), and the count window stays at 12 cycles. The
+On the plain unit the trim bench misses the magnitude difference at fast.
+There the state-0 gates of the replica's base and sixteen units drift upward
+over a whole window under their weak low-side hold, and the whole window's
+shortfall widens the walk by several codes. The two stronger holds tried
+instead moved the other corners off (design notes, One replica low-side hold
+on every group). Four of the eight mismatch samples miss the same limit, at
+0.059 to 0.151. The oscillator's fixed share of the period is still 33 to
+40 %, the state-0 replica gate still rides the oscillator's triangle above
+vss (design review R11), and the count window stays at 12 cycles. The
 design notes give these runs and the attempts. Every row not met yet, and
 every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which CI prints.
 
 ### CPU per CI bench
 
-Each run holds one ngspice thread. The figures are from the CI run on b7f08aa
-above, beside seven other runs: the command benches' own cpu_s, and for the
-deck benches the wall time of the run.
+Each run holds one ngspice thread, and the trim bench adds decks on idle
+cores (design notes, CI's budget). The figures are from the clean-clone CI on
+30b1788 above: the command benches' own cpu_s, and for the deck benches the
+wall time of the run.
 
 | bench | runs in CI | CPU per run (s) |
 |---|---|---|
-| whole_circuit (command) | tt, slow, fast | 2,226, 1,943, 2,593 |
-| trim (command) | tt, slow, fast, 8 mismatch samples, cmim_low, cmim_high | 1,874, 1,817, 1,971, 1,625 to 1,793, 1,615, 1,579 |
-| replica_timed (command) | tt, slow, fast | 544, 544, 581 with the trim bench's 0.5 µs sample; 811, 841, 887 with its own 1 µs sample, `signoff sim` by hand on 12a4a7c |
-| osc (deck, wall) | tt, slow, fast | 296, 309, 364 |
-| settle (deck, wall) | tt, slow, fast | 18, 16, 16 |
-| power (deck, wall) | tt | 76 |
-| model (command) | tt, slow, fast | 9, 12, 8 |
-| flow (command, wall) | one | 301 |
-| logic_bench, logic_reset (command, wall) | one each | 2, 3 |
+| whole_circuit (command) | tt, slow, fast | 3,876, 3,214, 4,874 |
+| trim (command) | tt, slow, fast, 8 mismatch samples, cmim_low, cmim_high | 2,456, 2,870, 3,289, 2,376 to 3,161; the cap_cmim runs did not end in that run |
+| osc (deck, wall) | tt, slow, fast | 146, 142, 184 |
+| settle (deck, wall) | tt, slow, fast | 24, 27, 37 |
+| power (deck, wall) | tt | 161 |
+| model (command) | tt, slow, fast | 14, 15, 12 |
+| drawn_branch (command, core's sign-off) | tt, slow, fast | 349, 412, 280 |
+| flow (command, wall) | one | 596 |
+| logic_bench, logic_reset (command, wall) | one each | 3, 8 |
 
-The whole CI run took 83 minutes, of which the tests, the core's layout and
-its sign-off took about 4, and its three whole_circuit runs ended after about
-45 minutes. The two faults ran in 31 s.
+In that run the whole-circuit runs ended after 56, 67 and 84 minutes, and
+signoff started the two cap_cmim trim runs, whose rows come last, at 84 and 85
+minutes. They were still in their whole windows at 103 minutes, when the run
+was stopped. CI now starts every run of the models' sign-off at once, with
+the trim bench's decks below the whole-circuit runs, so that no trim run waits
+for the others to end. This schedule has not yet been run to its end.
 
 ## Running it
 
@@ -121,22 +133,25 @@ logic's whole sequence with its count window shortened to two clk cycles,
 then an FM0 pattern, and checks every window count against the oscillator
 edges in its own waveform. While it runs it prints the logic's window counts
 from the bench's own log as they come, one line per window with its edge count
-and the code under trial. It is 34.5 µs of simulated time at about 70 s of
-CPU per µs, about 40 minutes on one core (2,362 s at tt on 5848f31).
+and the code under trial. It is 34.5 µs of simulated time at about 110 s of
+CPU per µs, about an hour on one core (3,876 s at tt in the clean-clone CI on
+30b1788).
 
 `make calibrated` runs the product-length calibration, the whole circuit with
 the logic's 12-cycle window at the 0.05 ns step cap, at tt, slow and fast in
 parallel from calibrated/thembs_calibrated.toml, and prints each corner's
 window counts as they come. A corner is 105.6 µs at about 100 s of CPU per µs,
 three to four hours on one core, so CI never runs it. `make trim` runs the trim
-bench at the typical corner (about 30 minutes), `make iref-open` the whole
+bench at the typical corner (about 40 minutes), `make iref-open` the whole
 circuit with iref open (5 minutes), `make model` the model bench (1 minute),
 `make osc`, `make settle` and `make power` the deck benches, `make flow` the
 OpenROAD flow of the logic (4 minutes), `make layout` the core's GDS,
-`make core` its drc, lvs, pex and reactance rows (2 minutes),
+`make core` its drc, lvs, pex and reactance rows (10 minutes),
 `make replica_match` the replica against the array, `make replica_timed` the
-timed replica against one eighth of the array (about 15 minutes), and
+timed replica against one eighth of the array (about 30 minutes), and
 `make logic-bench` and `make logic-reset` the logic's own benches in Icarus.
+`make replica` runs the timed replica and the oscillator's timing deck at tt,
+slow and fast from replica/thembs_replica.toml, which CI does not run.
 
 Run the tests (the benches' measurement code, the reflection script, the model
 fit, the FM0 measurement and the calibration logic in Icarus):
@@ -145,7 +160,7 @@ fit, the FM0 measurement and the calibration logic in Icarus):
 
 `bash .ci/run` installs what it needs, runs the tests, draws the core and
 then runs `signoff run` on signoff/thembs_core.toml and on the whole
-configuration, signoff/thembs.toml.
+configuration, signoff/thembs.toml, side by side.
 
 ## Layout of the repository
 
@@ -160,4 +175,5 @@ configuration, signoff/thembs.toml.
 | tests/ | pytest cases and the Icarus test of the logic; test inputs in tests/cases |
 | signoff/ | the two configurations (the whole IP, and the drawn core alone), the locked limits and the pending list |
 | calibrated/ | the product-length calibration's own configuration, run by `make calibrated` and never by CI |
+| replica/ | the timed replica's and the oscillator timing's own configuration, run by `make replica` and never by CI |
 | doc/ | design review, design notes and the core's layout plot |
