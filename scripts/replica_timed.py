@@ -220,7 +220,8 @@ def main():
     analog_text = (ROOT / "spice" / "thembs_analog.sp").read_text()
 
     # The codes are fixed, so nothing is timed ahead of a search.
-    period_of = trim.Periods(env, folder, trim.timing_top(analog_text), "thembs_timing",
+    timing_text = trim.timing_top(analog_text, (ROOT / "spice" / "thembs_core.sp").read_text())
+    period_of = trim.Periods(env, folder, timing_text, "thembs_timing",
                              replica_measure=REPLICA_MEASURE, ahead=False)
     periods = {load: period_of(load) for load in
                [*trim_search.REFERENCES, *((code, state) for code in CODES for state in STATES)]}

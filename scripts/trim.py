@@ -34,6 +34,9 @@ BOOST = 200e-9
 # counts below this sample in state 0 and 0.3 above in state 1 at tt (code 14), and 0.3 and
 # 0.7 above at slow (code 17) (schematic, 3294f57).
 MEASURE = 0.5e-6
+# The references settle within 100 ns, but a shorter reference window moves the code-16
+# windows that follow it, since a replica's period carries the history of the windows
+# before it: at 0.3 us the state-0 sample of code 16 read 1.7 counts higher at tt.
 MEASURE_REFERENCE = 0.5e-6
 STEP = bench.TIMING_STEP
 EDGE = 1e-9
@@ -49,13 +52,15 @@ TAIL_CYCLES = 5
 # first MEASURE at the 0.1 ns cap read 2.8 counts off in state 1, whose sample in the
 # search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
-# The state-1 window settles within about a microsecond of its boost and then drifts
-# linearly, so its deck follows a state-0 window as short as the search's and simulates 3 us
-# of the count, and the rest follows the frequency's slope over the last 1.5 us. Against the
-# whole window after a whole state-0 window this read 0.12, 0.17 and 0.11 counts high at
-# tt, slow and fast (schematic, 08b576a, codes 16, 20 and 13). The state-0 window drifts
+# Boost drives every replica gate to vdd, so the state-1 window depends little on what came
+# before it. Its deck starts in state 0 from the operating point, with no state-0 window,
+# and read within 0.35 counts of a deck after a state-0 window as short as the search's
+# (tt, slow and fast, codes 16, 20 and 13, schematic, 191b9e2). Its frequency settles for
+# about a microsecond after boost and then drifts slowly, so the deck simulates 2.5 us of
+# the count and the rest follows the frequency's slope over the last half. Against 3 us
+# this read 0.21, 0.02 and 0.44 counts high at tt, slow and fast. The state-0 window drifts
 # faster towards its end and is simulated whole, in a deck of its own beside the other.
-WHOLE_STATE1 = 3e-6
+WHOLE_STATE1 = 2.5e-6
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
@@ -88,11 +93,20 @@ def subcircuit_lines(text, name):
     return lines[start[0]:end[0] + 1]
 
 
-def timing_top(analog_text):
-    """thembs_analog without the array's drivers, which the oscillator never sees.
+def terminals(line):
+    """Nets of an instance line: the fields before its cell name and parameters."""
+    fields = [field for field in line.split()[1:] if "=" not in field]
+    return fields[:-1]
+
+
+def timing_top(analog_text, core_text):
+    """thembs_analog without the array's drivers and what only they use, which the oscillator
+    never sees, and a copy of thembs_core without the array's MOSCAPs and slices.
 
     The array's gates are held at vss through 1 kohm. Everything the timing needs (kit
-    cells, bias, replica drivers, core, oscillator) is the top level's own instance."""
+    cells, bias, replica drivers, the replica and references, oscillator) is the top level's
+    own instance. Without the array the timing decks run about 8 % faster, with the same
+    counts within 0.07 (fast, code 13, schematic, 191b9e2)."""
     lines = subcircuit_lines(analog_text, "thembs_analog")
     kept, held = [], []
     for line in lines[1:-1]:
@@ -104,12 +118,36 @@ def timing_top(analog_text):
         kept.append(line)
     if not held:
         raise bench.BenchError("thembs_analog has no array drivers by the expected names")
+    # kit cells whose output only the array's drivers took
+    ports = lines[0].split()[2:]
+    dropped = True
+    while dropped:
+        dropped = False
+        for line in kept:
+            output = terminals(line)[0]
+            used = output in ports or any(output in terminals(other)
+                                          for other in kept if other is not line)
+            if line.split()[-1].lower().startswith("sg13g2_") and not used:
+                kept.remove(line)
+                dropped = True
+                break
+    cores = [line for line in kept if line.split()[-1].lower() == "thembs_core"]
+    if len(cores) != 1:
+        raise bench.BenchError("thembs_analog has no single thembs_core")
+    core_lines = subcircuit_lines(core_text, "thembs_core")
+    core_ports = core_lines[0].split()[2:]
+    array = {port for port, net in zip(core_ports, terminals(cores[0])) if net in held}
+    if len(array) != len(held):
+        raise bench.BenchError("the array's drivers do not all reach thembs_core")
+    units = [line for line in core_lines[1:-1] if not array & set(terminals(line))]
     # The core goes last, so that a change inside it leaves every other device's mismatch
     # draw as it was.
-    kept.sort(key=lambda line: line.split()[-1].lower() == "thembs_core")
-    ports = lines[0].split()[2:]
+    kept.remove(cores[0])
+    kept.append(cores[0].rsplit(None, 1)[0] + " thembs_core_timing")
     holds = [f"rhold_{node} {node} {ports[-1]} 1k" for node in held]
-    return "\n".join(["* thembs_analog without the array's drivers, made by scripts/trim.py",
+    return "\n".join(["* thembs_analog without the array, made by scripts/trim.py",
+                      f".subckt thembs_core_timing {' '.join(core_ports)}", *units,
+                      ".ends thembs_core_timing",
                       f".subckt thembs_timing {' '.join(ports)}", *kept,
                       "* array gates, not timed", *holds, ".ends thembs_timing"])
 
@@ -295,13 +333,11 @@ def extrapolated_period(edges, counted, end, window=WINDOW):
 
 
 def whole_plans(code):
-    """The whole-window decks' plans: the state-0 window whole, and a state-1 window of
-    WHOLE_STATE1 after a state-0 window as short as the search's."""
-    state0 = window_plan([(code, 0)], boost=WHOLE_BOOST, measure=WINDOW)
-    lead = window_plan([(code, 0)])
-    start = lead[-1][3]
-    state1 = lead + [((code, 1), start, start + WHOLE_BOOST, start + WHOLE_BOOST + WHOLE_STATE1)]
-    return {0: state0, 1: state1}
+    """The whole-window decks' plans: the state-0 window whole, and WHOLE_STATE1 of the
+    state-1 window."""
+    return {state: window_plan([(code, state)], boost=WHOLE_BOOST,
+                               measure=WINDOW if state == 0 else WHOLE_STATE1)
+            for state in (0, 1)}
 
 
 def run_timing(env, folder, top_text, top_name, name, code, loads, plan, first_state,
@@ -327,8 +363,8 @@ class WholeWindows:
     then the state-1 deck, so that where every core holds a run the two run one after the
     other and slow no other run.
 
-    Each deck starts in state 1, so that its state-0 window follows a change of state, as
-    every replica pair of the logic does."""
+    Each deck starts in the other state, so that its window follows a change of state, as
+    every replica window of the logic does."""
 
     def __init__(self, env, folder, top_text, top_name, code, step=STEP, name="whole",
                  niceness=0):
@@ -350,7 +386,7 @@ class WholeWindows:
         loads = [load for load, _, _, _ in plan]
         times, values, cost = run_timing(
             self.env, self.folder, self.top_text, self.top_name, f"{self.name}{state}",
-            self.code, loads, plan, first_state=1, step=self.step,
+            self.code, loads, plan, first_state=1 - state, step=self.step,
             title=f"whole window, state {state},", niceness=self.niceness, idle=idle,
             started=started)
         edges = edges_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
@@ -685,7 +721,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     bench.spiceinit(folder)
 
-    top_text = timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
+    top_text = timing_top((ROOT / "spice" / "thembs_analog.sp").read_text(),
+                          (ROOT / "spice" / "thembs_core.sp").read_text())
     period_of = Periods(env, folder, top_text, "thembs_timing", niceness=TRIM_NICENESS)
     whole = {}
 

@@ -202,28 +202,46 @@ def test_worst_of_nothing_fails():
         trim.worst({})
 
 
-def test_timing_top_drops_the_array_drivers_only():
-    text = trim.timing_top((CASES / "analog_small.sp").read_text())
-    names = [line.split()[0] for line in text.splitlines()
-             if line and not line.startswith(("*", "."))]
-    assert names == ["xbuffer_state", "xinput_trim0", "xdrive_rep_base", "xcore",
-                     "rhold_gate_base", "rhold_gate_trim0"]
+def subcircuit_names(text, name):
+    return [line.split()[0] for line in trim.subcircuit_lines(text, name)[1:-1]]
+
+
+def test_timing_top_drops_the_array_and_what_only_it_uses():
+    text = trim.timing_top((CASES / "analog_small.sp").read_text(),
+                           (CASES / "core_small.sp").read_text())
+    # the kit cells that fed only the array's drivers go with them
+    assert subcircuit_names(text, "thembs_timing") == [
+        "xdrive_rep_base", "xcore", "rhold_gate_base", "rhold_gate_trim0"]
     assert ".subckt thembs_timing rf iref state boost trim0 osc_clk vdd vss" in text
-    assert "xcore rf replica ref0 ref1 gate_base gate_trim0 rep_base vss thembs_core" in text
+    assert ("xcore rf replica ref0 ref1 gate_base gate_trim0 rep_base vss thembs_core_timing"
+            in text)
     assert "rhold_gate_trim0 gate_trim0 vss 1k" in text
+    # the core keeps its ports, the replica and the references, without the array
+    assert (".subckt thembs_core_timing rf replica ref0 ref1 gate_base gate_trim0 rep_base vss"
+            in text)
+    assert subcircuit_names(text, "thembs_core_timing") == [
+        "xmos_rep_base_0", "xslice_rep_base", "xcref0_0"]
 
 
 def test_timing_top_of_the_project_keeps_the_timed_blocks():
-    text = trim.timing_top((ROOT / "spice" / "thembs_analog.sp").read_text())
-    names = {line.split()[0] for line in text.splitlines() if line.startswith("x")}
-    assert {"xbias", "xosc", "xcore", "xdrive_rep_base"} <= names
+    text = trim.timing_top((ROOT / "spice" / "thembs_analog.sp").read_text(),
+                           (ROOT / "spice" / "thembs_core.sp").read_text())
+    names = set(subcircuit_names(text, "thembs_timing"))
+    assert {"xbias", "xosc", "xcore", "xdrive_rep_base", "xbuffer_clock"} <= names
     assert len([name for name in names if name.startswith("xdrive_rep_")]) == 6
     assert not [name for name in names if trim.ARRAY_DRIVER.match(name)]
+    assert "xinput_base" not in names
+    core = subcircuit_names(text, "thembs_core_timing")
+    assert len([name for name in core if name.startswith("xmos_rep_")]) == 13
+    assert not [name for name in core if name.startswith(("xmos_base", "xmos_trim", "xslice_base",
+                                                          "xslice_trim"))]
+    assert len([name for name in core if name.startswith("xcref")]) == 4
 
 
 def test_timing_top_without_array_drivers_fails():
     with pytest.raises(analog_bench.BenchError):
-        trim.timing_top((CASES / "analog_no_drivers.sp").read_text())
+        trim.timing_top((CASES / "analog_no_drivers.sp").read_text(),
+                        (CASES / "core_small.sp").read_text())
 
 
 def source_level(deck, node, time):
@@ -321,9 +339,13 @@ class FakeNgspice:
         self.broken = broken
         self.shortfalls = shortfalls
         self.decks = []
+        self.first_states = {}
 
     def __call__(self, folder, name, text, **options):
         self.decks.append(name)
+        state = re.search(r"^vstate state_source 0 pwl\((\S+) (\S+)", text, re.M | re.I)
+        if state:
+            self.first_states[name] = int(float(state.group(2)) > 0)
         self.options = {**getattr(self, "options", {}), name: options}
         (folder / f"{name}.sp").write_text(text)
         log = (CASES / "log_finished.txt").read_text()
@@ -481,11 +503,13 @@ def test_whole_windows_run_as_two_decks(bench_folder, monkeypatch, capsys):
     assert figures["shortfall_state0_counts"] == pytest.approx(4.0, abs=0.05)
     assert figures["shortfall_state1_counts"] == pytest.approx(-2.0, abs=0.05)
     plans = trim.whole_plans(15)
-    # state 0 whole, state 1 after a state-0 window as short as the search's
+    # one window a deck after the logic's boost, state 0 whole and state 1 in part
+    assert [len(plan) for plan in plans.values()] == [1, 1]
     assert plans[0][-1][3] - plans[0][-1][2] == pytest.approx(trim.WINDOW)
-    assert plans[1][0][3] - plans[1][0][2] == pytest.approx(trim.MEASURE)
     assert plans[1][-1][2] - plans[1][-1][1] == pytest.approx(trim.WHOLE_BOOST)
     assert plans[1][-1][3] - plans[1][-1][2] == pytest.approx(trim.WHOLE_STATE1)
+    # each deck starts in the other state, so its window follows a change of state
+    assert (fake.first_states["whole0"], fake.first_states["whole1"]) == (1, 0)
 
 
 def test_next_trials_follow_the_binary_search():
