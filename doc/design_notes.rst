@@ -540,6 +540,16 @@ counts at 0.05 ns and +5.4 at 0.025 ns (0.08 LSB). Gear at 0.05 ns also ran samp
 setting. Its decks take about 1.5 times the points of trap at 0.1 ns. The
 CPU figures come from a machine running up to eight such decks at once.
 
+On the plain unit at fast the same check moves further. At code 13 the
+search's deck read 17.2 and 18.2 counts fewer in states 0 and 1 at a 0.025 ns
+cap than at 0.05 ns, and the references over their first 0.3 µs read 27.8 and
+18.2 fewer, so the compared sum rose by 10.6 counts, about 0.75 LSB at 14
+counts per LSB (schematic, by hand; 0.05 ns on 191b9e2, 0.025 ns on 0ada68a,
+whose decks leave the array out). At fast the bench's code may therefore sit
+up to one LSB below the converged one. A 0.025 ns cap doubles every timing
+deck's points, which CI cannot hold, so this stays in signoff/pending
+(trim_step_fast).
+
 With that setting the trim bench (``signoff sim signoff/thembs.toml trim
 --corner NAME --samples 0`` on 96bc682, schematic, with its minutes raised in a
 scratch copy of the configuration, four to six runs on the machine) gives:
@@ -1779,30 +1789,48 @@ cap.
      - 873
 
 The state-0 deck starts in state 1 and holds the whole state-0 window. The
-state-1 deck follows a state-0 window as short as the search's with the
-logic's boost and 3 µs of the state-1 count, and the rest of the window follows
-a line through the frequency over its last 1.5 µs. At the 0.05 ns cap the
-state-1 window depends little on the state-0 window before it, and its period
-is flat or drifts linearly after the first microsecond, so this reads close to
-the whole window after a whole state-0 window. The state-0 period climbs faster
-towards the window's end (5.40 to 5.67 ns at fast, code 13), so that window is
-simulated whole.
+state-1 deck starts in state 0 from its operating point, with the logic's boost
+and 2.5 µs of the state-1 count, and the rest of the window follows a line
+through the frequency over the last half simulated. Boost drives every replica
+gate to vdd, so the state-1 window depends little on what came before it, and
+its period settles within about a microsecond and then drifts slowly. The
+state-0 period climbs faster towards the window's end (5.40 to 5.67 ns at
+fast, code 13), so that window is simulated whole.
 
-.. list-table:: State-1 whole-window count, two decks against one (08b576a, schematic, by hand)
+.. list-table:: State-1 whole-window count (schematic, by hand; the first column on the same circuit before the cuts of CI's budget, the others on 191b9e2)
    :header-rows: 1
 
    * - corner, code
      - whole window after a whole state-0 window
      - 3 µs after a short state-0 window, extrapolated
+     - 2.5 µs of the same deck
+     - 2 µs of the same deck
+     - 2 µs from state 0's operating point
    * - tt, 16
      - 1305.31
      - 1305.43
+     - 1305.64
+     - 1306.08
+     - 1306.08
    * - slow, 20
      - 860.70
      - 860.86
+     - 860.88
+     - 860.81
+     - 860.91
    * - fast, 13
      - 1721.44
      - 1721.55
+     - 1721.99
+     - 1721.17
+     - 1721.52
+
+The bench's state-1 deck is the last column's start with the third column's
+length. The state-0 window drifts too much for a coarser step. At slow,
+code 20, a whole state-0 window at the 0.1 ns cap read 6.3 counts below its
+own first 0.5 µs, where the 0.05 ns cap reads 11.3, and at fast, code 13, the
+search's deck at the 0.1 ns cap read 74 counts above the 0.05 ns cap in
+state 0 (schematic, 191b9e2, by hand).
 
 Whole circuit at G = 2
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1890,10 +1918,14 @@ what the locked rows need:
 - The trim bench no longer times the neighbour code that served only its
   printed counts_per_lsb. The visited spans still give counts_per_lsb_visited.
 - The whole windows run as two decks side by side (see Whole-window drift),
-  10.9 µs of simulated time against 13.1 µs. Both start under Linux's
+  9.7 µs of simulated time against 13.1 µs. Both start under Linux's
   SCHED_IDLE policy, on cores that nothing else wants. When the bench asks for
   them, the state-0 deck takes the bench's priority, and the state-1 deck after
   it.
+- The timing decks leave out the array's MOSCAPs and slices and the base's
+  input inverter, which only the array's drivers used. The oscillator never
+  sees them. At fast, code 13, the search's deck then ran 8 % faster and read
+  its two counts within 0.07 of the whole top level (schematic, 191b9e2).
 - When cores are idle, the search times the two codes that its next step may
   try while it times the present one, under SCHED_IDLE, and gives a deck the
   bench's own policy once the search asks for it. The decks are those the
@@ -1901,8 +1933,7 @@ what the locked rows need:
   the last runs, when most cores have come free. With nice 10 instead, the
   trim runs that started together at the beginning of CI each saw idle cores
   and started two decks ahead, and those eight decks took 7.5 % of the
-  machine from the others (clean-clone CI on 7837021, stopped after nine
-  minutes). Leaving SCHED_IDLE needs root, so without it nothing runs
+  machine from the others (a clean-clone CI stopped after nine minutes). Leaving SCHED_IDLE needs root, so without it nothing runs
   ahead.
 - .ci/run runs the core's sign-off beside the models' sign-off, and starts
   every run of the models' sign-off at once. The trim bench's decks run at
@@ -2450,8 +2481,8 @@ One replica low-side hold on every group
    units settled them at 91 and 80 mV within 3 µs at fast and added no
    capacitance, but a whole state-0 window then read 16.0 counts below the
    search's sample at slow and 20.2 on mismatch sample 1 at tt, and the
-   widened walks gave 0.059 and 0.064 (clean-clone CI on 1f4eb53, stopped
-   before its end). The weak hold stays on every group, and the fast
+   widened walks gave 0.059 and 0.064 (a clean-clone CI with that hold,
+   stopped before its end). The weak hold stays on every group, and the fast
    corner's row stays in signoff/pending.
 
 Long NMOS replica hold
@@ -2561,18 +2592,28 @@ Trim bench's sample in the timed replica bench
    whole-window shortfall, so it now keeps its own 1 µs sample.
 
 CI past its two hours
-   The clean-clone CI on 08b576a did not finish within CI's 7,200 s. On the
-   plain unit a trim run took 2,609 to 3,470 s of CPU and the whole circuit
-   at fast ran 21.1 of its 34.5 µs in 60 minutes, and with the timed replica
-   bench and the 4.3 µs osc deck the sign-off held about 55,000 s of CPU for
-   8 cores, with the cap_cmim trim runs starting last. The search's decks at
-   the 0.1 ns cap took only 20 to 26 % less CPU than at 0.05 ns (fast code
-   13, slow code 20, by hand), since they are then held by the truncation
-   error and take more iterations a point. The timed replica and the
-   oscillator's timing now run outside CI, the trim bench's whole windows
-   take two decks side by side, its search times ahead on idle cores, and the
-   core's sign-off runs beside the models' (see CI's budget). With eight runs
-   at once the clean-clone CI on 30b1788 still started the cap_cmim trim runs
-   at 84 minutes, on course for about 118. With two runs more than cores
-   (clean-clone CI on 7efb286) they had not started at 73 minutes, so CI now
-   starts every run at once, with the trim bench's decks at nice 5.
+   The first clean-clone CI on the plain unit did not finish within CI's
+   7,200 s. On the plain unit a trim run took 2,609 to 3,470 s of CPU and the
+   whole circuit at fast ran 21.1 of its 34.5 µs in 60 minutes, and with the
+   timed replica bench and the 4.3 µs osc deck the sign-off held about
+   55,000 s of CPU for 8 cores, with the cap_cmim trim runs starting last.
+   The search's decks at the 0.1 ns cap took only 20 to 26 % less CPU than at
+   0.05 ns (fast code 13, slow code 20, by hand), since they are then held by
+   the truncation error and take more iterations a point. The timed replica
+   and the oscillator's timing now run outside CI, the trim bench's whole
+   windows take two decks side by side, its search times ahead on idle cores,
+   and the core's sign-off runs beside the models' (see CI's budget). With
+   eight runs at once a clean-clone CI still started the cap_cmim trim runs at
+   84 minutes, on course for about 118. With two runs more than cores they
+   had not started at 73 minutes, so CI started every run at once, with the
+   trim bench's decks at nice 5. The CI of that submission stopped the trim
+   run at fast at its 115-minute time-out, and the flow at its 10-minute
+   time-out, since the flow then shared the machine with every other run.
+   The trim bench now leaves the array out of its timing decks and takes
+   2.5 µs of the state-1 window from state 0's operating point, and the flow
+   has 40 minutes. References over 0.3 µs instead of 0.5 µs read within 0.14
+   counts at tt, slow and fast on the same waveforms, but they moved the
+   state-0 sample of code 16, which follows them in the references' deck, by
+   1.7 counts at tt, and the widened walk there then reached code 17 with a
+   magnitude difference of 0.025 (trim, by hand, schematic), so the
+   references keep 0.5 µs, as in the timed replica bench.

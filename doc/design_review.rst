@@ -8,7 +8,7 @@ second reading of the plan added cases C1 to C3, a review of the first cut
 added R1 to R9, a review of the later landings added R10 to R16, and a review
 of the split between the trim bench, the whole circuit and the product-length
 run added R17 to R20. A reading of the unit's model against the layout added
-R21. R15 is open. The table keeps each failing case, its severity, the fix and
+R21. R15 is open, and so is R14 at fast on the plain unit. The table keeps each failing case, its severity, the fix and
 the test or run that now covers it.
 
 .. list-table::
@@ -262,7 +262,9 @@ the test or run that now covers it.
        points per simulated µs. A chgtol of 1e-17 holds the sums within 0.07
        LSB at a 0.2 ns cap, but with 1.8 times the points, and gear at 0.07 ns
        reads 0.56 LSB off, so no cheaper setting was found (design notes, Cost
-       of the calibrated run).
+       of the calibrated run). On the plain unit at fast the compared sum
+       moves by 0.75 LSB from 0.05 to 0.025 ns, which stays open
+       (signoff/pending, trim_step_fast).
      - test_trim and test_calibrated check that both benches take the same
        method and cap. The runs are in the design notes (Trim bench).
    * - R15
