@@ -1945,14 +1945,37 @@ what the locked rows need:
   and the whole-window decks start there under SCHED_IDLE, so at the end of CI
   they run beside that walk.
 
-In the clean-clone CI on 30b1788, with eight runs at once, the whole-circuit
-runs took 3,876, 3,214 and 4,874 s of CPU and ended after 56, 67 and 84
-minutes. The trim runs took 2,376 to 3,289 s each. The runs after the eighth
-mismatch sample (settle, osc, power, model, the logic's benches and the flow)
-ran one after another in the one slot that was free from 67 to 80 minutes,
-and the two cap_cmim trim runs started at 84 and 85 minutes. They were still
-in their whole windows at 103 minutes, on course for about 118 minutes, and
-the run was stopped.
+In a clean-clone CI with eight runs at once, the whole-circuit runs took
+3,876, 3,214 and 4,874 s of CPU and ended after 56, 67 and 84 minutes. The
+trim runs took 2,376 to 3,289 s each. The runs after the eighth mismatch
+sample (settle, osc, power, model, the logic's benches and the flow) ran one
+after another in the one slot that was free from 67 to 80 minutes, and the
+two cap_cmim trim runs started at 84 and 85 minutes. They were still in their
+whole windows at 103 minutes, on course for about 118 minutes, and the run
+was stopped.
+
+The sign-off does not fit CI's two hours at the rate this machine now gives.
+The clean-clone CI on 957aae8, with every run started at once, was stopped
+after 30 minutes. By then the whole-circuit runs had each taken 23 minutes of
+CPU for 7.1 to 10.3 of their 34.5 µs, and the thirteen trim runs had each
+finished only their references' deck, about 500 s of CPU for 2.9 µs. A trim
+run simulates 18 to 23 µs, so at about 170 s of CPU per µs the thirteen take
+about 45,000 s, the whole circuits about 14,000 s and the rest about
+2,500 s, against 57,600 s on 8 cores in two hours. No schedule fits that.
+The machine's rate also varies. A 0.5 µs trim deck took 96 s of CPU alone,
+103 s each with four at once, 87 s each with eight at once and 102 s each
+with sixteen at once (schematic, fast, code 13, by hand), so sixteen at once
+gave 11 % less work an hour than eight. The earlier CI's trim runs, with the
+same decks, came to about 125 to 145 s of CPU per µs.
+
+The trim run has to fall to about 13 µs at this rate. The search's decks
+(references and code decks, 9 to 13 µs) and the whole windows (9.7 µs) both
+have to shrink. The state-0 whole window can only be shortened once the
+replica's state-0 gates settle within the logic's boost cycle (design review
+R11), since at fast its period still climbs at the window's end; then it
+could take 3 µs with the state-1 deck's linear extrapolation. The search's
+0.5 µs sample could then shorten too, since its shortfall would no longer
+widen the walk by several codes.
 
 Port impedance model
 --------------------

@@ -39,18 +39,23 @@ models configuration still simulates the core's schematic with the top level's
 wiring estimates, so every other figure is from the schematic, or from the
 model or the RTL where the table says so. The MOSCAP units are the kit's plain
 nmos cell, simulated with its plain model as drawn (design review R21). Unless
-the run column names another, the figures come from the clean-clone CI run on
-30b1788 (`bash .ci/run` with the locked limits beside it, on 8 cores), which
-was stopped at 103 minutes while its two cap_cmim trim runs were still in
-their whole windows. Every other run of it had ended, and the results do not
-depend on the schedule, which is all that changed after it.
+the run column names another, the figures come from a clean-clone CI
+(`bash .ci/run` with the locked limits beside it, on 8 cores) of the same
+circuit and benches as 6c7ae64, which was stopped at 103 minutes while its two
+cap_cmim trim runs were still in their whole windows. Every other run of it had
+ended. The osc, settle, power, model, flow and core figures read the same in
+the clean-clone CI on 957aae8. The trim bench of this revision leaves the
+array out of its timing decks and takes a shorter state-1 deck, and its
+figures have not been run again at every corner. The sign-off does not fit
+CI's two hours at the rate this machine now gives (design notes, CI's
+budget).
 
 | figure | limit | value | run |
 |---|---|---|---|
 | whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, slow and fast (codes 16, 20 and 13) | whole_circuit (G = 2), schematic |
 | whole circuit, cal_done after the synchronised release | 27 + 12G clk cycles | 51 cycles at G = 2, every corner; each of the 12 window counts equals the osc_clk edges in the waveform | whole_circuit, schematic |
 | separation after calibration | ≥ 0.6 | 0.783 (tt), 0.763 (slow), 0.789 (fast) | trim, schematic |
-| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.002 (tt, code 16), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 1f4eb53 |
+| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.002 (tt, code 16), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 957aae8 |
 | magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.016 to 0.151 (codes 13 to 20), samples 1 (0.064), 4 (0.102), 7 (0.059) and 8 (0.151) missed | trim, schematic |
 | magnitude difference at the reset code 16 | printed | 0.002 (tt), 0.059 (slow), 0.073 (fast) | trim, schematic |
 | absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.810 / 0.808 (tt), 0.808 / 0.805 (slow), 0.757 / 0.805 (fast) | trim, schematic |
@@ -64,15 +69,15 @@ depend on the schedule, which is all that changed after it.
 | logic bench around the model / reset test | 0 failures | 0 / 0 | logic_bench, logic_reset, RTL |
 | slack at slow / fast, 5 % derate | ≥ 0 ns | 0.259 / 0.109 ns | flow, routed thembs_cal |
 | routing violations | 0 | 0 | flow |
-| core X0 / X1 at code 16 | -309 to -291 / -206 to -194 Ω | -257.6 / -189.0 Ω at tt, both missed | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
-| core trim range about code 16 | ≥ 25 Ω each way | 19.6 down, 13.8 up at tt, missed | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
-| core r0 / r1 at code 16 | 0.3 to 3 Ω | 0.253 / 0.179 Ω at tt, missed; the plain cell's model has no gate, bulk or channel resistance | core_reactance, extracted core, plain unit, clean-clone CI on 30b1788 |
-| best separation over the 32 codes, units as drawn | ≥ 0.6 | 0.675 (tt), 0.676 (slow), 0.668 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 30b1788 |
-| best absorbed fraction of the worse state over the 32 codes, units as drawn | ≥ 0.75 | 0.798 (tt), 0.815 (slow), 0.780 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 30b1788 |
+| core X0 / X1 at code 16 | -309 to -291 / -206 to -194 Ω | -257.6 / -189.0 Ω at tt, both missed | core_reactance, extracted core, plain unit, clean-clone CI on 957aae8 |
+| core trim range about code 16 | ≥ 25 Ω each way | 19.6 down, 13.8 up at tt, missed | core_reactance, extracted core, plain unit, clean-clone CI on 957aae8 |
+| core r0 / r1 at code 16 | 0.3 to 3 Ω | 0.253 / 0.179 Ω at tt, missed; the plain cell's model has no gate, bulk or channel resistance | core_reactance, extracted core, plain unit, clean-clone CI on 957aae8 |
+| best separation over the 32 codes, units as drawn | ≥ 0.6 | 0.675 (tt), 0.676 (slow), 0.668 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 957aae8 |
+| best absorbed fraction of the worse state over the 32 codes, units as drawn | ≥ 0.75 | 0.798 (tt), 0.815 (slow), 0.780 (fast) | drawn_branch, extracted core in the analog top level, plain unit, clean-clone CI on 957aae8 |
 | timed replica less one eighth of the array, spread over codes 4 to 24, state 0 / 1 | one replica LSB (0.54 fF) | 0.20 / 0.82 fF at tt, missed in state 1; slow and fast not run on the plain unit | replica_timed, `signoff sim` by hand, plain unit, schematic, outside CI |
 | counts per LSB over the logic's window, timed replica | ≥ 8.5 | 10.9 at tt; slow and fast not run on the plain unit | replica_timed, `signoff sim` by hand, plain unit, schematic, outside CI |
-| state-0 replica gate while timed, mean above vss | 20 mV | 45.7 (tt), 135.3 (slow), 11.8 mV (fast), missed at tt and slow | the osc deck of 08b576a, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
-| oscillator's load-independent share of the period | ≤ 20 % | 39.7 (tt), 33.4 (slow), 40.0 % (fast), missed | the osc deck of 08b576a, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
+| state-0 replica gate while timed, mean above vss | 20 mV | 45.7 (tt), 135.3 (slow), 11.8 mV (fast), missed at tt and slow | the former 4.3 µs osc deck, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
+| oscillator's load-independent share of the period | ≤ 20 % | 39.7 (tt), 33.4 (slow), 40.0 % (fast), missed | the former 4.3 µs osc deck, now osc_timing, `signoff sim` by hand, plain unit, schematic, outside CI |
 | product-length calibration, first window count (ref0) | printed | 1669 (tt), 1121 (slow), 2218 (fast); stopped there | `make calibrated` on 201ea53, schematic |
 
 On the plain unit the trim bench misses the magnitude difference at fast.
@@ -91,9 +96,9 @@ every part of the specification not built yet, is listed with its reason in
 ### CPU per CI bench
 
 Each run holds one ngspice thread, and the trim bench adds decks on idle
-cores (design notes, CI's budget). The figures are from the clean-clone CI on
-30b1788 above: the command benches' own cpu_s, and for the deck benches the
-wall time of the run.
+cores (design notes, CI's budget). The figures are from the clean-clone CI of
+6c7ae64's circuit and benches above: the command benches' own cpu_s, and for
+the deck benches the wall time of the run.
 
 | bench | runs in CI | CPU per run (s) |
 |---|---|---|
@@ -112,7 +117,11 @@ signoff started the two cap_cmim trim runs, whose rows come last, at 84 and 85
 minutes. They were still in their whole windows at 103 minutes, when the run
 was stopped. CI now starts every run of the models' sign-off at once, with
 the trim bench's decks below the whole-circuit runs, so that no trim run waits
-for the others to end. This schedule has not yet been run to its end.
+for the others to end. With that schedule the CI of one submission stopped
+the trim run at fast at its 115-minute time-out. The clean-clone CI on 957aae8
+was stopped after 30 minutes, when its rate, about 170 s of CPU per
+simulated µs in the trim decks, put the sign-off near 60,000 s of CPU against
+the 57,600 s that 8 cores give in two hours (design notes, CI's budget).
 
 ## Running it
 
@@ -134,8 +143,8 @@ then an FM0 pattern, and checks every window count against the oscillator
 edges in its own waveform. While it runs it prints the logic's window counts
 from the bench's own log as they come, one line per window with its edge count
 and the code under trial. It is 34.5 µs of simulated time at about 110 s of
-CPU per µs, about an hour on one core (3,876 s at tt in the clean-clone CI on
-30b1788).
+CPU per µs, about an hour on one core (3,876 s at tt in the clean-clone CI of
+6c7ae64's circuit and benches).
 
 `make calibrated` runs the product-length calibration, the whole circuit with
 the logic's 12-cycle window at the 0.05 ns step cap, at tt, slow and fast in
