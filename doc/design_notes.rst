@@ -2505,8 +2505,19 @@ One replica low-side hold on every group
    capacitance, but a whole state-0 window then read 16.0 counts below the
    search's sample at slow and 20.2 on mismatch sample 1 at tt, and the
    widened walks gave 0.059 and 0.064 (a clean-clone CI with that hold,
-   stopped before its end). The weak hold stays on every group, and the fast
-   corner's row stays in signoff/pending.
+   stopped before its end). The third attempt took the first one again with
+   the references sized for it: one device per four units on every replica
+   group (sixteen on the base, four on the sixteen units, two on the eight),
+   with C_ref0 and C_ref1 at the 77.07 and 110.78 fF that the timed replica
+   bench then centred at tt (built as 77.14 and 110.84 fF). On the trim bench
+   of 964f9f9 (by hand, schematic) tt ended at code 16 with 0.025 (codes 16
+   and 17), slow at code 19 with 0.036 (codes 17 to 19) and fast at code 12
+   with 0.075 (codes 10 to 13, absorbed_0 0.757). The state-0 shortfall at
+   fast fell from 34.2 to 21.7 counts, but the gates still settle over the
+   first two microseconds of the window, after the search's 0.5 µs sample, so
+   the walk still reaches code 10. After three recorded attempts the weak
+   hold stays on every group, and the fast corner's row stays in
+   signoff/pending with its best figure, 0.075.
 
 Long NMOS replica hold
    Scaling the replica's low-side hold by length, as on the high side, did

@@ -83,8 +83,9 @@ budget).
 On the plain unit the trim bench misses the magnitude difference at fast.
 There the state-0 gates of the replica's base and sixteen units drift upward
 over a whole window under their weak low-side hold, and the whole window's
-shortfall widens the walk by several codes. The two stronger holds tried
-instead moved the other corners off (design notes, One replica low-side hold
+shortfall widens the walk by several codes. Of three stronger holds tried,
+two moved the other corners off, and the third, with the references centred
+again, left fast at the same 0.075 (design notes, One replica low-side hold
 on every group). Four of the eight mismatch samples miss the same limit, at
 0.059 to 0.151. The oscillator's fixed share of the period is still 33 to
 40 %, the state-0 replica gate still rides the oscillator's triangle above
