@@ -1918,10 +1918,10 @@ what the locked rows need:
 - The trim bench no longer times the neighbour code that served only its
   printed counts_per_lsb. The visited spans still give counts_per_lsb_visited.
 - The whole windows run as two decks side by side (see Whole-window drift),
-  9.7 µs of simulated time against 13.1 µs. Both start under Linux's
-  SCHED_IDLE policy, on cores that nothing else wants. When the bench asks for
-  them, the state-0 deck takes the bench's priority, and the state-1 deck after
-  it.
+  9.7 µs of simulated time against 13.1 µs in one deck before. Both start
+  under Linux's SCHED_IDLE policy, on cores that nothing else wants. When the
+  bench asks for them, the state-0 deck takes the bench's priority, and the
+  state-1 deck after it.
 - The timing decks leave out the array's MOSCAPs and slices and the base's
   input inverter, which only the array's drivers used. The oscillator never
   sees them. At fast, code 13, the search's deck then ran 8 % faster and read
@@ -1933,8 +1933,8 @@ what the locked rows need:
   the last runs, when most cores have come free. With nice 10 instead, the
   trim runs that started together at the beginning of CI each saw idle cores
   and started two decks ahead, and those eight decks took 7.5 % of the
-  machine from the others (a clean-clone CI stopped after nine minutes). Leaving SCHED_IDLE needs root, so without it nothing runs
-  ahead.
+  machine from the others (a clean-clone CI stopped after nine minutes).
+  Leaving SCHED_IDLE needs root, so without it nothing runs ahead.
 - .ci/run runs the core's sign-off beside the models' sign-off, and starts
   every run of the models' sign-off at once. The trim bench's decks run at
   nice 5, so the whole-circuit runs keep their cores, and the trim runs at
