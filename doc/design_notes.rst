@@ -1789,13 +1789,14 @@ cap.
      - 873
 
 The state-0 deck starts in state 1 and holds the whole state-0 window. The
-state-1 deck starts in state 0 from its operating point, with the logic's boost
-and 2.5 µs of the state-1 count, and the rest of the window follows a line
-through the frequency over the last half simulated. Boost drives every replica
-gate to vdd, so the state-1 window depends little on what came before it, and
-its period settles within about a microsecond and then drifts slowly. The
-state-0 period climbs faster towards the window's end (5.40 to 5.67 ns at
-fast, code 13), so that window is simulated whole.
+state-1 deck follows a state-0 window as short as the search's with the
+logic's boost and 3 µs of the state-1 count, and the rest of the window follows
+a line through the frequency over its last 1.5 µs. At the 0.05 ns cap the
+state-1 window depends little on the state-0 window before it, and its period
+is flat or drifts linearly after the first microsecond, so this reads close to
+the whole window after a whole state-0 window. The state-0 period climbs faster
+towards the window's end (5.40 to 5.67 ns at fast, code 13), so that window is
+simulated whole.
 
 .. list-table:: State-1 whole-window count (schematic, by hand; the first column on the same circuit before the cuts of CI's budget, the others on 191b9e2)
    :header-rows: 1
@@ -1825,8 +1826,12 @@ fast, code 13), so that window is simulated whole.
      - 1721.17
      - 1721.52
 
-The bench's state-1 deck is the last column's start with the third column's
-length. The state-0 window drifts too much for a coarser step. At slow,
+The bench's state-1 deck is the second column. A deck from state 0's
+operating point with 2.5 µs of the count was tried to save 1.2 µs a run. It
+read the state-1 window 0.24 counts higher at tt, code 16, and the widened
+walk there then reached code 17 with a magnitude difference of 0.025, against
+code 16 alone with 0.002 (trim, by hand, schematic), so the bench keeps the
+second column. The state-0 window drifts too much for a coarser step. At slow,
 code 20, a whole state-0 window at the 0.1 ns cap read 6.3 counts below its
 own first 0.5 µs, where the 0.05 ns cap reads 11.3, and at fast, code 13, the
 search's deck at the 0.1 ns cap read 74 counts above the 0.05 ns cap in
@@ -1918,7 +1923,7 @@ what the locked rows need:
 - The trim bench no longer times the neighbour code that served only its
   printed counts_per_lsb. The visited spans still give counts_per_lsb_visited.
 - The whole windows run as two decks side by side (see Whole-window drift),
-  9.7 µs of simulated time against 13.1 µs in one deck before. Both start
+  10.9 µs of simulated time against 13.1 µs in one deck before. Both start
   under Linux's SCHED_IDLE policy, on cores that nothing else wants. When the
   bench asks for them, the state-0 deck takes the bench's priority, and the
   state-1 deck after it.
@@ -2510,9 +2515,11 @@ One replica low-side hold on every group
    group (sixteen on the base, four on the sixteen units, two on the eight),
    with C_ref0 and C_ref1 at the 77.07 and 110.78 fF that the timed replica
    bench then centred at tt (built as 77.14 and 110.84 fF). On the trim bench
-   of 964f9f9 (by hand, schematic) tt ended at code 16 with 0.025 (codes 16
-   and 17), slow at code 19 with 0.036 (codes 17 to 19) and fast at code 12
-   with 0.075 (codes 10 to 13, absorbed_0 0.757). The state-0 shortfall at
+   of 964f9f9 (by hand, schematic), whose state-1 deck from state 0's
+   operating point also widens tt to code 17 on the weak hold (see
+   Whole-window drift), tt ended at code 16 with 0.025 (codes 16 and 17),
+   slow at code 19 with 0.036 (codes 17 to 19) and fast at code 12 with
+   0.075 (codes 10 to 13, absorbed_0 0.757). The state-0 shortfall at
    fast fell from 34.2 to 21.7 counts, but the gates still settle over the
    first two microseconds of the window, after the search's 0.5 µs sample, so
    the walk still reaches code 10. After three recorded attempts the weak
@@ -2643,11 +2650,13 @@ CI past its two hours
    trim bench's decks at nice 5. The CI of that submission stopped the trim
    run at fast at its 115-minute time-out, and the flow at its 10-minute
    time-out, since the flow then shared the machine with every other run.
-   The trim bench now leaves the array out of its timing decks and takes
-   2.5 µs of the state-1 window from state 0's operating point, and the flow
+   The trim bench now leaves the array out of its timing decks, and the flow
    has 40 minutes. References over 0.3 µs instead of 0.5 µs read within 0.14
    counts at tt, slow and fast on the same waveforms, but they moved the
    state-0 sample of code 16, which follows them in the references' deck, by
    1.7 counts at tt, and the widened walk there then reached code 17 with a
    magnitude difference of 0.025 (trim, by hand, schematic), so the
-   references keep 0.5 µs, as in the timed replica bench.
+   references keep 0.5 µs, as in the timed replica bench. A shorter state-1
+   deck widened tt the same way (see Whole-window drift). Neither cut would
+   have brought the sign-off within two hours at this machine's rate (see
+   CI's budget).

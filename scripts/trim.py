@@ -52,15 +52,13 @@ TAIL_CYCLES = 5
 # first MEASURE at the 0.1 ns cap read 2.8 counts off in state 1, whose sample in the
 # search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
-# Boost drives every replica gate to vdd, so the state-1 window depends little on what came
-# before it. Its deck starts in state 0 from the operating point, with no state-0 window,
-# and read within 0.35 counts of a deck after a state-0 window as short as the search's
-# (tt, slow and fast, codes 16, 20 and 13, schematic, 191b9e2). Its frequency settles for
-# about a microsecond after boost and then drifts slowly, so the deck simulates 2.5 us of
-# the count and the rest follows the frequency's slope over the last half. Against 3 us
-# this read 0.21, 0.02 and 0.44 counts high at tt, slow and fast. The state-0 window drifts
+# The state-1 window settles within about a microsecond of its boost and then drifts
+# linearly, so its deck follows a state-0 window as short as the search's and simulates 3 us
+# of the count, and the rest follows the frequency's slope over the last 1.5 us. Against the
+# whole window after a whole state-0 window this read 0.12, 0.17 and 0.11 counts high at
+# tt, slow and fast (schematic, codes 16, 20 and 13, by hand). The state-0 window drifts
 # faster towards its end and is simulated whole, in a deck of its own beside the other.
-WHOLE_STATE1 = 2.5e-6
+WHOLE_STATE1 = 3e-6
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
@@ -333,11 +331,13 @@ def extrapolated_period(edges, counted, end, window=WINDOW):
 
 
 def whole_plans(code):
-    """The whole-window decks' plans: the state-0 window whole, and WHOLE_STATE1 of the
-    state-1 window."""
-    return {state: window_plan([(code, state)], boost=WHOLE_BOOST,
-                               measure=WINDOW if state == 0 else WHOLE_STATE1)
-            for state in (0, 1)}
+    """The whole-window decks' plans: the state-0 window whole, and a state-1 window of
+    WHOLE_STATE1 after a state-0 window as short as the search's."""
+    state0 = window_plan([(code, 0)], boost=WHOLE_BOOST, measure=WINDOW)
+    lead = window_plan([(code, 0)])
+    start = lead[-1][3]
+    state1 = lead + [((code, 1), start, start + WHOLE_BOOST, start + WHOLE_BOOST + WHOLE_STATE1)]
+    return {0: state0, 1: state1}
 
 
 def run_timing(env, folder, top_text, top_name, name, code, loads, plan, first_state,
@@ -363,8 +363,8 @@ class WholeWindows:
     then the state-1 deck, so that where every core holds a run the two run one after the
     other and slow no other run.
 
-    Each deck starts in the other state, so that its window follows a change of state, as
-    every replica window of the logic does."""
+    Each deck starts in state 1, so that its state-0 window follows a change of state, as
+    every replica pair of the logic does."""
 
     def __init__(self, env, folder, top_text, top_name, code, step=STEP, name="whole",
                  niceness=0):
@@ -386,7 +386,7 @@ class WholeWindows:
         loads = [load for load, _, _, _ in plan]
         times, values, cost = run_timing(
             self.env, self.folder, self.top_text, self.top_name, f"{self.name}{state}",
-            self.code, loads, plan, first_state=1 - state, step=self.step,
+            self.code, loads, plan, first_state=1, step=self.step,
             title=f"whole window, state {state},", niceness=self.niceness, idle=idle,
             started=started)
         edges = edges_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)

@@ -503,13 +503,13 @@ def test_whole_windows_run_as_two_decks(bench_folder, monkeypatch, capsys):
     assert figures["shortfall_state0_counts"] == pytest.approx(4.0, abs=0.05)
     assert figures["shortfall_state1_counts"] == pytest.approx(-2.0, abs=0.05)
     plans = trim.whole_plans(15)
-    # one window a deck after the logic's boost, state 0 whole and state 1 in part
-    assert [len(plan) for plan in plans.values()] == [1, 1]
+    # state 0 whole, state 1 after a state-0 window as short as the search's
     assert plans[0][-1][3] - plans[0][-1][2] == pytest.approx(trim.WINDOW)
+    assert plans[1][0][3] - plans[1][0][2] == pytest.approx(trim.MEASURE)
     assert plans[1][-1][2] - plans[1][-1][1] == pytest.approx(trim.WHOLE_BOOST)
     assert plans[1][-1][3] - plans[1][-1][2] == pytest.approx(trim.WHOLE_STATE1)
-    # each deck starts in the other state, so its window follows a change of state
-    assert (fake.first_states["whole0"], fake.first_states["whole1"]) == (1, 0)
+    # both start in state 1, so that the state-0 window follows a change of state
+    assert (fake.first_states["whole0"], fake.first_states["whole1"]) == (1, 1)
 
 
 def test_next_trials_follow_the_binary_search():
