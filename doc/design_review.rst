@@ -8,8 +8,8 @@ second reading of the plan added cases C1 to C3, a review of the first cut
 added R1 to R9, a review of the later landings added R10 to R16, and a review
 of the split between the trim bench, the whole circuit and the product-length
 run added R17 to R20. A reading of the unit's model against the layout added
-R21. R15 is open, and so is R14 at fast on the plain unit. The table keeps each failing case, its severity, the fix and
-the test or run that now covers it.
+R21. R15 is open, and so is R14 at fast on the plain unit. The table keeps each
+failing case, its severity, the fix and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1

@@ -46,11 +46,11 @@ cap_cmim trim runs were still in their whole windows. Every other run of it had
 ended. The osc, settle, power, model, flow and core figures read the same in
 the clean-clone CI on 957aae8. The trim bench of this revision leaves the
 array out of its timing decks, which read the same counts within 0.07 at
-fast. Run by hand at tt on be28624 it gave code 16 alone, 0.002, 0.783 and
+fast. Run by hand at tt on 1c74544 it gave code 16 alone, 0.002, 0.783 and
 0.810 / 0.808 again, with shortfalls of 3.5 and -0.3 counts; slow, fast, the
-mismatch samples and the cap_cmim corners have not been run on it. The sign-off does not fit
-CI's two hours at the rate this machine now gives (design notes, CI's
-budget).
+mismatch samples and the cap_cmim corners have not been run on it. The
+sign-off does not fit CI's two hours at the rate this machine now gives
+(design notes, CI's budget).
 
 | figure | limit | value | run |
 |---|---|---|---|
