@@ -550,6 +550,87 @@ up to one LSB below the converged one. A 0.025 ns cap doubles every timing
 deck's points, which CI cannot hold, so this stays in signoff/pending
 (trim_step_fast).
 
+The trapezoidal rule was tried again on the plain unit, whose model has no
+internal gate node to ring on, to halve the points. Each figure below is one
+deck run by hand on the revision after 5420743 (schematic, up to eight decks
+on the machine at once). The references' deck times ref0, ref1 and then the
+code in both states, and its compared sum is the two replica counts less the
+two references' counts. The whole-window decks are the bench's, at fast, code
+13, each shortfall against a code deck at the same setting.
+
+.. list-table:: Compared sum of the references' deck (counts)
+   :header-rows: 1
+
+   * - method, step cap
+     - tt, code 16
+     - slow, code 20
+     - fast, code 13
+     - CPU at fast (s)
+   * - gear, 0.1 ns
+     -
+     -
+     - -3.22
+     - 378
+   * - gear, 0.05 ns (the bench)
+     - 11.79
+     - 1.60
+     - -0.73
+     - 496
+   * - gear, 0.025 ns
+     - 12.39
+     -
+     - 5.99
+     - 738
+   * - trap, 0.1 ns
+     - 18.12
+     - 2.52
+     - 4.91
+     - 294
+   * - trap, 0.05 ns
+     -
+     -
+     - 1.34
+     - 421
+   * - trap, 0.025 ns
+     - 12.92
+     -
+     - 4.35
+     - 684
+
+.. list-table:: Whole-window shortfall at fast, code 13 (counts)
+   :header-rows: 1
+
+   * - method, step cap
+     - state 0
+     - state 1
+     - CPU of the two whole decks (s)
+   * - gear, 0.05 ns (the bench)
+     - 34.31
+     - 4.52
+     - 1,746
+   * - gear, 0.025 ns
+     - 34.27
+     - 5.36
+     - 2,431
+   * - trap, 0.1 ns
+     - 15.12
+     - 0.59
+     - 1,059
+   * - trap, 0.05 ns
+     - 52.62
+     - 4.52
+     - 1,312
+
+Trap at 0.1 ns reads every count as gear does at 0.05 ns (ref0 2218.7 against
+2218.4 at fast) with half the points, and its compared sums sit within 6
+counts of those at 0.025 ns, as gear's do. But its whole windows are erratic.
+The state-0 shortfall reads 15.1 counts at 0.1 ns and 52.6 at 0.05 ns, where
+gear reads 34.3 at both caps. The trapezoidal rule does not damp a
+step-to-step ripple, and the state-0 replica gates rectify any ripple into
+drift, which would explain it. The gate waveforms were not examined. The
+timing decks keep gear at 0.05 ns, whose state-0 shortfall has converged. A
+0.2 ns cap under trap stopped at 466 ns with 'timestep too small' on vdd.
+
 With that setting the trim bench (``signoff sim signoff/thembs.toml trim
 --corner NAME --samples 0`` on 96bc682, schematic, with its minutes raised in a
 scratch copy of the configuration, four to six runs on the machine) gives:
@@ -1843,7 +1924,7 @@ Whole circuit at G = 2
 scripts/whole_circuit.py compiles the co-simulation wrapper with
 WINDOW_CYCLES = 2, which thembs_cal accepts (it refuses G < 2 at
 elaboration, because its start sample at cycle 2 would then come after the
-window's end). The transient runs under gear at the 0.1 ns cap: reset release
+window's end). The transient runs at the 0.1 ns cap: reset release
 at 1 µs, the whole sequence, one clk cycle, the data bits 1 0 0 1 in FM0 at
 640 kb/s and a short tail, 34.5 µs in all. The bench takes each window's two
 sample edges from its own waveform of the buffered clk, counts the osc_clk
@@ -1889,6 +1970,15 @@ iref open (0.2 ns cap, 14.0 µs) the logic read 0 counts in its first window,
 raised cal_fault and handed over after 10 cycles, the fault path's own count.
 The code at G = 2 is coarse, since a window holds about 290 edges and the
 counts per LSB scale with G.
+
+The table's runs took gear. For CI's budget the run now takes the
+trapezoidal rule at the same cap, which takes about a fifth fewer points. At
+tt and slow it read 0 half-bits wrong with cal_done after 51 cycles, at codes
+16 and 21, with 10,767 and 10,475 points per µs and 3,829 and 3,563 s of CPU
+(``signoff sim`` by hand on the revision after 5420743, schematic, beside up
+to nine other runs). Its code is not the product's, since trap misreads the
+replica's state-0 drift over long windows (Trim bench), and no row takes it.
+The product-length run keeps the trim bench's gear at 0.05 ns.
 
 Product-length run
 ~~~~~~~~~~~~~~~~~~
@@ -1973,14 +2063,49 @@ with sixteen at once (schematic, fast, code 13, by hand), so sixteen at once
 gave 11 % less work an hour than eight. The earlier CI's trim runs, with the
 same decks, came to about 125 to 145 s of CPU per µs.
 
-The trim run has to fall to about 13 µs at this rate. The search's decks
-(references and code decks, 9 to 13 µs) and the whole windows (9.7 µs) both
-have to shrink. The state-0 whole window can only be shortened once the
-replica's state-0 gates settle within the logic's boost cycle (design review
-R11), since at fast its period still climbs at the window's end; then it
-could take 3 µs with the state-1 deck's linear extrapolation. The search's
-0.5 µs sample could then shorten too, since its shortfall would no longer
-widen the walk by several codes.
+Three cuts followed. The whole circuit's CI run takes the trapezoidal rule
+at its 0.1 ns cap (see Whole circuit at G = 2). The search's replica sample
+is 0.4 µs instead of 0.5 µs, and the state-1 whole-window deck simulates
+2.5 µs of the count instead of 3 µs. With the two trim cuts the bench ran 18.2,
+20.8 and 20.8 µs at tt, slow and fast, against 19.8, 22.8 and 22.8 µs (trim by
+hand on the revision after 5420743, schematic, three runs and up to three
+whole-circuit runs on the machine):
+
+.. list-table:: Trim bench with the 0.4 µs sample and the 2.5 µs state-1 deck
+   :header-rows: 1
+
+   * - corner
+     - code
+     - reachable
+     - shortfall, state 0 / 1 (counts)
+     - mag_diff
+     - cpu_s
+   * - tt
+     - 16
+     - 16, 17
+     - 3.82 / -0.98
+     - 0.025
+     - 2,522
+   * - slow
+     - 20
+     - 18 to 20
+     - 8.66 / -3.03
+     - 0.036
+     - 2,933
+   * - fast
+     - 13
+     - 10 to 13
+     - 34.91 / 5.17
+     - 0.075
+     - 3,771
+
+Slow and fast keep their codes and figures. At tt the shorter sample brings
+code 17 within one count, so the worst code there is 17 with 0.025 against
+code 16 alone with 0.002 before, which still meets 0.05 but misses the
+stretch goal of 0.02. The cpu_s figures include decks run ahead on idle cores.
+The state-0 whole window can only be shortened once the replica's state-0
+gates settle within the logic's boost cycle (design review R11), since at
+fast its period still climbs at the window's end.
 
 Port impedance model
 --------------------

@@ -31,9 +31,9 @@ BOOST = 200e-9
 # The replica's period settles for microseconds after boost, the references' within 100 ns.
 # The whole-window deck measures what the sample misses at the code found and widens the
 # walk by it, so the replica's sample is kept short for its cost. A whole window read 3.7
-# counts below this sample in state 0 and 0.3 above in state 1 at tt (code 14), and 0.3 and
-# 0.7 above at slow (code 17) (schematic, 3294f57).
-MEASURE = 0.5e-6
+# counts below a 0.5 us sample in state 0 and 0.3 above in state 1 at tt (code 14), and 0.3
+# and 0.7 above at slow (code 17) (schematic, 3294f57). The sample is 0.4 us for CI's budget.
+MEASURE = 0.4e-6
 # The references settle within 100 ns, but a shorter reference window moves the code-16
 # windows that follow it, since a replica's period carries the history of the windows
 # before it: at 0.3 us the state-0 sample of code 16 read 1.7 counts higher at tt.
@@ -53,12 +53,13 @@ TAIL_CYCLES = 5
 # search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
 # The state-1 window settles within about a microsecond of its boost and then drifts
-# linearly, so its deck follows a state-0 window as short as the search's and simulates 3 us
-# of the count, and the rest follows the frequency's slope over the last 1.5 us. Against the
-# whole window after a whole state-0 window this read 0.12, 0.17 and 0.11 counts high at
-# tt, slow and fast (schematic, codes 16, 20 and 13, by hand). The state-0 window drifts
-# faster towards its end and is simulated whole, in a deck of its own beside the other.
-WHOLE_STATE1 = 3e-6
+# linearly, so its deck follows a state-0 window as short as the search's and simulates
+# 2.5 us of the count, and the rest follows the frequency's slope over the last 1.25 us.
+# Against the whole window after a whole state-0 window this read 0.33, 0.18 and 0.55 counts
+# high at tt, slow and fast, where 3 us read 0.12, 0.17 and 0.11 (schematic, codes 16, 20
+# and 13, by hand). The state-0 window drifts faster towards its end and is simulated
+# whole, in a deck of its own beside the other.
+WHOLE_STATE1 = 2.5e-6
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"

@@ -47,14 +47,19 @@ class Mode:
     gap_cycles: float
     tail: float
     ac: bool
+    options: str
 
 
 # At G = 2 and a 0.1 ns cap the run proves function. Its window counts are judged against the
-# osc_clk edges of its own waveform, not against the 0.05 ns product figures.
+# osc_clk edges of its own waveform, not against the product's figures. It keeps gear, which
+# has run it through at every corner; the trapezoidal rule has not been tried on the whole
+# array's edges.
+FUNCTION_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
 CI = Mode("ci", cycles=2, max_step=0.1e-9, bits=(1, 0, 0, 1), gap_cycles=2.5, tail=0.5e-6,
-          ac=False)
+          ac=False, options=FUNCTION_OPTIONS)
 PRODUCT = Mode("product", cycles=trim_search.CYCLES, max_step=analog_bench.TIMING_STEP,
-               bits=(1, 0, 1, 1, 0, 0, 0, 0, 0, 1), gap_cycles=5, tail=1e-6, ac=True)
+               bits=(1, 0, 1, 1, 0, 0, 0, 0, 0, 1), gap_cycles=5, tail=1e-6, ac=True,
+               options=analog_bench.TIMING_OPTIONS)
 
 
 def calibration_cycles(cycles=trim_search.CYCLES):
@@ -133,7 +138,7 @@ def transient_deck(env, image, mode):
     reset_points = [(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]
     return f"""* THEMBS whole circuit, transient, window of {mode.cycles} clk cycles
 {common_includes(env)}
-{analog_bench.TIMING_OPTIONS}
+{mode.options}
 
 {analog_bench.supply_lines(reference=not iref_open())}
 

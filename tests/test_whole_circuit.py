@@ -77,9 +77,8 @@ def test_input_bridge_has_one_threshold(mode):
     deck = whole_circuit.transient_deck(ENV, "logic.vvp", mode)
     bridge = next(line for line in deck.splitlines() if "adc_bridge" in line)
     assert "in_low=0.6000 in_high=0.6000" in bridge
-    # the trim bench's timing decks take the same line, so that the codes agree
     options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
-    assert analog_bench.TIMING_OPTIONS in options
+    assert mode.options in options
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert tran.endswith(f" 0 {mode.max_step:.3e}")
     assert tran.split()[2] == f"{whole_circuit.stop_time(mode):.6e}"
@@ -90,6 +89,9 @@ def test_modes():
     assert not whole_circuit.CI.ac
     assert whole_circuit.PRODUCT.cycles == 12
     assert whole_circuit.PRODUCT.max_step == analog_bench.TIMING_STEP
+    # the product run takes the trim bench's timing line, so that the codes agree
+    assert whole_circuit.PRODUCT.options == analog_bench.TIMING_OPTIONS
+    assert "method=gear" in whole_circuit.CI.options
     assert whole_circuit.PRODUCT.ac
     # a run of zeros between ones in both patterns
     for mode in (whole_circuit.CI, whole_circuit.PRODUCT):
