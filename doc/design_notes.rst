@@ -552,11 +552,12 @@ deck's points, which CI cannot hold, so this stays in signoff/pending
 
 The trapezoidal rule was tried again on the plain unit, whose model has no
 internal gate node to ring on, to halve the points. Each figure below is one
-deck run by hand on the revision after 5420743 (schematic, up to eight decks
-on the machine at once). The references' deck times ref0, ref1 and then the
-code in both states, and its compared sum is the two replica counts less the
-two references' counts. The whole-window decks are the bench's, at fast, code
-13, each shortfall against a code deck at the same setting.
+deck run by hand on 7aca005's circuit (schematic, up to eight decks on the
+machine at once). The references' deck times ref0, ref1 and then the
+code in both states with 0.5 µs samples, and its compared sum is the two
+replica counts less the two references' counts. The whole-window decks are
+the bench's with 3 µs in state 1, at fast, code 13, each shortfall against a
+code deck at the same setting.
 
 .. list-table:: Compared sum of the references' deck (counts)
    :header-rows: 1
@@ -1973,10 +1974,10 @@ counts per LSB scale with G.
 
 The table's runs took gear. For CI's budget the run now takes the
 trapezoidal rule at the same cap, which takes about a fifth fewer points. At
-tt and slow it read 0 half-bits wrong with cal_done after 51 cycles, at codes
-16 and 21, with 10,767 and 10,475 points per µs and 3,829 and 3,563 s of CPU
-(``signoff sim`` by hand on the revision after 5420743, schematic, beside up
-to nine other runs). Its code is not the product's, since trap misreads the
+tt, slow and fast it read 0 half-bits wrong with cal_done after 51 cycles, at
+codes 16, 21 and 13, with 10,767, 10,475 and 11,289 points per µs and 3,829,
+3,563 and 4,378 s of CPU (``signoff sim`` by hand on 7aca005's circuit and
+benches, schematic, beside up to nine other runs). Its code is not the product's, since trap misreads the
 replica's state-0 drift over long windows (Trim bench), and no row takes it.
 The product-length run keeps the trim bench's gear at 0.05 ns.
 
@@ -2068,7 +2069,7 @@ at its 0.1 ns cap (see Whole circuit at G = 2). The search's replica sample
 is 0.4 µs instead of 0.5 µs, and the state-1 whole-window deck simulates
 2.5 µs of the count instead of 3 µs. With the two trim cuts the bench ran 18.2,
 20.8 and 20.8 µs at tt, slow and fast, against 19.8, 22.8 and 22.8 µs (trim by
-hand on the revision after 5420743, schematic, three runs and up to three
+hand on 7aca005's circuit and benches, schematic, three runs and up to three
 whole-circuit runs on the machine):
 
 .. list-table:: Trim bench with the 0.4 µs sample and the 2.5 µs state-1 deck
