@@ -621,16 +621,23 @@ code deck at the same setting.
      - 52.62
      - 4.52
      - 1,312
+   * - trap, 0.025 ns
+     - 44.95
+     -
+     - 1,520 (state 0 alone)
 
 Trap at 0.1 ns reads every count as gear does at 0.05 ns (ref0 2218.7 against
 2218.4 at fast) with half the points, and its compared sums sit within 6
 counts of those at 0.025 ns, as gear's do. But its whole windows are erratic.
-The state-0 shortfall reads 15.1 counts at 0.1 ns and 52.6 at 0.05 ns, where
-gear reads 34.3 at both caps. The trapezoidal rule does not damp a
-step-to-step ripple, and the state-0 replica gates rectify any ripple into
-drift, which would explain it. The gate waveforms were not examined. The
-timing decks keep gear at 0.05 ns, whose state-0 shortfall has converged. A
-0.2 ns cap under trap stopped at 466 ns with 'timestep too small' on vdd.
+The state-0 shortfall reads 15.1, 52.6 and 45.0 counts at 0.1, 0.05 and
+0.025 ns, where gear reads 34.3 at both of its caps. The trapezoidal rule does
+not damp a step-to-step ripple, and the state-0 replica gates rectify any
+ripple into drift, which would explain the spread. The gate waveforms were
+not examined. The timing decks keep gear at 0.05 ns. Its state-0 shortfall
+does not move from 0.05 to 0.025 ns, but trap at 0.025 ns still reads 10.7
+counts more, so the shortfall at fast is not settled between the two methods
+and may be larger than the bench's. A 0.2 ns cap under trap stopped at 466 ns
+with 'timestep too small' on vdd.
 
 With that setting the trim bench (``signoff sim signoff/thembs.toml trim
 --corner NAME --samples 0`` on 96bc682, schematic, with its minutes raised in a

@@ -265,8 +265,9 @@ failing case, its severity, the fix and the test or run that now covers it.
        of the calibrated run). On the plain unit at fast the compared sum
        moves by 0.75 LSB from 0.05 to 0.025 ns, which stays open
        (signoff/pending, trim_step_fast). Trap at 0.1 ns halves the points
-       there, but its state-0 whole-window shortfall reads 15.1 and 52.6
-       counts at 0.1 and 0.05 ns against gear's 34.3 at both, so gear stays.
+       there, but its state-0 whole-window shortfall reads 15.1, 52.6 and
+       45.0 counts at 0.1, 0.05 and 0.025 ns against gear's 34.3 at 0.05 and
+       0.025 ns, so gear stays.
      - test_trim and test_calibrated check that both benches take the same
        method and cap. The runs are in the design notes (Trim bench).
    * - R15
