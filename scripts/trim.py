@@ -47,19 +47,26 @@ WINDOW = trim_search.CYCLES * CLOCK_PERIOD
 TAIL = 0.25e-6
 TAIL_CYCLES = 5
 # The whole-window decks hold one replica window in each state as the logic runs it, its
-# whole boost cycle and then G cycles, at the code found and at the search's step cap. The
+# whole boost cycle and then the first part of its G cycles, with the rest extrapolated, at
+# the code found and at the search's step cap. The
 # shortfall is taken against the search's own sample: counts taken against a deck's own
 # first MEASURE at the 0.1 ns cap read 2.8 counts off in state 1, whose sample in the
 # search follows a shorter state-0 window and boost (schematic, tt, code 14).
 WHOLE_BOOST = CLOCK_PERIOD
 # The state-1 window settles within about a microsecond of its boost and then drifts
 # linearly, so its deck follows a state-0 window as short as the search's and simulates
-# 2.5 us of the count, and the rest follows the frequency's slope over the last 1.25 us.
-# Against the whole window after a whole state-0 window this read 0.33, 0.18 and 0.55 counts
-# high at tt, slow and fast, where 3 us read 0.12, 0.17 and 0.11 (schematic, codes 16, 20
-# and 13, by hand). The state-0 window drifts faster towards its end and is simulated
-# whole, in a deck of its own beside the other.
-WHOLE_STATE1 = 2.5e-6
+# 2 us of the count, and the rest follows the frequency's slope over the last microsecond.
+# Against the whole window after a whole state-0 window this read 0.77, 0.11 and -0.27
+# counts off at tt, slow and fast, where 3 us read 0.12, 0.17 and 0.11 (schematic, codes 16,
+# 20 and 13, by hand).
+WHOLE_STATE1 = 2e-6
+# The state-0 period climbs faster towards the window's end, so its deck simulates 3 us of
+# the count and the rest follows a parabola fitted to the frequency over the last 1.5 us.
+# Against the whole window this read 0.33, -0.83 and 1.47 counts off at tt, slow and fast,
+# and 1.83 at fast at a 0.025 ns cap (gear, codes 16, 20 and 13, schematic, by hand); a line
+# read 6.45 off at fast.
+WHOLE_STATE0 = 3e-6
+WHOLE_DEGREE = {0: 2, 1: 1}
 SELECT = {"ref0": (1, 0), "ref1": (0, 1), "replica": (0, 0)}
 ARRAY_DRIVER = re.compile(r"^x(drive_(base|trim\d+)|timer_base)$", re.IGNORECASE)
 PLAYBACK = ROOT / "benches" / "thembs_cal_playback.sv"
@@ -314,9 +321,10 @@ def edges_of(plan, times, values, threshold):
     return rising_edges(times, values, threshold)
 
 
-def extrapolated_period(edges, counted, end, window=WINDOW):
+def extrapolated_period(edges, counted, end, window=WINDOW, degree=1):
     """Mean period over the logic's whole count, of which counted to end was simulated. The
-    rest of the window follows a line fitted to the frequency over the last half simulated."""
+    rest of the window follows a polynomial of the given degree fitted to the frequency over
+    the last half simulated."""
     simulated = end - counted
     cycles = simulated / mean_period(edges, counted, end, MINIMUM_CYCLES)
     inside = numpy.array([edge for edge in edges if counted + simulated / 2 <= edge <= end])
@@ -324,17 +332,17 @@ def extrapolated_period(edges, counted, end, window=WINDOW):
         raise bench.BenchError(f"{len(inside)} rising edges in the last half of the window "
                                f"ending at {end * 1e9:.1f} ns, too few for its slope")
     middles = (inside[1:] + inside[:-1]) / 2 - end
-    slope, at_end = numpy.polyfit(middles, 1 / numpy.diff(inside), 1)
+    frequency = numpy.poly1d(numpy.polyfit(middles, 1 / numpy.diff(inside), degree))
     rest = window - simulated
     if rest > 0:
-        cycles += at_end * rest + slope * rest ** 2 / 2
+        cycles += numpy.polyint(frequency)(rest)
     return window / cycles
 
 
 def whole_plans(code):
-    """The whole-window decks' plans: the state-0 window whole, and a state-1 window of
-    WHOLE_STATE1 after a state-0 window as short as the search's."""
-    state0 = window_plan([(code, 0)], boost=WHOLE_BOOST, measure=WINDOW)
+    """The whole-window decks' plans: WHOLE_STATE0 of the state-0 window, and a state-1
+    window of WHOLE_STATE1 after a state-0 window as short as the search's."""
+    state0 = window_plan([(code, 0)], boost=WHOLE_BOOST, measure=WHOLE_STATE0)
     lead = window_plan([(code, 0)])
     start = lead[-1][3]
     state1 = lead + [((code, 1), start, start + WHOLE_BOOST, start + WHOLE_BOOST + WHOLE_STATE1)]
@@ -393,7 +401,7 @@ class WholeWindows:
         edges = edges_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
         _, _, counted, end = plan[-1]
         period = (window_period(edges, counted, end) if end - counted >= WINDOW
-                  else extrapolated_period(edges, counted, end))
+                  else extrapolated_period(edges, counted, end, degree=WHOLE_DEGREE[state]))
         return trim_search.edge_count(period), cost
 
     def result(self):

@@ -503,8 +503,9 @@ def test_whole_windows_run_as_two_decks(bench_folder, monkeypatch, capsys):
     assert figures["shortfall_state0_counts"] == pytest.approx(4.0, abs=0.05)
     assert figures["shortfall_state1_counts"] == pytest.approx(-2.0, abs=0.05)
     plans = trim.whole_plans(15)
-    # state 0 whole, state 1 after a state-0 window as short as the search's
-    assert plans[0][-1][3] - plans[0][-1][2] == pytest.approx(trim.WINDOW)
+    # part of state 0, state 1 after a state-0 window as short as the search's
+    assert plans[0][-1][3] - plans[0][-1][2] == pytest.approx(trim.WHOLE_STATE0)
+    assert trim.WHOLE_STATE0 < trim.WINDOW and trim.WHOLE_DEGREE == {0: 2, 1: 1}
     assert plans[1][0][3] - plans[1][0][2] == pytest.approx(trim.MEASURE)
     assert plans[1][-1][2] - plans[1][-1][1] == pytest.approx(trim.WHOLE_BOOST)
     assert plans[1][-1][3] - plans[1][-1][2] == pytest.approx(trim.WHOLE_STATE1)
@@ -606,6 +607,26 @@ def test_extrapolated_period_follows_a_linear_drift():
     # the whole window simulated gives its own mean
     assert trim.window_period(edges, start, start + window) == pytest.approx(window / cycles,
                                                                              rel=1e-5)
+
+
+def test_extrapolated_period_follows_a_curving_drift_with_a_parabola():
+    # the frequency falls from 180 MHz ever faster, by 9 MHz over the window
+    start, window = 1e-6, trim.WINDOW
+
+    def frequency(time):
+        return 180e6 - 9e6 * ((time - start) / window) ** 2
+
+    edges, time = [start], start
+    while time < start + window:
+        time += 1 / frequency(time)
+        edges.append(time)
+    cycles = (180e6 - 9e6 / 3) * window
+    end = start + trim.WHOLE_STATE0
+    parabola = trim.extrapolated_period(edges, start, end, degree=2)
+    assert window / parabola == pytest.approx(cycles, abs=0.05)
+    # a line misses the curve
+    line = trim.extrapolated_period(edges, start, end)
+    assert window / line - cycles > 1
 
 
 def test_extrapolated_period_needs_edges_in_its_last_half():
