@@ -1877,15 +1877,48 @@ cap.
      - -2.29
      - 873
 
-The state-0 deck starts in state 1 and holds the whole state-0 window. The
-state-1 deck follows a state-0 window as short as the search's with the
-logic's boost and 3 µs of the state-1 count, and the rest of the window follows
-a line through the frequency over its last 1.5 µs. At the 0.05 ns cap the
-state-1 window depends little on the state-0 window before it, and its period
-is flat or drifts linearly after the first microsecond, so this reads close to
-the whole window after a whole state-0 window. The state-0 period climbs faster
-towards the window's end (5.40 to 5.67 ns at fast, code 13), so that window is
-simulated whole.
+The state-0 deck starts in state 1 and holds the logic's boost and the first
+3 µs of the state-0 count. The state-1 deck follows a state-0 window as short
+as the search's with the logic's boost and 2 µs of the state-1 count. At the
+0.05 ns cap the state-1 window depends little on the state-0 window before it,
+and its period is flat or drifts linearly after the first microsecond, so the
+rest of its window follows a line through the frequency over the last half
+simulated, which reads close to the whole window after a whole state-0 window.
+The state-0 period climbs faster towards the window's end (5.40 to 5.67 ns at
+fast, code 13), where a line falls short, so the rest of that window follows a
+parabola through the frequency over the last 1.5 µs. Until 7aca005 the
+state-0 window was simulated whole and the state-1 deck held 3 µs (2.5 µs on
+7aca005 itself). The parabola was checked against four whole state-0 windows
+of gear decks, the three of the trim runs on 7aca005 and the 0.025 ns deck of
+the step check (schematic, by hand):
+
+.. list-table:: State-0 whole-window count from 3 µs, less the whole window's (counts)
+   :header-rows: 1
+
+   * - corner, code, cap
+     - whole window
+     - line
+     - parabola
+   * - tt, 16, 0.05 ns
+     - 1669.40
+     - 0.00
+     - +0.33
+   * - slow, 20, 0.05 ns
+     - 1109.05
+     - +0.23
+     - -0.83
+   * - fast, 13, 0.05 ns
+     - 2179.76
+     - +6.45
+     - +1.47
+   * - fast, 13, 0.025 ns
+     - 2162.71
+     -
+     - +1.83
+
+So at fast the state-0 shortfall reads about 1.5 to 2 counts low, 0.2 LSB,
+against the 34 counts it measures. A parabola through 2.5 or 3.5 µs read up to 7.5
+and 4.5 counts off at fast, so 3 µs is kept.
 
 .. list-table:: State-1 whole-window count (schematic, by hand; the first column on the same circuit before the cuts of CI's budget, the others on 191b9e2)
    :header-rows: 1
@@ -1915,7 +1948,7 @@ simulated whole.
      - 1721.17
      - 1721.52
 
-The bench's state-1 deck is the second column. A deck from state 0's
+The bench's state-1 deck was the second column, and is now the fourth. A deck from state 0's
 operating point with 2.5 µs of the count was tried to save 1.2 µs a run. It
 read the state-1 window 0.24 counts higher at tt, code 16, and the widened
 walk there then reached code 17 with a magnitude difference of 0.025, against
@@ -2111,9 +2144,14 @@ Slow and fast keep their codes and figures. At tt the shorter sample brings
 code 17 within one count, so the worst code there is 17 with 0.025 against
 code 16 alone with 0.002 before, which still meets 0.05 but misses the
 stretch goal of 0.02. The cpu_s figures include decks run ahead on idle cores.
-The state-0 whole window can only be shortened once the replica's state-0
-gates settle within the logic's boost cycle (design review R11), since at
-fast its period still climbs at the window's end.
+
+A clean-clone CI with those cuts was stopped after 24 minutes. By then each
+trim run had simulated about 2.1 µs at about 160 s of CPU per µs, and at
+that rate the sign-off was on course for about two hours. The whole windows
+were then cut too (see Whole-window drift): the state-0 deck simulates 3 µs
+of the count and follows a parabola through its frequency for the rest, and
+the state-1 deck simulates 2 µs. A trim run at tt then simulates about
+14.7 µs, against 19.8 µs before these cuts.
 
 Port impedance model
 --------------------
