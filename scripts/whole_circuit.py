@@ -51,10 +51,11 @@ class Mode:
 
 
 # At G = 2 and a 0.1 ns cap the run proves function. Its window counts are judged against the
-# osc_clk edges of its own waveform, not against the product's figures. It keeps gear, which
-# has run it through at every corner; the trapezoidal rule has not been tried on the whole
-# array's edges.
-FUNCTION_OPTIONS = ".option method=gear trtol=7 xtrtol=7"
+# osc_clk edges of its own waveform, not against the product's figures. It takes the
+# trapezoidal rule, about a fifth fewer points than gear, although trap misreads the
+# replica's drift over long windows, so its code is not the product's (design notes, Whole
+# circuit at G = 2).
+FUNCTION_OPTIONS = ".option method=trap trtol=7 xtrtol=7"
 CI = Mode("ci", cycles=2, max_step=0.1e-9, bits=(1, 0, 0, 1), gap_cycles=2.5, tail=0.5e-6,
           ac=False, options=FUNCTION_OPTIONS)
 PRODUCT = Mode("product", cycles=trim_search.CYCLES, max_step=analog_bench.TIMING_STEP,

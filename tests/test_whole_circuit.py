@@ -91,7 +91,7 @@ def test_modes():
     assert whole_circuit.PRODUCT.max_step == analog_bench.TIMING_STEP
     # the product run takes the trim bench's timing line, so that the codes agree
     assert whole_circuit.PRODUCT.options == analog_bench.TIMING_OPTIONS
-    assert "method=gear" in whole_circuit.CI.options
+    assert "method=trap" in whole_circuit.CI.options
     assert whole_circuit.PRODUCT.ac
     # a run of zeros between ones in both patterns
     for mode in (whole_circuit.CI, whole_circuit.PRODUCT):
