@@ -2016,8 +2016,9 @@ The table's runs took gear. For CI's budget the run now takes the
 trapezoidal rule at the same cap, which takes about a fifth fewer points. At
 tt, slow and fast it read 0 half-bits wrong with cal_done after 51 cycles, at
 codes 16, 21 and 13, with 10,767, 10,475 and 11,289 points per µs and 3,829,
-3,563 and 4,378 s of CPU (``signoff sim`` by hand on 7aca005's circuit and
-benches, schematic, beside up to nine other runs). Its code is not the product's, since trap misreads the
+3,563 and 4,378 s of CPU (``signoff sim`` by hand from a scratch copy whose
+whole-circuit deck is the one that 1935ec1 builds, schematic, beside up to
+nine other runs). Its code is not the product's, since trap misreads the
 replica's state-0 drift over long windows (Trim bench), and no row takes it.
 The product-length run keeps the trim bench's gear at 0.05 ns.
 

@@ -44,13 +44,16 @@ the run column names another, the figures come from a clean-clone CI
 circuit and benches as 6c7ae64, which was stopped at 103 minutes while its two
 cap_cmim trim runs were still in their whole windows. Every other run of it had
 ended. The osc, settle, power, model, flow and core figures read the same in
-the clean-clone CI on 957aae8. The trim bench of this revision leaves the
-array out of its timing decks, which read the same counts within 0.07 at
-fast. Run by hand at tt on 1c74544 it gave code 16 alone, 0.002, 0.783 and
-0.810 / 0.808 again, with shortfalls of 3.5 and -0.3 counts; slow, fast, the
-mismatch samples and the cap_cmim corners have not been run on it. The
-sign-off does not fit CI's two hours at the rate this machine now gives
-(design notes, CI's budget).
+the clean-clone CI on 957aae8. Since then the trim bench takes a 0.4 µs
+replica sample and shorter whole-window decks, whose state-0 count follows a
+parabola through the frequency after 3 µs, and the whole circuit's CI run
+takes the trapezoidal rule, all for CI's budget (design notes, CI's budget).
+Run by hand on 7aca005 (0.4 µs sample, whole windows of 6 and 2.5 µs) the trim
+bench kept codes 13 and 20 at fast and slow with the same figures, and at tt
+code 17 came within reach, so the worst code there is 17 with a magnitude
+difference of 0.025. The whole circuit under trap, run by hand on the deck
+that 1935ec1 builds, read 0 half-bits wrong at tt, slow and fast, at codes 16,
+21 and 13.
 
 | figure | limit | value | run |
 |---|---|---|---|
