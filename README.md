@@ -39,34 +39,25 @@ models configuration still simulates the core's schematic with the top level's
 wiring estimates, so every other figure is from the schematic, or from the
 model or the RTL where the table says so. The MOSCAP units are the kit's plain
 nmos cell, simulated with its plain model as drawn (design review R21). Unless
-the run column names another, the figures come from a clean-clone CI
-(`bash .ci/run` with the locked limits beside it, on 8 cores) of the same
-circuit and benches as 6c7ae64, which was stopped at 103 minutes while its two
-cap_cmim trim runs were still in their whole windows. Every other run of it had
-ended. The osc, settle, power, model, flow and core figures read the same in
-the clean-clone CI on 957aae8. Since then the trim bench takes a 0.4 µs
-replica sample and shorter whole-window decks, whose state-0 count follows a
-parabola through the frequency after 3 µs, and the whole circuit's CI run
-takes the trapezoidal rule, all for CI's budget (design notes, CI's budget).
-Run by hand on 7aca005 (0.4 µs sample, whole windows of 6 and 2.5 µs) the trim
-bench kept codes 13 and 20 at fast and slow with the same figures, and at tt
-code 17 came within reach, so the worst code there is 17 with a magnitude
-difference of 0.025. The whole circuit under trap, run by hand on the deck
-that 1935ec1 builds, read 0 half-bits wrong at tt, slow and fast, at codes 16,
-21 and 13.
+the run column names another, the figures come from the clean-clone CI on
+1935ec1 (`bash .ci/run` with the locked limits beside it, on 8 cores). For CI's
+budget the trim bench there takes a 0.4 µs replica sample and whole-window
+decks that simulate 3 µs of state 0, with a parabola through the frequency
+for the rest, and 2 µs of state 1, and the whole circuit's CI run takes the
+trapezoidal rule (design notes, CI's budget).
 
 | figure | limit | value | run |
 |---|---|---|---|
-| whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, slow and fast (codes 16, 20 and 13) | whole_circuit (G = 2), schematic |
+| whole circuit, FM0 half-bits wrong after reset and calibration | 0 | 0 at tt, 0 at slow and 0 at fast (codes 16, 21 and 13 under trap) | whole_circuit (G = 2), schematic |
 | whole circuit, cal_done after the synchronised release | 27 + 12G clk cycles | 51 cycles at G = 2, every corner; each of the 12 window counts equals the osc_clk edges in the waveform | whole_circuit, schematic |
-| separation after calibration | ≥ 0.6 | 0.783 (tt), 0.763 (slow), 0.789 (fast) | trim, schematic |
-| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.002 (tt, code 16), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 957aae8 |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.016 to 0.151 (codes 13 to 20), samples 1 (0.064), 4 (0.102), 7 (0.059) and 8 (0.151) missed | trim, schematic |
+| separation after calibration | ≥ 0.6 | 0.776 (tt), 0.763 (slow), 0.789 (fast) | trim, schematic |
+| magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.025 (tt, codes 16 and 17), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 957aae8 |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | samples 1 and 3 to 8: 0.016 to 0.102 (codes 14 to 20), samples 4 (0.102) and 5 (0.065) missed; sample 2 had not ended when this table was written | trim, schematic |
 | magnitude difference at the reset code 16 | printed | 0.002 (tt), 0.059 (slow), 0.073 (fast) | trim, schematic |
-| absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.810 / 0.808 (tt), 0.808 / 0.805 (slow), 0.757 / 0.805 (fast) | trim, schematic |
+| absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.810 / 0.802 (tt), 0.808 / 0.805 (slow), 0.757 / 0.805 (fast) | trim, schematic |
 | calibration time | ≤ 100 µs | 86.25 µs at every corner and sample | trim, thembs_cal in Icarus on transistor periods |
-| whole-window shortfall, state 0 / state 1 | printed | 3.6 / -0.3 (tt), 7.9 / -1.3 (slow), 34.2 / 4.5 (fast) counts | trim, schematic |
-| cap_cmim corners, separation / magnitude difference / absorbed fractions | printed | 0.826 / 0.363 / 0.581 and 0.919 (cmim_low, code 2), 0.685 / 0.376 / 0.961 and 0.691 (cmim_high, codes 24 and 25); the slices and the reference move together, which calibration cannot remove | trim, schematic, clean-clone CI on b7f08aa under the RF model; not yet run to its end on the plain unit |
+| whole-window shortfall, state 0 / state 1 | printed | 3.5 / -1.4 (tt), 9.5 / -3.4 (slow), 33.4 / 4.8 (fast) counts | trim, schematic |
+| cap_cmim corners, separation / magnitude difference / absorbed fractions | printed | 0.820 / 0.385 / 0.575 and 0.917 (cmim_low, codes 4 to 6), 0.689 / 0.362 / 0.958 and 0.700 (cmim_high, codes 26 and 27); the slices and the reference move together, which calibration cannot remove | trim, schematic |
 | MOSCAP gate error 78 ns after an edge | ≤ 5 % | 0.199 (tt), 0.033 (slow), 1.62 % (fast) | settle, schematic |
 | power at 640 kb/s, 1.2 V, 27 C | ≤ 6 µW | 3.14 µW | power, schematic |
 | oscillator start-up | ≤ 2000 ns | 33.9 (tt), 46.4 (slow), 26.9 ns (fast) | osc, schematic |
@@ -91,8 +82,8 @@ over a whole window under their weak low-side hold, and the whole window's
 shortfall widens the walk by several codes. Of three stronger holds tried,
 two moved the other corners off, and the third, with the references centred
 again, left fast at the same 0.075 (design notes, One replica low-side hold
-on every group). Four of the eight mismatch samples miss the same limit, at
-0.059 to 0.151. The oscillator's fixed share of the period is still 33 to
+on every group). Two of the seven mismatch samples that ended miss the same limit, at
+0.065 and 0.102. The oscillator's fixed share of the period is still 33 to
 40 %, the state-0 replica gate still rides the oscillator's triangle above
 vss (design review R11), and the count window stays at 12 cycles. The
 design notes give these runs and the attempts. Every row not met yet, and
@@ -102,32 +93,26 @@ every part of the specification not built yet, is listed with its reason in
 ### CPU per CI bench
 
 Each run holds one ngspice thread, and the trim bench adds decks on idle
-cores (design notes, CI's budget). The figures are from the clean-clone CI of
-6c7ae64's circuit and benches above: the command benches' own cpu_s, and for
-the deck benches the wall time of the run.
+cores (design notes, CI's budget). The figures are the command benches' own
+cpu_s in the clean-clone CI on 1935ec1, which ran every run at once on 8
+cores, and, where the table says so, the earlier CI of 6c7ae64's circuit and
+benches.
 
 | bench | runs in CI | CPU per run (s) |
 |---|---|---|
-| whole_circuit (command) | tt, slow, fast | 3,876, 3,214, 4,874 |
-| trim (command) | tt, slow, fast, 8 mismatch samples, cmim_low, cmim_high | 2,456, 2,870, 3,289, 2,376 to 3,161; the cap_cmim runs did not end in that run |
-| osc (deck, wall) | tt, slow, fast | 146, 142, 184 |
-| settle (deck, wall) | tt, slow, fast | 24, 27, 37 |
-| power (deck, wall) | tt | 161 |
-| model (command) | tt, slow, fast | 14, 15, 12 |
-| drawn_branch (command, core's sign-off) | tt, slow, fast | 349, 412, 280 |
-| flow (command, wall) | one | 596 |
-| logic_bench, logic_reset (command, wall) | one each | 3, 8 |
+| whole_circuit (command, trap) | tt, slow, fast | 3,858, 3,617, 4,478 |
+| trim (command) | tt, slow, fast, 8 mismatch samples, cmim_low, cmim_high | 2,235, 2,608, 3,081; samples 2,213 to 3,406; 2,428, 2,222 |
+| osc (deck, wall, 6c7ae64) | tt, slow, fast | 146, 142, 184 |
+| settle (deck, wall, 6c7ae64) | tt, slow, fast | 24, 27, 37 |
+| power (deck, wall, 6c7ae64) | tt | 161 |
+| model (command, 6c7ae64) | tt, slow, fast | 14, 15, 12 |
+| drawn_branch (command, core's sign-off, 6c7ae64) | tt, slow, fast | 349, 412, 280 |
+| flow (command, wall, 6c7ae64) | one | 596 |
+| logic_bench, logic_reset (command, wall, 6c7ae64) | one each | 3, 8 |
 
-In that run the whole-circuit runs ended after 56, 67 and 84 minutes, and
-signoff started the two cap_cmim trim runs, whose rows come last, at 84 and 85
-minutes. They were still in their whole windows at 103 minutes, when the run
-was stopped. CI now starts every run of the models' sign-off at once, with
-the trim bench's decks below the whole-circuit runs, so that no trim run waits
-for the others to end. With that schedule the CI of one submission stopped
-the trim run at fast at its 115-minute time-out. The clean-clone CI on 957aae8
-was stopped after 30 minutes, when its rate, about 170 s of CPU per
-simulated µs in the trim decks, put the sign-off near 60,000 s of CPU against
-the 57,600 s that 8 cores give in two hours (design notes, CI's budget).
+A trim run simulates 14.7 to 19.9 µs at about 160 s of CPU per µs. In the
+CI on 1935ec1 the last trim run, mismatch sample 2, was still walking its
+widened codes 106 minutes after the start, when this table was written.
 
 ## Running it
 
