@@ -52,7 +52,7 @@ trapezoidal rule (design notes, CI's budget).
 | whole circuit, cal_done after the synchronised release | 27 + 12G clk cycles | 51 cycles at G = 2, every corner; each of the 12 window counts equals the osc_clk edges in the waveform | whole_circuit, schematic |
 | separation after calibration | ≥ 0.6 | 0.776 (tt), 0.763 (slow), 0.789 (fast) | trim, schematic |
 | magnitude difference after calibration | ≤ 0.05 (stretch 0.02) | 0.025 (tt, codes 16 and 17), 0.036 (slow, codes 18 to 20), 0.075 (fast, codes 10 to 13), missed at fast; misses on the extracted core, where no code reaches it (at least 0.176, 0.136 and 0.225 at tt, slow and fast, at code 0) | trim, schematic; drawn_branch's .ac, extracted core, clean-clone CI on 957aae8 |
-| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | samples 1 and 3 to 8: 0.016 to 0.102 (codes 14 to 20), samples 4 (0.102) and 5 (0.065) missed; sample 2 had not ended when this table was written | trim, schematic |
+| magnitude difference, 8 mismatch samples at tt | ≤ 0.05 | 0.016 to 0.102 (codes 13 to 20), samples 2 (0.072), 4 (0.102) and 5 (0.065) missed | trim, schematic |
 | magnitude difference at the reset code 16 | printed | 0.002 (tt), 0.059 (slow), 0.073 (fast) | trim, schematic |
 | absorbed fraction, state 0 / state 1 | ≥ 0.75 | 0.810 / 0.802 (tt), 0.808 / 0.805 (slow), 0.757 / 0.805 (fast) | trim, schematic |
 | calibration time | ≤ 100 µs | 86.25 µs at every corner and sample | trim, thembs_cal in Icarus on transistor periods |
@@ -82,8 +82,8 @@ over a whole window under their weak low-side hold, and the whole window's
 shortfall widens the walk by several codes. Of three stronger holds tried,
 two moved the other corners off, and the third, with the references centred
 again, left fast at the same 0.075 (design notes, One replica low-side hold
-on every group). Two of the seven mismatch samples that ended miss the same limit, at
-0.065 and 0.102. The oscillator's fixed share of the period is still 33 to
+on every group). Three of the eight mismatch samples miss the same limit, at
+0.065 to 0.102. The oscillator's fixed share of the period is still 33 to
 40 %, the state-0 replica gate still rides the oscillator's triangle above
 vss (design review R11), and the count window stays at 12 cycles. The
 design notes give these runs and the attempts. Every row not met yet, and
@@ -110,9 +110,9 @@ benches.
 | flow (command, wall, 6c7ae64) | one | 596 |
 | logic_bench, logic_reset (command, wall, 6c7ae64) | one each | 3, 8 |
 
-A trim run simulates 14.7 to 19.9 µs at about 160 s of CPU per µs. In the
-CI on 1935ec1 the last trim run, mismatch sample 2, was still walking its
-widened codes 106 minutes after the start, when this table was written.
+A trim run simulates 14.7 to 21.2 µs at about 160 s of CPU per µs. The CI
+on 1935ec1 ended green after about 108 minutes, the models' sign-off in
+6,349 s, with mismatch sample 2 last, whose widened walk reached code 13.
 
 ## Running it
 
