@@ -39,8 +39,10 @@ models configuration still simulates the core's schematic with the top level's
 wiring estimates, so every other figure is from the schematic, or from the
 model or the RTL where the table says so. The MOSCAP units are the kit's plain
 nmos cell, simulated with its plain model as drawn (design review R21). Unless
-the run column names another, the figures come from the clean-clone CI on
-1935ec1 (`bash .ci/run` with the locked limits beside it, on 8 cores). For CI's
+the run column names another, the whole-circuit, trim, model and flow figures
+come from the clean-clone CI on 1935ec1 (`bash .ci/run` with the locked limits
+beside it, on 8 cores), and the settle, power, osc and core figures from the
+clean-clone CI on 957aae8, whose decks 1935ec1 did not change. For CI's
 budget the trim bench there takes a 0.4 µs replica sample and whole-window
 decks that simulate 3 µs of state 0, with a parabola through the frequency
 for the rest, and 2 µs of state 1, and the whole circuit's CI run takes the
