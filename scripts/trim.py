@@ -400,8 +400,7 @@ class WholeWindows:
             started=started)
         edges = edges_of(plan, times, values, float(self.env["SIGNOFF_VDD"]) / 2)
         _, _, counted, end = plan[-1]
-        period = (window_period(edges, counted, end) if end - counted >= WINDOW
-                  else extrapolated_period(edges, counted, end, degree=WHOLE_DEGREE[state]))
+        period = extrapolated_period(edges, counted, end, degree=WHOLE_DEGREE[state])
         return trim_search.edge_count(period), cost
 
     def result(self):
